@@ -1,0 +1,34 @@
+# Snirot build, benches and sign-off
+PYTHON ?= python3
+CONFIG := signoff/snirot.toml
+
+.PHONY: all setup build tables test pytest signoff modulator pending
+
+all: build
+
+-include mk/*.mk
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+build: $(BUILD_TARGETS)
+
+# gm/ID tables, regenerated beside the committed ones and compared
+tables:
+	$(PYTHON) sizing/gmid.py --out build/tables
+	diff -r -q sizing/tables build/tables
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+test: build pytest signoff
+
+# the whole modulator at typical, with its codes and power
+modulator: build
+	signoff sim $(CONFIG) modulator --corner tt --at vin=0.5
+
+pending:
+	@cat signoff/pending

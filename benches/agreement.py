@@ -1,0 +1,110 @@
+#!/usr/bin/env python3
+"""Agreement bench: the whole transistor modulator with a -3 dBFS sine for 256 cycles.
+
+The transistor half prints the sine gain. The model half, which drives the model's integrator 1 with the same
+input and the recorded sel sequence, is not built yet.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import codes  # noqa: E402
+
+CYCLES = 256
+SINE_CYCLES = 1
+AMPLITUDE_FS = 10 ** (-3 / 20)
+SKIP = 8
+ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open|undefined parameter", re.I | re.M)
+
+
+def deck_text(header, netlist, modulator):
+    period = "97.65625n"
+    return f"""Snirot agreement, transistor half
+.include {header}
+.include {netlist}
+.include {ROOT}/cells/quantizer.spice
+.include {modulator}
+.param period={period}
+
+vsup vdd 0 {{vdd}}
+vrp vrefp_s 0 {{vrefp}}
+vrn vrefn_s 0 {{vrefn}}
+rrp vrefp_s vrefp 2
+rrn vrefn_s vrefn 2
+
+* -3 dBFS sine, {SINE_CYCLES} cycle in {CYCLES} samples, through 100 ohm per side
+vip vsp 0 sin(0.6 {0.35 * AMPLITUDE_FS:.6f} {10.24e6 * SINE_CYCLES / CYCLES:.6g} 0 0 0)
+vim vsn 0 sin(0.6 {-0.35 * AMPLITUDE_FS:.6f} {10.24e6 * SINE_CYCLES / CYCLES:.6g} 0 0 0)
+rip vsp vinp 100
+rim vsn vinn 100
+
+vck ck0 0 pulse(0 {{vdd}} 0 0.3n 0.3n {{period/2 - 0.3n}} {{period}})
+xck clk ck0 vdd 0 sg13g2_buf_2
+vrs rs0 0 pwl(0 0 40n 0 40.3n {{vdd}})
+xrs rst_n rs0 vdd 0 sg13g2_buf_1
+
+xmod vinp vinn clk rst_n vrefp vrefn therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 dwa_clk vdd 0 modulator
+
+.tran 0.2n {{{CYCLES}*period}}
+.control
+set num_threads=1
+save v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(vsp) v(vsn) v(vdd)
+run
+wrdata codes.txt v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(vsp) v(vsn) v(vdd)
+.endc
+.end
+"""
+
+
+def simulate(folder, header, netlist):
+    modulator = folder / "modulator.spice"
+    modulator.write_text((ROOT / "cells/modulator.spice").read_text().replace("$ROOT", str(ROOT)))
+    deck = folder / "agreement.sp"
+    deck.write_text(deck_text(header, netlist, modulator))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / "agreement.log").write_text(done.stdout + done.stderr)
+    found = ERRORS.findall(done.stdout + done.stderr)
+    if done.returncode or found:
+        raise RuntimeError(f"ngspice failed (exit {done.returncode}): {found[:2]}; see {folder / 'agreement.log'}")
+
+
+def sine_gain(folder):
+    """Fitted output amplitude over the fitted amplitude of the applied input, after the first cycles."""
+    names = codes.THERMOMETER + ["vsp", "vsn", "supply"]
+    columns = codes.read_columns(folder / "codes.txt", names)
+    supply = sum(columns["supply"]) / len(columns["supply"])
+    counts = codes.codes(columns, codes.THERMOMETER, supply, CYCLES)
+    output = codes.levels(counts)
+    applied = [(codes.value_at(columns["time"], columns["vsp"], (cycle + 0.25) * codes.PERIOD)
+                - codes.value_at(columns["time"], columns["vsn"], (cycle + 0.25) * codes.PERIOD)) / codes.FULL_SCALE
+               for cycle in range(CYCLES)]
+    out_amplitude = codes.sine_fit(output, SINE_CYCLES, CYCLES, SKIP)[0]
+    in_amplitude = codes.sine_fit(applied, SINE_CYCLES, CYCLES, SKIP)[0]
+    return out_amplitude / in_amplitude, in_amplitude, counts
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        sys.exit(f"agreement.py: {missing} is not set; run it through signoff")
+    try:
+        simulate(folder, header, netlist)
+        gain, amplitude, counts = sine_gain(folder)
+    except (RuntimeError, ValueError) as error:
+        sys.exit(f"agreement.py: {error}")
+    print(f"input_amplitude_fs = {amplitude:.5f}")
+    print(f"sine_gain = {gain:.5f}")
+    print(f"gain_error_pct = {100 * abs(gain - 1):.4f}")
+    print("codes: " + "".join(str(count) for count in counts))
+
+
+if __name__ == "__main__":
+    main()

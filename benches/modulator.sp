@@ -1,0 +1,41 @@
+Snirot modulator on transistors, DC input, 256 cycles
+.include cells/quantizer.spice
+.include cells/modulator.spice
+
+.param vin=0
+.param period=97.65625n
+
+* supply and references, each through its bench wiring
+vsup vdd 0 {vdd}
+vrp vrefp_s 0 {vrefp}
+vrn vrefn_s 0 {vrefn}
+rrp vrefp_s vrefp 2
+rrn vrefn_s vrefn 2
+
+* input, a fraction vin of full scale, through 100 ohm per side
+vip vsp 0 {0.6 + 0.35*vin}
+vim vsn 0 {0.6 - 0.35*vin}
+rip vsp vinp 100
+rim vsn vinn 100
+
+* clock and reset through kit buffers for real edges
+vck ck0 0 pulse(0 {vdd} 0 0.3n 0.3n {period/2 - 0.3n} {period})
+xck clk ck0 vdd 0 sg13g2_buf_2
+vrs rs0 0 pwl(0 0 40n 0 40.3n {vdd})
+xrs rst_n rs0 vdd 0 sg13g2_buf_1
+
+xmod vinp vinn clk rst_n vrefp vrefn therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 dwa_clk vdd 0 modulator
+
+* power over the last 200 cycles
+.meas tran ivdd avg i(vsup) from={56*period} to={256*period}
+.meas tran ivrefp avg i(vrp) from={56*period} to={256*period}
+.meas tran ivrefn avg i(vrn) from={56*period} to={256*period}
+.meas tran power_mw param='1000*(-ivdd*vdd + abs(ivrefp*vrefp) + abs(ivrefn*vrefn))'
+
+.tran 0.2n {256*period}
+.control
+save v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(vsp) v(vsn) v(vdd) i(vsup) i(vrp) i(vrn)
+run
+wrdata codes.txt v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(vsp) v(vsn) v(vdd)
+.endc

@@ -1,0 +1,48 @@
+* Snirot modulator: bias, clock, two integrators, quantizer and DWA
+.subckt modulator vinp vinn clk rst_n vrefp vrefn therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 dwa_clk vdd vss
+
+xbias ibias1 ibias2 vdd vss bias
+xclock clk phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b dwa_clk vdd vss clock
+
+xint1 vinp vinn x1p x1n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
++ phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b vrefp vrefn vcm ibias1 vdd vss integrator1
+xint2 x1p x1n x2p x2n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
++ phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b vrefp vrefn vcm ibias2 vdd vss integrator2
+
+* latches evaluate on the rising edge of phi1
+xquant x2p x2n therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 phi1 vrefp vrefn vcm vdd vss quantizer
+
+* DWA
+* Through kit buffers in and out, so that the bridges see and give real edges. The 2 ns delay of
+* the cosimulated logic stands in for its gates; the routed timing is the flow's.
+xdwa_in0 dwa_t0 therm0 vdd vss sg13g2_buf_1
+xdwa_in1 dwa_t1 therm1 vdd vss sg13g2_buf_1
+xdwa_in2 dwa_t2 therm2 vdd vss sg13g2_buf_1
+xdwa_in3 dwa_t3 therm3 vdd vss sg13g2_buf_1
+xdwa_in4 dwa_t4 therm4 vdd vss sg13g2_buf_1
+xdwa_in5 dwa_t5 therm5 vdd vss sg13g2_buf_1
+xdwa_in6 dwa_t6 therm6 vdd vss sg13g2_buf_1
+xdwa_in7 dwa_t7 therm7 vdd vss sg13g2_buf_1
+xdwa_clk dwa_c dwa_clk vdd vss sg13g2_buf_1
+xdwa_rst dwa_r rst_n vdd vss sg13g2_buf_1
+adwa_adc [dwa_r dwa_c dwa_t7 dwa_t6 dwa_t5 dwa_t4 dwa_t3 dwa_t2 dwa_t1 dwa_t0]
++ [dwa_dr dwa_dc dwa_d7 dwa_d6 dwa_d5 dwa_d4 dwa_d3 dwa_d2 dwa_d1 dwa_d0] dwa_adc
+* the first node of each list is the top bit of its vector
+adwa [dwa_dr dwa_dc dwa_d7 dwa_d6 dwa_d5 dwa_d4 dwa_d3 dwa_d2 dwa_d1 dwa_d0]
++ [dwa_dp2 dwa_dp1 dwa_dp0 dwa_ds7 dwa_ds6 dwa_ds5 dwa_ds4 dwa_ds3 dwa_ds2 dwa_ds1 dwa_ds0] dwa_logic
+adwa_dac [dwa_ds0 dwa_ds1 dwa_ds2 dwa_ds3 dwa_ds4 dwa_ds5 dwa_ds6 dwa_ds7]
++ [dwa_s0 dwa_s1 dwa_s2 dwa_s3 dwa_s4 dwa_s5 dwa_s6 dwa_s7] dwa_dac
+xdwa_out0 sel0 dwa_s0 vdd vss sg13g2_buf_2
+xdwa_out1 sel1 dwa_s1 vdd vss sg13g2_buf_2
+xdwa_out2 sel2 dwa_s2 vdd vss sg13g2_buf_2
+xdwa_out3 sel3 dwa_s3 vdd vss sg13g2_buf_2
+xdwa_out4 sel4 dwa_s4 vdd vss sg13g2_buf_2
+xdwa_out5 sel5 dwa_s5 vdd vss sg13g2_buf_2
+xdwa_out6 sel6 dwa_s6 vdd vss sg13g2_buf_2
+xdwa_out7 sel7 dwa_s7 vdd vss sg13g2_buf_2
+* the path stays in double quotes, because ngspice lowers the case of the deck outside them
+.model dwa_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model dwa_logic d_cosim simulation="$ROOT/build/dwa/dwa_cosim.so" delay=2n
+.model dwa_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
+.ends

@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by hand calculation and by difference equations of the ideal
+loop. Nothing was simulated in the review itself. Each finding below names the case that broke the plan, what was
+changed, and the run that now covers it. "Planned" marks a cover whose bench or part is not built yet; such parts
+stand on the pending list of sign-off.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A latch pair that compares x2p with x2n is 306 mV off balance at comparator 7, fully steered, so tail
+       mismatch sets the threshold.
+     - blocker
+     - One pair takes x2p against refp, the other refn against x2n, each balanced at its threshold.
+     - latch bench (latches 0, 4 and 7)
+   * - R2
+     - Counting the DAC error against the nominal unit keeps the common unit error, a copy of the signal. Twenty
+       draws at 3 sigma read -55 to -69 dBFS.
+     - blocker
+     - Each unit's error is taken against the mean of its own side, and the element error is the sum of both sides.
+     - planned: model bench and its unit tests
+   * - R3
+     - GBW 60 MHz at 55 degrees reaches 0.05 % only after 43 to 46 ns, past the 40 ns.
+     - blocker
+     - OTA1 is designed for at least 80 MHz and 65 degrees at ss, with a nulling resistor, and each DAC path keeps
+       its switch time constant under 2 ns.
+     - settle bench at every corner
+   * - R4
+     - A gain that drops from 72 to 60 dB over the swing limits SNDR to 79 to 81 dB.
+     - blocker
+     - Gain windows of 72 dB within 0.15 V and 66 dB within 0.2 V per side.
+     - planned: model bench with the measured gain curve
+   * - R5
+     - Latch offsets act as distortion on x2, which carries the signal; 8 mV sigma costs up to 7 dB.
+     - major
+     - Latches are sized for 3 mV sigma. The 40 mV row is unchanged.
+     - latch bench; planned: model bench with each sample's offsets
+   * - R6
+     - The end latches work with one pair near weak inversion at 1.08 V, slow and cold, so a centre-only bench
+       would miss their offset.
+     - major
+     - The latch bench measures latches 0, 4 and 7 and reports the worst.
+     - latch bench, 40 samples at ss
+   * - R7
+     - Two free-running loops decorrelate after one flipped decision, so their x1 can differ by 2 to 4 % with an
+       accurate model.
+     - major
+     - The model's integrator 1 is driven by the same input and the recorded sel sequence; the gain is fitted after
+       the first 8 cycles.
+     - agreement bench (transistor half built; model half planned)
+   * - R8
+     - In hold the feedback factors rise (0.75 to 0.92 and 0.24 to 0.86), and a 55 degree design in phi2 drops to
+       32 to 46 degrees.
+     - major
+     - The stability bench runs both networks, differential and common mode, and reports the worse.
+     - stability bench
+   * - R9
+     - A single NMOS at the 0.6 to 0.75 V CMFB nodes has too little gate drive at ss, and the refresh stalls.
+     - major
+     - Boosted output-side switches, reference side split into a vrefp half and a vrefn half.
+     - stability bench (common-mode loops), startup bench
+   * - R10
+     - A boosted gate that jumps while its plate sits at vrefn sees 1.4 to 1.9 V gate to drain.
+     - major
+     - Boosted gates rise only as fast as their plates follow; every Vgs and Vgd stays within 1.1 times the supply.
+     - settle bench prints the peak Vgs and Vgd of an input switch
+   * - R11
+     - The pointer advanced on the falling edge of phi2 while phi2d still held the DAC switches on.
+     - minor
+     - The pointer clocks on the falling edge of phi2d.
+     - modulator bench at ff; planned: DWA flow hold slack
+   * - R12
+     - Fault reruns of whole-circuit rows pushed sign-off past its CPU budget.
+     - major
+     - Faults aim at short rows, and the whole-circuit deck is timed on its first netlist.
+     - CI run time recorded in the README
+   * - R13
+     - SQNR, current and swing figures were optimistic.
+     - minor
+     - Figures corrected; gain windows widened to 0.2 V (OTA1) and 0.3 V (OTA2).
+     - planned: model bench; power row on the modulator bench
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Coupling of about 2 fF from each reference-switch gate line to the summing node in the drawn integrator 1
+       lowers the DAC gain by about 5 %, which moves the mean code at half scale by nearly 3 % of full scale. Settling,
+       DRC and LVS would all stay clean.
+     - major
+     - The extracted integrator 1 goes back into the whole modulator, held to the dc_code limit at every corner, and
+       its extracted unit capacitors feed the model.
+     - planned with the layout (pending)
+   * - S2
+     - With a 1 ns phi2d delay and a 1 ns gap, phi1 and the DWA clock rise together at ff, and new latch decisions can
+       reach the pointer register before its clock edge.
+     - major
+     - phi1's rising edge is derived from the DWA clock edge in the clock block, so it follows it by a stated
+       minimum at every corner.
+     - clock bench (dwa_margin_ns)
+   * - S3
+     - A 10 us supply ramp pushes enough displacement current into the bias to start it even with a broken start-up
+       device, so a ramp alone does not show start-up.
+     - major
+     - The startup bench adds a run at full, steady supply with the bias held in its zero-current state at the
+       start, and ready_us is the worst of all runs.
+     - startup bench
