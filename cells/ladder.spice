@@ -47,6 +47,11 @@ xc19 t19 vss cap_cmim w=18u l=18u
 xc21 t21 vss cap_cmim w=18u l=18u
 xc23 t23 vss cap_cmim w=18u l=18u
 
+* The end nodes carry small capacitors only because ngspice otherwise stops with 'timestep too small'
+* at t1 at ff.
+xc1  t1  vss cap_cmim w=5u l=5u
+xc31 t31 vss cap_cmim w=5u l=5u
+
 * vcm also feeds the CMFB refresh capacitors of both integrators
 xcm  vcm vss cap_cmim w=26u l=26u
 .ends
