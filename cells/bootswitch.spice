@@ -1,0 +1,35 @@
+* Clock-boosted NMOS sampling switch
+
+.subckt bootswitch a b phi phi_b vdd vss
+
+* main switch
+xsw a gate b vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* boost capacitor, 80 fF against about 10 fF on the gate node, charged to vdd while phi is low
+xcb top bottom cap_cmim w=7.3u l=7.3u
+xcharge top gate vdd top sg13_lv_pmos w=0.5u l=0.13u ng=1
+xbottom bottom phi_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* The capacitor keeps the floating bottom plate from dipping below ground when the top plate
+* first charges the gate, which would overstress xkick.
+xsteady bottom vss cap_cmim w=5.5u l=5.5u
+
+* gate pull-down, cascoded so that no device sees the boosted gate against ground
+xcascode gate vdd mid vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xdown mid phi_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* top plate onto the gate while phi is high
+xpass top hold gate top sg13_lv_pmos w=1u l=0.13u ng=1
+xrelease top gate hold top sg13_lv_pmos w=0.15u l=0.13u ng=1
+xtrack hold gate bottom vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xkick hold phi bottom vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* The edge of phi_b is coupled onto hold. It starts the turn-on before the pull-down of the
+* bottom plate lets go, and it lifts hold at turn-off so that xpass opens before the gate falls.
+xnudge hold phi_b cap_cmim w=1.2u l=1.2u
+
+* The bottom plate follows a through a long, narrow device, so the gate climbs from vdd to
+* v(a) + vdd over about 3 ns and a plate left at vrefn keeps pace through the main switch
+* (gate to plate stays near 0.8 V).
+xfollow a gate bottom vss sg13_lv_nmos w=0.3u l=1u ng=1
+
+.ends bootswitch
