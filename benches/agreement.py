@@ -31,7 +31,9 @@ def deck_text(header, netlist, modulator):
 .include {modulator}
 .param period={period}
 
-vsup vdd 0 {{vdd}}
+* The supply ramps up in 200 ns and the run starts from all nodes at 0 V, because the operating point of the
+* whole circuit does not converge. Start-up is over well before the cycles that are measured.
+vsup vdd 0 pwl(0 0 200n {{vdd}})
 vrp vrefp_s 0 {{vrefp}}
 vrn vrefn_s 0 {{vrefn}}
 rrp vrefp_s vrefp 2
@@ -51,7 +53,8 @@ xrs rst_n rs0 vdd 0 sg13g2_buf_1
 xmod vinp vinn clk rst_n vrefp vrefn therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 dwa_clk vdd 0 modulator
 
-.tran 0.2n {{{CYCLES}*period}}
+.option method=trap reltol=1e-3
+.tran 1n {{{CYCLES}*period}} uic
 .control
 set num_threads=1
 save v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(vsp) v(vsn) v(vdd)
@@ -95,6 +98,10 @@ def main():
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError as missing:
         sys.exit(f"agreement.py: {missing} is not set; run it through signoff")
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner != "tt":
+        sys.exit(f"agreement.py: the model half is not built yet, and at {corner or 'this corner'} the transistor half "
+                 "serves no row (the sine gain is a typical row), so nothing is simulated here")
     try:
         simulate(folder, header, netlist)
         gain, amplitude, counts = sine_gain(folder)

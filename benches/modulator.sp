@@ -6,7 +6,9 @@ Snirot modulator on transistors, DC input, 256 cycles
 .param period=97.65625n
 
 * supply and references, each through its bench wiring
-vsup vdd 0 {vdd}
+* The supply ramps up in 200 ns and the run starts from all nodes at 0 V, because the operating point of the
+* whole circuit does not converge. Start-up is over well before the cycles that are measured.
+vsup vdd 0 pwl(0 0 200n {vdd})
 vrp vrefp_s 0 {vrefp}
 vrn vrefn_s 0 {vrefn}
 rrp vrefp_s vrefp 2
@@ -33,7 +35,10 @@ xmod vinp vinn clk rst_n vrefp vrefn therm0 therm1 therm2 therm3 therm4 therm5 t
 .meas tran ivrefn avg i(vrn) from={56*period} to={256*period}
 .meas tran power_mw param='1000*(-ivdd*vdd + abs(ivrefp*vrefp) + abs(ivrefn*vrefn))'
 
-.tran 0.2n {256*period}
+* A digitizing run: trapezoidal integration and reltol 1e-3 halve its CPU time, and the rows that judge
+* settling and stability run with the sign-off options.
+.option method=trap reltol=1e-3
+.tran 1n {256*period} uic
 .control
 save v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(vsp) v(vsn) v(vdd) i(vsup) i(vrp) i(vrn)
 run

@@ -14,8 +14,9 @@ vmid vcm_src 0 {(vrefp+vrefn)/2}
 rmid vcm_src vcm 4k
 xdecm vcm 0 cap_cmim w=25u l=25u
 
-* bias, drawn from the OTA until the bias block is in place
-ibias ibias 0 10u
+* bias block, with a copy of OTA2's bias diode on its second output
+xbias ibias ibias2 vdd 0 bias
+xbias2load ibias2 ibias2 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
 
 * input at -full scale through the source resistance
 vinp_src inp_src 0 {vrefn}
@@ -67,11 +68,11 @@ xloadgn loadvgn vdd vrefn 0 sg13_lv_nmos w=2u l=0.13u ng=1
 + v(loadp)=0.6 v(loadn)=0.6
 
 .control
-save v(x1p) v(x1n) v(vinn) v(xdut.platen0) v(xdut.xinn0.gate)
+save v(x1p) v(x1n) v(vinn) v(xdut.platen0) v(xdut.gaten)
 tran 20p 560n
 let step = v(x1p) - v(x1n)
-let gate_source = abs(v(xdut.xinn0.gate) - v(vinn))
-let gate_drain = abs(v(xdut.xinn0.gate) - v(xdut.platen0))
+let gate_source = abs(v(xdut.gaten) - v(vinn))
+let gate_drain = abs(v(xdut.gaten) - v(xdut.platen0))
 meas tran start_v find step at=342.7n
 meas tran early_v find step at=382.797n
 meas tran final_v find step at=535n

@@ -9,11 +9,12 @@ rmid vcm_src vcm 4k
 vhigh high 0 {vdd}
 vboost boost 0 {vdd+0.6}
 
-* The switches are held in the state of each network, and each OTA draws its own 10 uA.
+* The switches are held in the state of each network. One bias block feeds both OTAs, one output each.
 * Both CMFBs are held in the phi2 state (sense capacitors only), because a held phi1 leaves the boosted gates without a DC level.
 
+xbias ibias_1 ibias_2 vdd 0 bias
+
 *** Integrator 1, phi2 network: sampling capacitors on the summing nodes, DAC references on
-ibias2 ibias_2 0 10u
 xota2 fwdn_2 fwdp_2 x1p_2 x1n_2 0 high high 0 vcm vrefp vrefn ibias_2 vdd 0 ota1
 xintp_2 sump_2 x1p_2 cap_cmim w=51.6u l=51.6u
 xintn_2 sumn_2 x1n_2 cap_cmim w=51.6u l=51.6u
@@ -36,7 +37,6 @@ cwxn_2 x1n_2 0 30f
 
 *** Integrator 1, hold network (phi1): sampling capacitors off the summing nodes,
 *** integrator 2 sampling x1 onto 0.8 pF per side
-ibias1 ibias_1 0 10u
 xota1 fwdn_1 fwdp_1 x1p_1 x1n_1 0 high high 0 vcm vrefp vrefn ibias_1 vdd 0 ota1
 xintp_1 sump_1 x1p_1 cap_cmim w=51.6u l=51.6u
 xintn_1 sumn_1 x1n_1 cap_cmim w=51.6u l=51.6u

@@ -1,93 +1,126 @@
-Snirot start-up: supply ramp and zero-current bias
+Snirot start-up: bias and common-mode loops after a supply ramp and from a zero-current bias
 .param period=97.65625n
 .param ramp=10u
+.param tend=16u
 
-* Three copies of the analog core, each with its own supply. A ramps the supply over 10 us with every node
-* at 0 V. B starts at full supply with the integrator outputs at the supply. C starts at full supply with the
-* bias held in its zero-current state (PMOS gates at vdd, NMOS gates at 0), so only the start-up device can
-* turn it on: a ramp alone pushes enough displacement current to start even a broken start-up.
+* Three copies of bias, OTA1 and OTA2, each OTA in a switched-capacitor network like its integrator's.
+* A ramps its supply over 10 us with every node at 0 V. B starts at full supply with the OTA outputs at the
+* supply. C starts at full supply with the bias held in its zero-current state (PMOS gates at vdd, NMOS
+* gates at 0), so only the start-up device can turn it on; a ramp alone pushes enough displacement current
+* through the bias to start it even with a broken start-up device. B and C share one supply and clock.
 vra vdda 0 pwl(0 0 {ramp} {vdd})
 vrb vddb 0 {vdd}
-vrc vddc 0 {vdd}
 vrp vrefp_s 0 {vrefp}
 vrn vrefn_s 0 {vrefn}
 rrp vrefp_s vrefp 2
 rrn vrefn_s vrefn 2
-vic vic_s 0 0.6
+xladder vrefp vrefn t9 t11 t13 t15 t17 t19 t21 t23 vcm 0 ladder
+
+* bench clocks through kit buffers, on the supply of their copies
+vck ck0 0 pulse(0 {vdd} 0 0.3n 0.3n {period/2 - 0.3n} {period})
+xcka clka ck0 vdda 0 sg13g2_buf_2
+xckb clkb ck0 vddb 0 sg13g2_buf_2
+xclocka clka phi1a phi1_ba phi1da phi1d_ba phi2a phi2_ba phi2da phi2d_ba dwa_clka vdda 0 clock
+xclockb clkb phi1b phi1_bb phi1db phi1d_bb phi2b phi2_bb phi2db phi2d_bb dwa_clkb vddb 0 clock
 
 * copy A
-vcka ck0a 0 pulse(0 {vdd} 0 0.3n 0.3n {period/2 - 0.3n} {period})
-xcka clka ck0a vdda 0 sg13g2_buf_2
-riap vic_s vinpa 100
-rian vic_s vinna 100
 xbiasa ib1a ib2a vdda 0 bias
-xclocka clka phi1a phi1_ba phi1da phi1d_ba phi2a phi2_ba phi2da phi2d_ba dwa_clka vdda 0 clock
-* mid code: four units selected, tied through kit cells
-xhia ona 0 vdda 0 sg13g2_inv_1
-xloa offa ona vdda 0 sg13g2_inv_1
-xint1a vinpa vinna x1pa x1na ona ona ona ona offa offa offa offa
-+ phi1a phi1_ba phi1da phi1d_ba phi2a phi2_ba phi2da phi2d_ba vrefp vrefn vcma ib1a vdda 0 integrator1
-xint2a x1pa x1na x2pa x2na ona ona ona ona offa offa offa offa
-+ phi1a phi1_ba phi1da phi1d_ba phi2a phi2_ba phi2da phi2d_ba vrefp vrefn vcma ib2a vdda 0 integrator2
-xquanta x2pa x2na t0a t1a t2a t3a t4a t5a t6a t7a phi1a vrefp vrefn vcma vdda 0 quantizer
+* OTA1 with Cint1 (4 pF) and 1 pF of sampling capacitance, summing nodes reset to vrefn in phi1
+xota1a s1na s1pa x1pa x1na phi1a phi1_ba phi2a phi2_ba vcm vrefp vrefn ib1a vdda 0 ota1
+xci1pa s1pa x1pa cap_cmim w=51.6u l=51.6u
+xci1na s1na x1na cap_cmim w=51.6u l=51.6u
+xcs1pa s1pa 0 cap_cmim w=25.8u l=25.8u
+xcs1na s1na 0 cap_cmim w=25.8u l=25.8u
+xr1pa s1pa phi1a vrefn 0 sg13_lv_nmos w=1u l=0.13u
+xr1na s1na phi1a vrefn 0 sg13_lv_nmos w=1u l=0.13u
+* OTA2 with Cint2 (0.4 pF) and 1.2 pF of sampling capacitance
+xota2a s2na s2pa x2pa x2na phi1a phi1_ba phi2a phi2_ba vcm vrefp vrefn ib2a vdda 0 ota2
+xci2pa s2pa x2pa cap_cmim w=16.3u l=16.3u
+xci2na s2na x2na cap_cmim w=16.3u l=16.3u
+xcs2pa s2pa 0 cap_cmim w=28.3u l=28.3u
+xcs2na s2na 0 cap_cmim w=28.3u l=28.3u
+xr2pa s2pa phi1a vrefn 0 sg13_lv_nmos w=1u l=0.13u
+xr2na s2na phi1a vrefn 0 sg13_lv_nmos w=1u l=0.13u
 
 * copy B
-vckb ck0b 0 pulse(0 {vdd} 0 0.3n 0.3n {period/2 - 0.3n} {period})
-xckb clkb ck0b vddb 0 sg13g2_buf_2
-ribp vic_s vinpb 100
-ribn vic_s vinnb 100
 xbiasb ib1b ib2b vddb 0 bias
-xclockb clkb phi1b phi1_bb phi1db phi1d_bb phi2b phi2_bb phi2db phi2d_bb dwa_clkb vddb 0 clock
-* mid code: four units selected, tied through kit cells
-xhib onb 0 vddb 0 sg13g2_inv_1
-xlob offb onb vddb 0 sg13g2_inv_1
-xint1b vinpb vinnb x1pb x1nb onb onb onb onb offb offb offb offb
-+ phi1b phi1_bb phi1db phi1d_bb phi2b phi2_bb phi2db phi2d_bb vrefp vrefn vcmb ib1b vddb 0 integrator1
-xint2b x1pb x1nb x2pb x2nb onb onb onb onb offb offb offb offb
-+ phi1b phi1_bb phi1db phi1d_bb phi2b phi2_bb phi2db phi2d_bb vrefp vrefn vcmb ib2b vddb 0 integrator2
-xquantb x2pb x2nb t0b t1b t2b t3b t4b t5b t6b t7b phi1b vrefp vrefn vcmb vddb 0 quantizer
+* OTA1 with Cint1 (4 pF) and 1 pF of sampling capacitance, summing nodes reset to vrefn in phi1
+xota1b s1nb s1pb x1pb x1nb phi1b phi1_bb phi2b phi2_bb vcm vrefp vrefn ib1b vddb 0 ota1
+xci1pb s1pb x1pb cap_cmim w=51.6u l=51.6u
+xci1nb s1nb x1nb cap_cmim w=51.6u l=51.6u
+xcs1pb s1pb 0 cap_cmim w=25.8u l=25.8u
+xcs1nb s1nb 0 cap_cmim w=25.8u l=25.8u
+xr1pb s1pb phi1b vrefn 0 sg13_lv_nmos w=1u l=0.13u
+xr1nb s1nb phi1b vrefn 0 sg13_lv_nmos w=1u l=0.13u
+* OTA2 with Cint2 (0.4 pF) and 1.2 pF of sampling capacitance
+xota2b s2nb s2pb x2pb x2nb phi1b phi1_bb phi2b phi2_bb vcm vrefp vrefn ib2b vddb 0 ota2
+xci2pb s2pb x2pb cap_cmim w=16.3u l=16.3u
+xci2nb s2nb x2nb cap_cmim w=16.3u l=16.3u
+xcs2pb s2pb 0 cap_cmim w=28.3u l=28.3u
+xcs2nb s2nb 0 cap_cmim w=28.3u l=28.3u
+xr2pb s2pb phi1b vrefn 0 sg13_lv_nmos w=1u l=0.13u
+xr2nb s2nb phi1b vrefn 0 sg13_lv_nmos w=1u l=0.13u
 
 * copy C
-vckc ck0c 0 pulse(0 {vdd} 0 0.3n 0.3n {period/2 - 0.3n} {period})
-xckc clkc ck0c vddc 0 sg13g2_buf_2
-ricp vic_s vinpc 100
-ricn vic_s vinnc 100
-xbiasc ib1c ib2c vddc 0 bias
-xclockc clkc phi1c phi1_bc phi1dc phi1d_bc phi2c phi2_bc phi2dc phi2d_bc dwa_clkc vddc 0 clock
-* mid code: four units selected, tied through kit cells
-xhic onc 0 vddc 0 sg13g2_inv_1
-xloc offc onc vddc 0 sg13g2_inv_1
-xint1c vinpc vinnc x1pc x1nc onc onc onc onc offc offc offc offc
-+ phi1c phi1_bc phi1dc phi1d_bc phi2c phi2_bc phi2dc phi2d_bc vrefp vrefn vcmc ib1c vddc 0 integrator1
-xint2c x1pc x1nc x2pc x2nc onc onc onc onc offc offc offc offc
-+ phi1c phi1_bc phi1dc phi1d_bc phi2c phi2_bc phi2dc phi2d_bc vrefp vrefn vcmc ib2c vddc 0 integrator2
-xquantc x2pc x2nc t0c t1c t2c t3c t4c t5c t6c t7c phi1c vrefp vrefn vcmc vddc 0 quantizer
+xbiasc ib1c ib2c vddb 0 bias
+* OTA1 with Cint1 (4 pF) and 1 pF of sampling capacitance, summing nodes reset to vrefn in phi1
+xota1c s1nc s1pc x1pc x1nc phi1b phi1_bb phi2b phi2_bb vcm vrefp vrefn ib1c vddb 0 ota1
+xci1pc s1pc x1pc cap_cmim w=51.6u l=51.6u
+xci1nc s1nc x1nc cap_cmim w=51.6u l=51.6u
+xcs1pc s1pc 0 cap_cmim w=25.8u l=25.8u
+xcs1nc s1nc 0 cap_cmim w=25.8u l=25.8u
+xr1pc s1pc phi1b vrefn 0 sg13_lv_nmos w=1u l=0.13u
+xr1nc s1nc phi1b vrefn 0 sg13_lv_nmos w=1u l=0.13u
+* OTA2 with Cint2 (0.4 pF) and 1.2 pF of sampling capacitance
+xota2c s2nc s2pc x2pc x2nc phi1b phi1_bb phi2b phi2_bb vcm vrefp vrefn ib2c vddb 0 ota2
+xci2pc s2pc x2pc cap_cmim w=16.3u l=16.3u
+xci2nc s2nc x2nc cap_cmim w=16.3u l=16.3u
+xcs2pc s2pc 0 cap_cmim w=28.3u l=28.3u
+xcs2nc s2nc 0 cap_cmim w=28.3u l=28.3u
+xr2pc s2pc phi1b vrefn 0 sg13_lv_nmos w=1u l=0.13u
+xr2nc s2nc phi1b vrefn 0 sg13_lv_nmos w=1u l=0.13u
 
 .ic v(x1pb)={vdd} v(x1nb)={vdd} v(x2pb)={vdd} v(x2nb)={vdd}
 .ic v(xbiasc.pg)={vdd} v(xbiasc.ng)=0
 
-.tran 1n 20u
+.tran 1n {tend} uic
 .control
-save v(x1pa) v(x1na) v(x2pa) v(x2na) v(x1pb) v(x1nb) v(x2pb) v(x2nb) v(x1pc) v(x1nc) v(x2pc) v(x2nc) v(ib1a) v(ib1c)
+save v(x1pa) v(x1na) v(x2pa) v(x2na) v(x1pb) v(x1nb) v(x2pb) v(x2nb) v(x1pc) v(x1nc) v(x2pc) v(x2nc) v(ib1a) v(ib1b) v(ib1c) v(vddb)
 run
 
-* distance of each output common mode from 0.6 V; settled is within 20 mV for good
-let e1a = abs((v(x1pa) + v(x1na))/2 - 0.6)
-let e2a = abs((v(x2pa) + v(x2na))/2 - 0.6)
-let e1b = abs((v(x1pb) + v(x1nb))/2 - 0.6)
-let e2b = abs((v(x2pb) + v(x2nb))/2 - 0.6)
-let e1c = abs((v(x1pc) + v(x1nc))/2 - 0.6)
-let e2c = abs((v(x2pc) + v(x2nc))/2 - 0.6)
-meas tran s1a when e1a=0.02 fall=LAST
-meas tran s2a when e2a=0.02 fall=LAST
-meas tran s1b when e1b=0.02 fall=LAST
-meas tran s2b when e2b=0.02 fall=LAST
-meas tran s1c when e1c=0.02 fall=LAST
-meas tran s2c when e2c=0.02 fall=LAST
-meas tran bias_a_v find v(ib1a) at=19.9u
-meas tran bias_c_v find v(ib1c) at=19.9u
+* Each output common mode is settled once it stays within 10 mV of its value at the end of the run.
+let c1a = (v(x1pa) + v(x1na))/2
+let c2a = (v(x2pa) + v(x2na))/2
+let c1b = (v(x1pb) + v(x1nb))/2
+let c2b = (v(x2pb) + v(x2nb))/2
+let c1c = (v(x1pc) + v(x1nc))/2
+let c2c = (v(x2pc) + v(x2nc))/2
+meas tran cm1_a find c1a at=15.9u
+meas tran cm2_a find c2a at=15.9u
+meas tran cm1_b find c1b at=15.9u
+meas tran cm2_b find c2b at=15.9u
+meas tran cm1_c find c1c at=15.9u
+meas tran cm2_c find c2c at=15.9u
+let e1a = abs(c1a - cm1_a)
+let e2a = abs(c2a - cm2_a)
+let e1b = abs(c1b - cm1_b)
+let e2b = abs(c2b - cm2_b)
+let e1c = abs(c1c - cm1_c)
+let e2c = abs(c2c - cm2_c)
+meas tran s1a when e1a=0.01 fall=LAST
+meas tran s2a when e2a=0.01 fall=LAST
+meas tran s1b when e1b=0.01 fall=LAST
+meas tran s2b when e2b=0.01 fall=LAST
+meas tran s1c when e1c=0.01 fall=LAST
+meas tran s2c when e2c=0.01 fall=LAST
 
-* run A counts from the end of the ramp, B and C from the start
+* bias conducting at the end: the OTA's mirror gate sits well below its supply
+meas tran bias_a_v find v(ib1a) at=15.9u
+meas tran bias_b_v find v(ib1b) at=15.9u
+meas tran bias_c_v find v(ib1c) at=15.9u
+meas tran supply_v find v(vddb) at=15.9u
+
+* A counts from the end of its ramp, B and C from the start
 let ready_a = (s1a - 10u) * 1e6
 if s2a > s1a
   let ready_a = (s2a - 10u) * 1e6
@@ -110,5 +143,27 @@ end
 echo "ready_a_us = $&ready_a"
 echo "ready_b_us = $&ready_b"
 echo "ready_c_us = $&ready_c"
-echo "ready_us = $&worst"
+
+* A copy whose bias is off or whose outputs settled far from 0.6 V never became ready, however early its
+* outputs stopped moving.
+let stuck = 0
+if bias_a_v > supply_v - 0.15
+  let stuck = 1
+end
+if bias_b_v > supply_v - 0.15
+  let stuck = 1
+end
+if bias_c_v > supply_v - 0.15
+  let stuck = 1
+end
+foreach final $&cm1_a $&cm2_a $&cm1_b $&cm2_b $&cm1_c $&cm2_c
+  if abs($final - 0.6) > 0.1
+    let stuck = 1
+  end
+end
+if stuck > 0
+  echo "ready_us = never"
+else
+  echo "ready_us = $&worst"
+end
 .endc

@@ -82,123 +82,124 @@ xintn29 sumn x1n cap_cmim w=9.08u l=9.08u
 xintn30 sumn x1n cap_cmim w=9.08u l=9.08u
 xintn31 sumn x1n cap_cmim w=9.08u l=9.08u
 
+* input switch gates, one boost generator per side for its eight switches
+xbootp vinp gatep phi1d phi1d_b vdd vss bootgate switches=8
+xbootn vinn gaten phi1d phi1d_b vdd vss bootgate switches=8
+
+* unit drivers
+* The gate of each reference switch is the complement of the opposite side's, because a unit
+* takes vrefp on one side when it takes vrefn on the other. One NAND and one NOR on
+* sel make two gates, and an inverter on each gives the other two.
+
 * unit 0
-xselb0 selb0 sel0 vdd vss sg13g2_inv_1
 xcapp0 topp platep0 cap_cmim w=9.08u l=9.08u
-xinp0 vinp platep0 phi1d phi1d_b vdd vss bootswitch
+xinp0 vinp gatep platep0 vss sg13_lv_nmos w=2u l=0.13u ng=1
 xgupp0 gupp0 sel0 phi2d vdd vss sg13g2_nand2_1
-xgdnp0 gdnp0 sel0 phi2d_b vdd vss sg13g2_nor2_1
+xgdnn0 gdnn0 gupp0 vdd vss sg13g2_inv_1
 xupp0 platep0 gupp0 vrefp vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xdnp0 platep0 gdnp0 vrefn vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 xcapn0 topn platen0 cap_cmim w=9.08u l=9.08u
-xinn0 vinn platen0 phi1d phi1d_b vdd vss bootswitch
-xgupn0 gupn0 selb0 phi2d vdd vss sg13g2_nand2_1
-xgdnn0 gdnn0 selb0 phi2d_b vdd vss sg13g2_nor2_1
+xinn0 vinn gaten platen0 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xgdnp0 gdnp0 sel0 phi2d_b vdd vss sg13g2_nor2_1
+xgupn0 gupn0 gdnp0 vdd vss sg13g2_inv_1
 xupn0 platen0 gupn0 vrefp vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xdnn0 platen0 gdnn0 vrefn vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 
 * unit 1
-xselb1 selb1 sel1 vdd vss sg13g2_inv_1
 xcapp1 topp platep1 cap_cmim w=9.08u l=9.08u
-xinp1 vinp platep1 phi1d phi1d_b vdd vss bootswitch
+xinp1 vinp gatep platep1 vss sg13_lv_nmos w=2u l=0.13u ng=1
 xgupp1 gupp1 sel1 phi2d vdd vss sg13g2_nand2_1
-xgdnp1 gdnp1 sel1 phi2d_b vdd vss sg13g2_nor2_1
+xgdnn1 gdnn1 gupp1 vdd vss sg13g2_inv_1
 xupp1 platep1 gupp1 vrefp vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xdnp1 platep1 gdnp1 vrefn vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 xcapn1 topn platen1 cap_cmim w=9.08u l=9.08u
-xinn1 vinn platen1 phi1d phi1d_b vdd vss bootswitch
-xgupn1 gupn1 selb1 phi2d vdd vss sg13g2_nand2_1
-xgdnn1 gdnn1 selb1 phi2d_b vdd vss sg13g2_nor2_1
+xinn1 vinn gaten platen1 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xgdnp1 gdnp1 sel1 phi2d_b vdd vss sg13g2_nor2_1
+xgupn1 gupn1 gdnp1 vdd vss sg13g2_inv_1
 xupn1 platen1 gupn1 vrefp vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xdnn1 platen1 gdnn1 vrefn vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 
 * unit 2
-xselb2 selb2 sel2 vdd vss sg13g2_inv_1
 xcapp2 topp platep2 cap_cmim w=9.08u l=9.08u
-xinp2 vinp platep2 phi1d phi1d_b vdd vss bootswitch
+xinp2 vinp gatep platep2 vss sg13_lv_nmos w=2u l=0.13u ng=1
 xgupp2 gupp2 sel2 phi2d vdd vss sg13g2_nand2_1
-xgdnp2 gdnp2 sel2 phi2d_b vdd vss sg13g2_nor2_1
+xgdnn2 gdnn2 gupp2 vdd vss sg13g2_inv_1
 xupp2 platep2 gupp2 vrefp vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xdnp2 platep2 gdnp2 vrefn vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 xcapn2 topn platen2 cap_cmim w=9.08u l=9.08u
-xinn2 vinn platen2 phi1d phi1d_b vdd vss bootswitch
-xgupn2 gupn2 selb2 phi2d vdd vss sg13g2_nand2_1
-xgdnn2 gdnn2 selb2 phi2d_b vdd vss sg13g2_nor2_1
+xinn2 vinn gaten platen2 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xgdnp2 gdnp2 sel2 phi2d_b vdd vss sg13g2_nor2_1
+xgupn2 gupn2 gdnp2 vdd vss sg13g2_inv_1
 xupn2 platen2 gupn2 vrefp vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xdnn2 platen2 gdnn2 vrefn vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 
 * unit 3
-xselb3 selb3 sel3 vdd vss sg13g2_inv_1
 xcapp3 topp platep3 cap_cmim w=9.08u l=9.08u
-xinp3 vinp platep3 phi1d phi1d_b vdd vss bootswitch
+xinp3 vinp gatep platep3 vss sg13_lv_nmos w=2u l=0.13u ng=1
 xgupp3 gupp3 sel3 phi2d vdd vss sg13g2_nand2_1
-xgdnp3 gdnp3 sel3 phi2d_b vdd vss sg13g2_nor2_1
+xgdnn3 gdnn3 gupp3 vdd vss sg13g2_inv_1
 xupp3 platep3 gupp3 vrefp vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xdnp3 platep3 gdnp3 vrefn vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 xcapn3 topn platen3 cap_cmim w=9.08u l=9.08u
-xinn3 vinn platen3 phi1d phi1d_b vdd vss bootswitch
-xgupn3 gupn3 selb3 phi2d vdd vss sg13g2_nand2_1
-xgdnn3 gdnn3 selb3 phi2d_b vdd vss sg13g2_nor2_1
+xinn3 vinn gaten platen3 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xgdnp3 gdnp3 sel3 phi2d_b vdd vss sg13g2_nor2_1
+xgupn3 gupn3 gdnp3 vdd vss sg13g2_inv_1
 xupn3 platen3 gupn3 vrefp vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xdnn3 platen3 gdnn3 vrefn vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 
 * unit 4
-xselb4 selb4 sel4 vdd vss sg13g2_inv_1
 xcapp4 topp platep4 cap_cmim w=9.08u l=9.08u
-xinp4 vinp platep4 phi1d phi1d_b vdd vss bootswitch
+xinp4 vinp gatep platep4 vss sg13_lv_nmos w=2u l=0.13u ng=1
 xgupp4 gupp4 sel4 phi2d vdd vss sg13g2_nand2_1
-xgdnp4 gdnp4 sel4 phi2d_b vdd vss sg13g2_nor2_1
+xgdnn4 gdnn4 gupp4 vdd vss sg13g2_inv_1
 xupp4 platep4 gupp4 vrefp vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xdnp4 platep4 gdnp4 vrefn vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 xcapn4 topn platen4 cap_cmim w=9.08u l=9.08u
-xinn4 vinn platen4 phi1d phi1d_b vdd vss bootswitch
-xgupn4 gupn4 selb4 phi2d vdd vss sg13g2_nand2_1
-xgdnn4 gdnn4 selb4 phi2d_b vdd vss sg13g2_nor2_1
+xinn4 vinn gaten platen4 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xgdnp4 gdnp4 sel4 phi2d_b vdd vss sg13g2_nor2_1
+xgupn4 gupn4 gdnp4 vdd vss sg13g2_inv_1
 xupn4 platen4 gupn4 vrefp vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xdnn4 platen4 gdnn4 vrefn vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 
 * unit 5
-xselb5 selb5 sel5 vdd vss sg13g2_inv_1
 xcapp5 topp platep5 cap_cmim w=9.08u l=9.08u
-xinp5 vinp platep5 phi1d phi1d_b vdd vss bootswitch
+xinp5 vinp gatep platep5 vss sg13_lv_nmos w=2u l=0.13u ng=1
 xgupp5 gupp5 sel5 phi2d vdd vss sg13g2_nand2_1
-xgdnp5 gdnp5 sel5 phi2d_b vdd vss sg13g2_nor2_1
+xgdnn5 gdnn5 gupp5 vdd vss sg13g2_inv_1
 xupp5 platep5 gupp5 vrefp vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xdnp5 platep5 gdnp5 vrefn vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 xcapn5 topn platen5 cap_cmim w=9.08u l=9.08u
-xinn5 vinn platen5 phi1d phi1d_b vdd vss bootswitch
-xgupn5 gupn5 selb5 phi2d vdd vss sg13g2_nand2_1
-xgdnn5 gdnn5 selb5 phi2d_b vdd vss sg13g2_nor2_1
+xinn5 vinn gaten platen5 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xgdnp5 gdnp5 sel5 phi2d_b vdd vss sg13g2_nor2_1
+xgupn5 gupn5 gdnp5 vdd vss sg13g2_inv_1
 xupn5 platen5 gupn5 vrefp vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xdnn5 platen5 gdnn5 vrefn vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 
 * unit 6
-xselb6 selb6 sel6 vdd vss sg13g2_inv_1
 xcapp6 topp platep6 cap_cmim w=9.08u l=9.08u
-xinp6 vinp platep6 phi1d phi1d_b vdd vss bootswitch
+xinp6 vinp gatep platep6 vss sg13_lv_nmos w=2u l=0.13u ng=1
 xgupp6 gupp6 sel6 phi2d vdd vss sg13g2_nand2_1
-xgdnp6 gdnp6 sel6 phi2d_b vdd vss sg13g2_nor2_1
+xgdnn6 gdnn6 gupp6 vdd vss sg13g2_inv_1
 xupp6 platep6 gupp6 vrefp vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xdnp6 platep6 gdnp6 vrefn vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 xcapn6 topn platen6 cap_cmim w=9.08u l=9.08u
-xinn6 vinn platen6 phi1d phi1d_b vdd vss bootswitch
-xgupn6 gupn6 selb6 phi2d vdd vss sg13g2_nand2_1
-xgdnn6 gdnn6 selb6 phi2d_b vdd vss sg13g2_nor2_1
+xinn6 vinn gaten platen6 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xgdnp6 gdnp6 sel6 phi2d_b vdd vss sg13g2_nor2_1
+xgupn6 gupn6 gdnp6 vdd vss sg13g2_inv_1
 xupn6 platen6 gupn6 vrefp vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xdnn6 platen6 gdnn6 vrefn vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 
 * unit 7
-xselb7 selb7 sel7 vdd vss sg13g2_inv_1
 xcapp7 topp platep7 cap_cmim w=9.08u l=9.08u
-xinp7 vinp platep7 phi1d phi1d_b vdd vss bootswitch
+xinp7 vinp gatep platep7 vss sg13_lv_nmos w=2u l=0.13u ng=1
 xgupp7 gupp7 sel7 phi2d vdd vss sg13g2_nand2_1
-xgdnp7 gdnp7 sel7 phi2d_b vdd vss sg13g2_nor2_1
+xgdnn7 gdnn7 gupp7 vdd vss sg13g2_inv_1
 xupp7 platep7 gupp7 vrefp vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xdnp7 platep7 gdnp7 vrefn vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 xcapn7 topn platen7 cap_cmim w=9.08u l=9.08u
-xinn7 vinn platen7 phi1d phi1d_b vdd vss bootswitch
-xgupn7 gupn7 selb7 phi2d vdd vss sg13g2_nand2_1
-xgdnn7 gdnn7 selb7 phi2d_b vdd vss sg13g2_nor2_1
+xinn7 vinn gaten platen7 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xgdnp7 gdnp7 sel7 phi2d_b vdd vss sg13g2_nor2_1
+xgupn7 gupn7 gdnp7 vdd vss sg13g2_inv_1
 xupn7 platen7 gupn7 vrefp vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xdnn7 platen7 gdnn7 vrefn vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 

@@ -14,19 +14,10 @@ xint2 x1p x1n x2p x2n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 xquant x2p x2n therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 phi1 vrefp vrefn vcm vdd vss quantizer
 
 * DWA
-* Through kit buffers in and out, so that the bridges see and give real edges. The 2 ns delay of
-* the cosimulated logic stands in for its gates; the routed timing is the flow's.
-xdwa_in0 dwa_t0 therm0 vdd vss sg13g2_buf_1
-xdwa_in1 dwa_t1 therm1 vdd vss sg13g2_buf_1
-xdwa_in2 dwa_t2 therm2 vdd vss sg13g2_buf_1
-xdwa_in3 dwa_t3 therm3 vdd vss sg13g2_buf_1
-xdwa_in4 dwa_t4 therm4 vdd vss sg13g2_buf_1
-xdwa_in5 dwa_t5 therm5 vdd vss sg13g2_buf_1
-xdwa_in6 dwa_t6 therm6 vdd vss sg13g2_buf_1
-xdwa_in7 dwa_t7 therm7 vdd vss sg13g2_buf_1
-xdwa_clk dwa_c dwa_clk vdd vss sg13g2_buf_1
-xdwa_rst dwa_r rst_n vdd vss sg13g2_buf_1
-adwa_adc [dwa_r dwa_c dwa_t7 dwa_t6 dwa_t5 dwa_t4 dwa_t3 dwa_t2 dwa_t1 dwa_t0]
+* The bridges read the latch and clock outputs directly, and give sel through kit buffers, so that the
+* DAC drivers see real edges. The 2 ns delay of the cosimulated logic stands in for its gates; the
+* routed timing is the flow's.
+adwa_adc [rst_n dwa_clk therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0]
 + [dwa_dr dwa_dc dwa_d7 dwa_d6 dwa_d5 dwa_d4 dwa_d3 dwa_d2 dwa_d1 dwa_d0] dwa_adc
 * the first node of each list is the top bit of its vector
 adwa [dwa_dr dwa_dc dwa_d7 dwa_d6 dwa_d5 dwa_d4 dwa_d3 dwa_d2 dwa_d1 dwa_d0]

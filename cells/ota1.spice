@@ -32,13 +32,14 @@ xcascn outn vcasn casn vss sg13_lv_nmos w=12u l=0.5u ng=2
 xsrcp outp ibias vdd vdd sg13_lv_pmos w=64u l=2u ng=8
 xsrcn outn ibias vdd vdd sg13_lv_pmos w=64u l=2u ng=8
 
-* Miller compensation, 0.49 pF with about 4.2 kOhm
+* Miller compensation, 0.36 pF with about 4.2 kOhm
 * Rz is well above 1/gm2 (1 kOhm), so its left-half-plane zero offsets the output pole
-* in both the phi2 and the hold network.
+* in both the phi2 and the hold network. Cc is kept small because the DAC step first drives
+* the outputs the wrong way and the recovery slews Cc from the bias block's 6.3 uA at ss.
 xrzp firstp zerop vss rppd w=1u l=16u
 xrzn firstn zeron vss rppd w=1u l=16u
-xccp zerop outp cap_cmim w=18u l=18u
-xccn zeron outn cap_cmim w=18u l=18u
+xccp zerop outp cap_cmim w=15.5u l=15.5u
+xccn zeron outn cap_cmim w=15.5u l=15.5u
 
 * CMFB amplifier
 * The sense node sits at vrefn, so its refresh switches are plain NMOS. The extra inversion is
@@ -71,11 +72,13 @@ xchlp lop phi2 vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xchln lon phi2 vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrefcommon common phi2 vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* sense: plates joined onto the outputs in phi1
-xjhp outp hip phi1 phi1_b vdd vss bootswitch
-xjlp outp lop phi1 phi1_b vdd vss bootswitch
-xjhn outn hin phi1 phi1_b vdd vss bootswitch
-xjln outn lon phi1 phi1_b vdd vss bootswitch
+* sense: plates joined onto the outputs in phi1, one boost generator per output
+xboostp outp gatep phi1 phi1_b vdd vss bootgate switches=2
+xboostn outn gaten phi1 phi1_b vdd vss bootgate switches=2
+xjhp outp gatep hip vss sg13_lv_nmos w=2u l=0.13u ng=1
+xjlp outp gatep lop vss sg13_lv_nmos w=2u l=0.13u ng=1
+xjhn outn gaten hin vss sg13_lv_nmos w=2u l=0.13u ng=1
+xjln outn gaten lon vss sg13_lv_nmos w=2u l=0.13u ng=1
 xjoin common phi1 cmfb vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 .ends ota1

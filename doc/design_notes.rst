@@ -1,0 +1,140 @@
+Design notes
+============
+
+Each failure met while building Snirot, with its cause and the fix that is now in the design.
+
+Bias
+----
+
+Start-up detector left half on at ss
+   At ss, -20 C the detector node of the bias start-up sat at 0.35 V once the core conducted, because the
+   detector NMOS was too weak against the pull-up. The start-up device was then partly on and moved the bias.
+   The detector NMOS was widened to 4/0.5 um and the pull-up lengthened to 20 um, which brings the node to
+   within 6 mV of ground at every sign-off corner.
+
+Integrator 1
+------------
+
+Boosted switch never turned on at ss
+   The kick device charged the floating bottom plate against the release PMOS, so the pass-gate driver stayed
+   high. A minimum-size release PMOS and a small capacitor that couples the phi_b edge onto the driver node fixed it.
+
+Bottom plate of the booster stuck at 0.69 V
+   A bottom-plate pull-down gated by the driver node stayed on while that node tracked the input, and loaded the
+   input. It was removed.
+
+Kick device overstressed at turn-on
+   The floating bottom plate dipped below ground while the top plate charged the gate, which put 1.23 to 1.30 V
+   across the kick device at ss. A 45 fF capacitor from the bottom plate to ground holds it.
+
+CMFB was positive feedback
+   The sense capacitors drove the first-stage load gates directly, and two stages give no common-mode inversion.
+   The sense node now feeds a small PMOS pair that compares it with vrefn, and a cascoded 4:1 mirror drives the
+   loads. Because the sense node sits at vrefn, its refresh switches are plain NMOS.
+
+CMFB balanced 120 mV off
+   The mirror's diode and load ran at different drain voltages and the weak pair starved its tail. A cascoded
+   diode branch and a 2/1 um pair fixed it.
+
+Gain of 67 dB at ss
+   NMOS output conductance dominated. Cascoded first-stage loads, 2 um PMOS current sources and a 0.5 um cascode
+   bring it to 77 dB.
+
+Operating point of the AC benches did not converge
+   The DC feedback of the bench also carried the common mode and closed a positive loop through the input-pair
+   tail at ss. The bench's DC feedback is differential only.
+
+False gate-to-plate peak of 1.24 to 1.6 V in the settle bench
+   uic left the refresh capacitors and top plates floating at the start. The bench now starts from reset initial
+   conditions without uic.
+
+Phase margin of 57 degrees in hold at ff
+   With a 2 kohm nulling resistor the hold network was short of margin. About 4.2 kohm gives 71 degrees at ff and
+   87 MHz at ss, at the cost of a settling error that rose from 0.001 % to 0.028 % at ss.
+
+Whole-circuit run time
+   The first whole modulator held about 1100 PSP transistors and took about 19 s of CPU for each clock cycle, of
+   which 87 % went into evaluating devices. Integrator 1's sixteen boosted input switches became one booster per
+   side (bootgate, scaled by the number of switches it drives) on eight plain NMOS switches, its CMFB got one
+   booster per output, and the unit drivers lost one gate each, which took integrator 1 from 409 to 217 MOS.
+   The digitizing decks also use trapezoidal integration and reltol 1e-3, which halved the time points.
+
+Settling of 0.73 % at ss on the real bias
+   The constant-gm bias gives 6.3 uA at ss, so OTA1 ran at 63 % of its design current. The DAC step first drives
+   the outputs about 0.59 V the wrong way, the first stage saturates, and the slow slew back through Cc ended in a
+   26 % overshoot. Raising the mirror ratios would have cost about 270 uA at tt, over the 240 uA budget. Cutting Cc
+   from 0.49 to 0.36 pF gives 0.029 % at ss with no extra current, and the phase margin stays at 69 to 75 degrees.
+
+Whole-circuit operating point did not converge
+   Gmin and source stepping both failed on the whole modulator. The modulator decks ramp the supply in 200 ns and
+   start from all nodes at 0 V (uic), which is also a power-on run.
+
+Open points of integrator 1
+   The output common mode sits 20 to 55 mV above 0.6 V at ss, from the CMFB amplifier's offset and the refresh
+   charge. The summing-node common mode has no DC path and is held only by the refresh of the sampling capacitors
+   each cycle. On the real bias the GBW is 68 MHz at ss, below the 80 MHz design target, while settling still
+   meets its row. The DC gain at ff is 61.6 dB, because the bias gives 14.9 uA there, and the gain window
+   target of 72 dB at 0.15 V per side is missed at ff, which the model will have to carry.
+   The vcm port of OTA1 is not used inside it.
+
+Quantizer
+---------
+
+Latch hysteresis of 14 mV
+   The set-reset NAND gates loaded the two StrongARM outputs differently depending on the stored state. Each
+   output now drives an inverter ahead of a NOR set-reset latch, so both nodes see the same load every cycle.
+
+Offset of 17 mV on the end latches
+   With switch-sized tails each source node followed its own pair's common mode (0.45 V against 0.75 V), so the two
+   pairs kicked unequally. Long, narrow tails (0.3/2 um) limit the current and make the swing nearly independent of
+   common mode, which brings the systematic offset to about 2 mV with a decision time of 4.3 ns at ss.
+
+Time step too small at the end of the ladder
+   Three of 40 mismatch runs at ff stopped at the first ladder tap. Small MIM capacitors on taps 1 and 31 fixed it.
+
+Kickback across the shared x2 (open)
+   With all eight latches on one x2, the latches far from their threshold decide first and their input devices kick
+   x2 while an end latch is still deciding. At tt the threshold of latch 7 moved by about 30 mV with 1 kohm and
+   0.5 pF at x2, and the other way with 200 ohm and 2 pF. The loop shapes such threshold errors, but they are
+   distortion on x2 (see the review's R5), so the quantizer needs isolation or a small preamplifier before the
+   model's SNDR can be trusted.
+
+Random offset above its design target (open)
+   Offset sigma is about 3.6 mV on latch 4 and 4.5 to 5 mV on the end latches, against the 3 mV design target.
+   Doubling the input devices gave only 2.9 and 3.5 to 4 mV, so the regenerative pair contributes too. The 40 mV
+   row is met with a wide margin.
+
+Clock
+-----
+
+DWA clock ahead of phi2d
+   dwa_clk was buffered in parallel from an internal node and rose 0.15 ns before the heavily loaded phi2d fell.
+   It is now an inverter on the phi2d output, and phi2's gate waits for the phi1d output, so no edge runs in
+   parallel. phi1's gate takes dwa_clk itself, which gives the DWA margin.
+
+Gap of 0.69 ns at ff
+   One delay cell was too short. Two delay cells in series make the delayed phases, and one more in each gate's
+   feedback path sets the gap.
+
+Clock current above its budget (open)
+   The estimated phase loads (7.55 pF in all) need about 93 uA at 1.2 V, against the plan's 50 uA for clock and
+   drivers. The power row has room for it.
+
+DWA logic and its library
+-------------------------
+
+Library named ".so"
+   vlnggen takes the library's name from the first source that ends in .v, so with only .sv sources it wrote a
+   hidden ".so". The build links rtl/dwa_cosim.sv as dwa_cosim.v in the build folder and passes it first.
+
+Lower-cased library path
+   ngspice lowers the case of a deck outside quotes, so an unquoted d_cosim path in a folder with capitals was
+   not found. The path is kept in double quotes.
+
+Unknown values read as data
+   The testbench read vectors with %h, which accepts z, so a garbled vector file showed only as mismatches. The
+   bench now stops on any x or z in a vector or a short line, and its runner checks the vector count.
+
+Older Icarus
+   Icarus 12 has no break statement and rejects a constant seed in $urandom. The vector loop is a while on the
+   $fscanf result, and the random stream uses $random with a seed variable.
