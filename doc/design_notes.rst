@@ -77,6 +77,41 @@ Open points of integrator 1
    target of 72 dB at 0.15 V per side is missed at ff, which the model will have to carry.
    The vcm port of OTA1 is not used inside it.
 
+Integrator 2
+------------
+
+CMFB of the wrong sign
+   With a PMOS input pair and an NMOS second-stage driver, a CMFB into the first-stage NMOS load gates makes the
+   common-mode loop positive. OTA2's CMFB drives the second-stage PMOS sources.
+
+Positive loop through the input common mode
+   With a high-impedance first-stage common mode, the tail's output conductance gave an input-to-output
+   common-mode gain of +8.5, which closed a positive loop of gain 4 to 7 through Cint. The first-stage loads act as
+   diodes for the common mode only, through two long triode sense devices, which gives 64 to 77 degrees of
+   common-mode margin.
+
+Stability bench without an operating point
+   The switched nodes of the integrator float in DC, and at ss the hold network hung in gmin stepping. The bench
+   holds them with 1 GH inductors at the levels that switching sets, and holds each closed boost capacitor charged
+   with a source.
+
+One booster drawing charge from one side
+   Joining the Cx2 bottom plates through one boosted switch drew 30 to 40 fC from one plate every cycle, a
+   differential error. Two boosted switches meet in a common node, so the charge is equal on both plates.
+
+Output common mode 16 to 34 mV off
+   The drivers were sized by gm/ID alone, so the CMFB had to shift the source gates. The driver width was set so
+   that it takes its 30 uA at the first stage's level, which leaves -9 to +14 mV.
+
+Latch load underestimated
+   A deciding StrongARM input is 64 to 75 fF, not 30 fF, which puts about 0.6 pF on each output in hold and took
+   the hold margin to 54 degrees. A nulling resistor of about 18 kohm restores 60 to 63 degrees.
+
+Integrator 2 steps about 1.2 % small (open)
+   OTA2's gain of 50.5 to 53.6 dB makes each step 1.1 to 1.3 % small and adds a leak of about 0.9 % a cycle.
+   The plan's gain target of 46 dB is met and integrator 1 shapes these errors, but a cascoded second stage
+   like OTA1's would bring them under 1 %.
+
 Quantizer
 ---------
 
