@@ -24,7 +24,7 @@ pytest:
 signoff:
 	signoff run $(CONFIG)
 
-test: build pytest signoff
+test: build tables dwa-cosim-check pytest signoff
 
 # the whole modulator at typical, with its codes and power
 modulator: build
