@@ -83,87 +83,12 @@ xr2nc s2nc phi1b vrefn 0 sg13_lv_nmos w=1u l=0.13u
 .ic v(x1pb)={vdd} v(x1nb)={vdd} v(x2pb)={vdd} v(x2nb)={vdd}
 .ic v(xbiasc.pg)={vdd} v(xbiasc.ng)=0
 
+* Settling to 10 mV needs no more than reltol 1e-3, and trapezoidal integration halves the time points.
+.option method=trap reltol=1e-3
 .tran 1n {tend} uic
 .control
-save v(x1pa) v(x1na) v(x2pa) v(x2na) v(x1pb) v(x1nb) v(x2pb) v(x2nb) v(x1pc) v(x1nc) v(x2pc) v(x2nc) v(ib1a) v(ib1b) v(ib1c) v(vddb)
+save v(x1pa) v(x1na) v(x2pa) v(x2na) v(ib1a) v(x1pb) v(x1nb) v(x2pb) v(x2nb) v(ib1b) v(x1pc) v(x1nc) v(x2pc) v(x2nc) v(ib1c) v(vddb)
 run
-
-* Each output common mode is settled once it stays within 10 mV of its value at the end of the run.
-let c1a = (v(x1pa) + v(x1na))/2
-let c2a = (v(x2pa) + v(x2na))/2
-let c1b = (v(x1pb) + v(x1nb))/2
-let c2b = (v(x2pb) + v(x2nb))/2
-let c1c = (v(x1pc) + v(x1nc))/2
-let c2c = (v(x2pc) + v(x2nc))/2
-meas tran cm1_a find c1a at=15.9u
-meas tran cm2_a find c2a at=15.9u
-meas tran cm1_b find c1b at=15.9u
-meas tran cm2_b find c2b at=15.9u
-meas tran cm1_c find c1c at=15.9u
-meas tran cm2_c find c2c at=15.9u
-let e1a = abs(c1a - cm1_a)
-let e2a = abs(c2a - cm2_a)
-let e1b = abs(c1b - cm1_b)
-let e2b = abs(c2b - cm2_b)
-let e1c = abs(c1c - cm1_c)
-let e2c = abs(c2c - cm2_c)
-meas tran s1a when e1a=0.01 fall=LAST
-meas tran s2a when e2a=0.01 fall=LAST
-meas tran s1b when e1b=0.01 fall=LAST
-meas tran s2b when e2b=0.01 fall=LAST
-meas tran s1c when e1c=0.01 fall=LAST
-meas tran s2c when e2c=0.01 fall=LAST
-
-* bias conducting at the end: the OTA's mirror gate sits well below its supply
-meas tran bias_a_v find v(ib1a) at=15.9u
-meas tran bias_b_v find v(ib1b) at=15.9u
-meas tran bias_c_v find v(ib1c) at=15.9u
-meas tran supply_v find v(vddb) at=15.9u
-
-* A counts from the end of its ramp, B and C from the start
-let ready_a = (s1a - 10u) * 1e6
-if s2a > s1a
-  let ready_a = (s2a - 10u) * 1e6
-end
-let ready_b = s1b * 1e6
-if s2b > s1b
-  let ready_b = s2b * 1e6
-end
-let ready_c = s1c * 1e6
-if s2c > s1c
-  let ready_c = s2c * 1e6
-end
-let worst = ready_a
-if ready_b > worst
-  let worst = ready_b
-end
-if ready_c > worst
-  let worst = ready_c
-end
-echo "ready_a_us = $&ready_a"
-echo "ready_b_us = $&ready_b"
-echo "ready_c_us = $&ready_c"
-
-* A copy whose bias is off or whose outputs settled far from 0.6 V never became ready, however early its
-* outputs stopped moving.
-let stuck = 0
-if bias_a_v > supply_v - 0.15
-  let stuck = 1
-end
-if bias_b_v > supply_v - 0.15
-  let stuck = 1
-end
-if bias_c_v > supply_v - 0.15
-  let stuck = 1
-end
-foreach final $&cm1_a $&cm2_a $&cm1_b $&cm2_b $&cm1_c $&cm2_c
-  if abs($final - 0.6) > 0.1
-    let stuck = 1
-  end
-end
-if stuck > 0
-  echo "ready_us = never"
-else
-  echo "ready_us = $&worst"
-end
+* the post script judges settling once a cycle, late in phi1, so the CMFB's refresh kicks don't count
+wrdata startup.txt v(x1pa) v(x1na) v(x2pa) v(x2na) v(ib1a) v(x1pb) v(x1nb) v(x2pb) v(x2nb) v(ib1b) v(x1pc) v(x1nc) v(x2pc) v(x2nc) v(ib1c) v(vddb)
 .endc
