@@ -65,6 +65,12 @@ Settling of 0.73 % at ss on the real bias
    26 % overshoot. Raising the mirror ratios would have cost about 270 uA at tt, over the 240 uA budget. Cutting Cc
    from 0.49 to 0.36 pF gives 0.029 % at ss with no extra current, and the phase margin stays at 69 to 75 degrees.
 
+Start-up figure tripped on the CMFB ripple
+   The first start-up bench called an output settled once it stayed within 10 mV of its value at one instant at
+   the end of the run. The switched-capacitor CMFB kicks the outputs by more than that every cycle, so every copy
+   read as settling only at the end of the run (16 us). The bench now samples each common mode once a cycle late
+   in phi1, and a post script finds the first sample after which all stay within 10 mV of the last one.
+
 Whole-circuit operating point did not converge
    Gmin and source stepping both failed on the whole modulator. The modulator decks ramp the supply in 200 ns and
    start from all nodes at 0 V (uic), which is also a power-on run.
