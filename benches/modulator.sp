@@ -29,18 +29,23 @@ xrs rst_n rs0 vdd 0 sg13g2_buf_1
 xmod vinp vinn clk rst_n vrefp vrefn therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 dwa_clk vdd 0 modulator
 
-* power over the last 200 cycles
-.meas tran ivdd avg i(vsup) from={56*period} to={256*period}
-.meas tran ivrefp avg i(vrp) from={56*period} to={256*period}
-.meas tran ivrefn avg i(vrn) from={56*period} to={256*period}
-.meas tran power_mw param='1000*(-ivdd*vdd + abs(ivrefp*vrefp) + abs(ivrefn*vrefn))'
-
 * A digitizing run: trapezoidal integration and reltol 1e-3 halve its CPU time, and the rows that judge
 * settling and stability run with the sign-off options.
 .option method=trap reltol=1e-3
 .tran 1n {256*period} uic
 .control
-save v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(vsp) v(vsn) v(vdd) i(vsup) i(vrp) i(vrn)
+save v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(vsp) v(vsn) v(vdd) v(vrefp_s) v(vrefn_s) i(vsup) i(vrp) i(vrn)
 run
+
+* power over the last 200 cycles, from the supply and both references
+* The measures stay in this block, because measure cards make ngspice run the whole transient twice in batch mode.
+meas tran ivdd avg i(vsup) from=5.46875u to=25u
+meas tran ivrefp avg i(vrp) from=5.46875u to=25u
+meas tran ivrefn avg i(vrn) from=5.46875u to=25u
+meas tran vsupply avg v(vdd) from=5.46875u to=25u
+meas tran vpos avg v(vrefp_s) from=5.46875u to=25u
+meas tran vneg avg v(vrefn_s) from=5.46875u to=25u
+let power_mw = 1000*(-ivdd*vsupply + abs(ivrefp*vpos) + abs(ivrefn*vneg))
+echo "power_mw = $&power_mw"
 wrdata codes.txt v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(vsp) v(vsn) v(vdd)
 .endc

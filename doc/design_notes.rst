@@ -71,6 +71,11 @@ Start-up figure tripped on the CMFB ripple
    read as settling only at the end of the run (16 us). The bench now samples each common mode once a cycle late
    in phi1, and a post script finds the first sample after which all stay within 10 mV of the last one.
 
+Whole transient run twice
+   With measure cards in the netlist and a run command in its control block, ngspice in batch mode ran the
+   256-cycle transient a second time after the measures, which doubled the modulator deck's time. Its power
+   measures moved into the control block.
+
 Whole-circuit operating point did not converge
    Gmin and source stepping both failed on the whole modulator. The modulator decks ramp the supply in 200 ns and
    start from all nodes at 0 V (uic), which is also a power-on run.
