@@ -83,8 +83,6 @@ xr2nc s2nc phi1b vrefn 0 sg13_lv_nmos w=1u l=0.13u
 .ic v(x1pb)={vdd} v(x1nb)={vdd} v(x2pb)={vdd} v(x2nb)={vdd}
 .ic v(xbiasc.pg)={vdd} v(xbiasc.ng)=0
 
-* Settling to 10 mV needs no more than reltol 1e-3, and trapezoidal integration halves the time points.
-.option method=trap reltol=1e-3
 .tran 1n {tend} uic
 .control
 save v(x1pa) v(x1na) v(x2pa) v(x2na) v(ib1a) v(x1pb) v(x1nb) v(x2pb) v(x2nb) v(ib1b) v(x1pc) v(x1nc) v(x2pc) v(x2nc) v(ib1c) v(vddb)

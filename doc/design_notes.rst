@@ -76,6 +76,11 @@ Whole transient run twice
    256-cycle transient a second time after the measures, which doubled the modulator deck's time. Its power
    measures moved into the control block.
 
+Time step too small in the start-up bench at ss
+   Trapezoidal integration with reltol 1e-3, tried to shorten the start-up bench, stopped at 7 us at ss with
+   'timestep too small' at vrefp. The bench runs with the sign-off options (Gear, reltol 1e-4), which converge
+   at every corner.
+
 Whole-circuit operating point did not converge
    Gmin and source stepping both failed on the whole modulator. The modulator decks ramp the supply in 200 ns and
    start from all nodes at 0 V (uic), which is also a power-on run.
