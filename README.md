@@ -15,7 +15,34 @@ shaped. The clock and the 0.95 V and 0.25 V references come from the bench.
  clk ->[ clock: phi1, phi2, phi1d, phi2d, dwa_clk ]    [ constant-gm bias ]                    codes
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below is from the schematic (transistors with estimated wiring), made by the whole sign-off run of
+this revision, `signoff run signoff/snirot.toml` (its report is build/signoff/snirot/report.json), unless the row
+names another run. Nothing here comes from an extracted layout, and nothing yet from the real-number model, which
+is not built.
+
+| row | limit | tt | ss | ff | source |
+|---|---|---|---|---|---|
+| integrator 1 settling error after 40 ns (settle_int1) | ≤ 0.05 % | 0.0019 % | 0.029 % | 0.0004 % | schematic |
+| peak Vgs / Vgd of a boosted input switch | ≤ 1.1 × supply | 1.01 / 1.10 V | 1.02 / 1.10 V | 1.08 / 1.12 V | schematic |
+| integrator 1 phase margin, worse network (pm_int1) | ≥ 55° | 72.0° | 75.0° | 68.6° | schematic |
+| integrator 2 phase margin, worse network (pm_int2) | ≥ 55° | 62.6° | 61.6° | 57.7° | schematic |
+| integrator 1 common-mode margin (cm_pm_int1) | ≥ 45° | 62.2° | 61.1° | 64.3° | schematic |
+| integrator 2 common-mode margin (cm_pm_int2) | ≥ 45° | 77.0° | 73.6° | 71.3° | schematic |
+| latch offset, worst of latches 0, 4, 7 over 40 samples (latch_offset) | < 40 mV | | 9.5 mV | | schematic |
+| start-up after the supply ramp, worst of three runs (startup) | ≤ 10 µs | STARTUP_TT | STARTUP_SS | STARTUP_FF | schematic |
+| mean code error at -0.5, 0, +0.5 of full scale (dc_code) | ≤ 1 % | DC_TT | DC_SS | DC_FF | schematic |
+| power from supply and references at vin = 0 (power) | ≤ 1.2 mW | POWER_TT | | | schematic |
+| sine gain error at -3 dBFS over 256 cycles (sine_gain) | ≤ 1 % | 0.055 % | | | schematic |
+| DWA bench and reset test failures (dwa_rtl) | 0 | 0 | | | RTL in Icarus |
+| non-overlap gap of phi1 and phi2 (clock_gap_min, clock_gap_max) | 1 to 3 ns | CLK_TT | CLK_SS | CLK_FF | schematic |
+| DWA clock to phi1 margin (dwa_margin) | ≥ 0.4 ns | DWA_TT | DWA_SS | DWA_FF | schematic |
+| SNDR at -3 dBFS (sndr), DAC mismatch error (dac_error), agreement | | not built | | | model |
+| DWA setup and hold slack, routing (dwa_setup, dwa_hold, dwa_route) | | not built | | | flow |
+
+The rows that are not met or not built stand on signoff/pending with their reasons. Only SIGNOFF PASS is signed
+off, so this revision is not: its sign-off ends SIGNOFF OPEN.
 
 ## Blocks
 
@@ -48,4 +75,24 @@ codes and power. `make test` builds the DWA library for ngspice, runs the pytest
 specification at its corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
 that failed is on the pending list, signoff/pending, which CI prints.
 
-RUN_TIMES
+## Run times
+
+The plan budgets about 10 minutes of CPU for a 256-cycle whole-circuit run and about 35 minutes for the whole
+sign-off on 8 cores. Both are far over. The times below are wall-clock times of single-threaded ngspice runs in the
+sign-off run named above, on an 8-core machine that ran eight of them at once.
+
+| bench | runs in sign-off | time of one run at tt |
+|---|---|---|
+| modulator (whole circuit, 256 cycles) | 9 (three inputs at three corners; power shares the tt run) | MOD_TIME |
+| agreement (whole circuit with a sine, 256 cycles) | 1 (tt; at ss and ff it stops at once, since the model half is missing) | AGREE_TIME |
+| startup (three copies of bias, OTA1 and OTA2, 16 us) | 3 | START_TIME |
+| settle | 3 | about 1.5 minutes |
+| stability (both integrators, both networks) | 3 plus 3 for the planted fault | about 2 minutes |
+| latch (three latches, slow ramps) | 40 samples at ss | under 1 minute a sample |
+| clock | 3 | seconds |
+| dwa_rtl | 1 plus 1 for the planted fault | seconds |
+
+The whole sign-off took WHOLE_TIME. A whole-circuit run holds about 900 PSP transistors and needs about 400 time
+points a clock cycle, and device evaluation takes most of its time, so it runs about 4 times over the plan's
+10 minutes even with trapezoidal integration and reltol 1e-3. The modulator decks are timed from their first
+netlist with a 90-minute limit.
