@@ -29,6 +29,7 @@ test: build tables dwa-cosim-check pytest signoff
 # the whole modulator at typical, with its codes and power
 modulator: build
 	signoff sim $(CONFIG) modulator --corner tt --at vin=0.5
+	$(PYTHON) benches/codes.py build/signoff/snirot.sim.modulator/spec/modulator/tt_vin_0.5
 
 pending:
 	@cat signoff/pending
