@@ -21,8 +21,10 @@ tables:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The ten whole-circuit runs outnumber the cores. Starting them together, rather than two of them back to
+# back, shortens the sign-off by about half an hour.
 signoff:
-	signoff run $(CONFIG)
+	signoff run -j 14 $(CONFIG)
 
 test: build tables dwa-cosim-check pytest signoff
 
