@@ -36,7 +36,7 @@ is not built.
 | integrator 2 common-mode margin (cm_pm_int2) | ≥ 45° | 77.0° | 73.6° | 71.3° | schematic |
 | latch offset, worst of latches 0, 4, 7 over 40 samples (latch_offset) | < 40 mV | | 9.5 mV | | schematic |
 | start-up after the supply ramp, worst of three runs (startup) | ≤ 10 µs | 1.70 µs | 1.51 µs | 1.90 µs | schematic |
-| mean code error at -0.5, 0, +0.5 of full scale (dc_code) | ≤ 1 % | 0.125 % (±0.5), 0.000 % (0) | 0.000 % (-0.5) | 0.000 % (0) | schematic |
+| mean code error at -0.5, 0, +0.5 of full scale (dc_code) | ≤ 1 % | 0.125 % (±0.5), 0.000 % (0) | 0.000 % (-0.5) | 0.000 % (0 and 0.5) | schematic |
 | power from supply and references at vin = 0 (power) | ≤ 1.2 mW | 0.546 mW | | | schematic |
 | sine gain error at -3 dBFS over 256 cycles (sine_gain) | ≤ 1 % | 0.055 % | | | schematic |
 | DWA bench and reset test failures (dwa_rtl) | 0 | 0 | | | RTL in Icarus |
@@ -98,6 +98,6 @@ sign-off run named above, on an 8-core machine that ran ten or eleven of them at
 
 The whole sign-off run had not finished when this page was written. With the whole-circuit runs started
 together (`signoff run -j 14`) it is expected to take about 85 minutes, against CI's limit of 120. A whole-circuit run holds about 900 PSP transistors and needs about 400 time
-points a clock cycle, and device evaluation takes most of its time, so it runs about 4 times over the plan's
+points a clock cycle, and device evaluation takes most of its time, so it runs about 5 times over the plan's
 10 minutes even with trapezoidal integration and reltol 1e-3. The modulator decks are timed from their first
 netlist with a 90-minute limit.
