@@ -81,6 +81,10 @@ Time step too small in the start-up bench at ss
    'timestep too small' at vrefp. The bench runs with the sign-off options (Gear, reltol 1e-4), which converge
    at every corner.
 
+Modulator figures not measured
+   The modulator bench's entry in the sign-off configuration had no post script, so its waveforms were written
+   but code_error_pct was never printed. The entry now runs benches/codes.py after each run.
+
 Whole-circuit operating point did not converge
    Gmin and source stepping both failed on the whole modulator. The modulator decks ramp the supply in 200 ns and
    start from all nodes at 0 V (uic), which is also a power-on run.
