@@ -1,5 +1,12 @@
 Loop gain of the integrator OTAs, differential and common mode
 
+* The kit's rppd resistors and MIM capacitors have internal nodes that leave the matrix singular
+* at the first operating-point iteration. With the nulling resistors left out of OTA1 the gmin and
+* source stepping then fail and ngspice falls back to a transient operating point that ran for over
+* 10 minutes. A 100 Tohm shunt on every node lets dynamic gmin stepping finish; it moves no printed
+* figure in the fifth digit (tt, with and without it).
+.option rshunt=1e14
+
 * supplies, references and bias
 vsupply vdd 0 {vdd}
 vpos vrefp 0 {vrefp}

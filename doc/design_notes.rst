@@ -44,6 +44,14 @@ Operating point of the AC benches did not converge
    The DC feedback of the bench also carried the common mode and closed a positive loop through the input-pair
    tail at ss. The bench's DC feedback is differential only.
 
+Stability bench hung under the planted nulling-resistor fault
+   With OTA1's nulling resistors left out of the loop, the operating point of the stability bench at tt found a
+   singular matrix at the internal nodes of the kit's rppd resistor and MIM capacitor models; gmin and source
+   stepping failed and ngspice's transient operating point ran past the bench's 10 minutes, so CI's fault check
+   failed on a time-out. The bench now puts a 100 Tohm shunt on every node (rshunt). Dynamic gmin stepping then
+   finishes, the faulted copy gives pm_int1 of 36 to 42 degrees at the three corners in about 2 minutes each
+   (signoff sim, stability), and the design's figures at tt are the same to the fifth digit.
+
 False gate-to-plate peak of 1.24 to 1.6 V in the settle bench
    uic left the refresh capacitors and top plates floating at the start. The bench now starts from reset initial
    conditions without uic.
