@@ -17,26 +17,23 @@ shaped. The clock and the 0.95 V and 0.25 V references come from the bench.
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wiring). They were made by one whole
-sign-off run, `signoff run signoff/snirot.toml` from a clean clone (CI's own run prints the same rows), except the
-clock rows, which come from `signoff sim signoff/snirot.toml clock --corner C`. In that run the modulator bench did
-not yet call its post script, so the dc_code figures were computed by benches/codes.py from that run's waveforms;
-the ff figures at vin = 0 and 0.5 come from `signoff sim signoff/snirot.toml modulator --corner ff --at vin=V`. The
-dc_code runs at ss for vin = 0 and 0.5, and at ff for vin = -0.5, had not finished when this page was written, so
-their figures are only in CI's output. Nothing here comes from an extracted layout, and nothing yet from the real-number model, which
-is not built.
+Every figure below is from the schematic (transistors with estimated wiring), and every one was made by one run
+of `.ci/run` on a clean clone of revision 2a23e9e with an empty HOME, on 2026-12-23: its whole sign-off,
+`signoff run signoff/snirot.toml -j 14`, which ended SIGNOFF OPEN and printed these rows (the per-corner values are
+from that run's build/signoff/snirot/spec/values.csv). Nothing here comes from an extracted layout, and nothing yet
+from the real-number model, which is not built.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | integrator 1 settling error after 40 ns (settle_int1) | ≤ 0.05 % | 0.0019 % | 0.029 % | 0.0004 % | schematic |
-| peak Vgs / Vgd of a boosted input switch | ≤ 1.1 × supply | 1.01 / 1.10 V | 1.02 / 1.10 V | 1.08 / 1.12 V | schematic |
+| peak Vgs / Vgd of a boosted input switch (settle bench) | ≤ 1.1 × supply | 1.01 / 1.10 V | 1.02 / 1.10 V | 1.08 / 1.12 V | schematic |
 | integrator 1 phase margin, worse network (pm_int1) | ≥ 55° | 72.0° | 75.0° | 68.6° | schematic |
 | integrator 2 phase margin, worse network (pm_int2) | ≥ 55° | 62.6° | 61.6° | 57.7° | schematic |
 | integrator 1 common-mode margin (cm_pm_int1) | ≥ 45° | 62.2° | 61.1° | 64.3° | schematic |
 | integrator 2 common-mode margin (cm_pm_int2) | ≥ 45° | 77.0° | 73.6° | 71.3° | schematic |
-| latch offset, worst of latches 0, 4, 7 over 40 samples (latch_offset) | < 40 mV | | 9.5 mV | | schematic |
+| latch offset, worst of latches 0, 4, 7 over 40 samples (latch_offset) | < 40 mV | | 12.5 mV (sample 13) | | schematic |
 | start-up after the supply ramp, worst of three runs (startup) | ≤ 10 µs | 1.70 µs | 1.51 µs | 1.90 µs | schematic |
-| mean code error at -0.5, 0, +0.5 of full scale (dc_code) | ≤ 1 % | 0.125 % (±0.5), 0.000 % (0) | 0.000 % (-0.5) | 0.000 % (0 and 0.5) | schematic |
+| mean code error at -0.5, 0, +0.5 of full scale (dc_code) | ≤ 1 % | 0.125 % (±0.5), 0.000 % (0) | 0.000 % (all three) | 0.000 % (all three) | schematic |
 | power from supply and references at vin = 0 (power) | ≤ 1.2 mW | 0.546 mW | | | schematic |
 | sine gain error at -3 dBFS over 256 cycles (sine_gain) | ≤ 1 % | 0.055 % | | | schematic |
 | DWA bench and reset test failures (dwa_rtl) | 0 | 0 | | | RTL in Icarus |
@@ -83,21 +80,24 @@ that failed is on the pending list, signoff/pending, which CI prints.
 
 The plan budgets about 10 minutes of CPU for a 256-cycle whole-circuit run and about 35 minutes for the whole
 sign-off on 8 cores. Both are far over. The times below are wall-clock times of single-threaded ngspice runs in the
-sign-off run named above, on an 8-core machine that ran ten or eleven of them at once.
+`.ci/run` named under Results, on an 8-core machine that ran up to 14 of them at once (`signoff run -j 14`), read
+from the times of each run's files. They are not CPU times of runs alone: with 13 whole-circuit runs sharing 8 cores,
+each took longer than it would alone.
 
-| bench | runs in sign-off | time of one run at tt |
+| bench | runs in sign-off | wall time of one run |
 |---|---|---|
-| modulator (whole circuit, 256 cycles) | 9 (three inputs at three corners; power shares the tt run) | about 60 minutes |
-| agreement (whole circuit with a sine, 256 cycles) | 1 (tt; at ss and ff it stops at once, since the model half is missing) | about 50 minutes |
-| startup (three copies of bias, OTA1 and OTA2, 16 us) | 3 | about 40 minutes |
-| settle | 3 | about 1.5 minutes |
-| stability (both integrators, both networks) | 3 plus 3 for the planted fault | about 2 minutes |
-| latch (three latches, slow ramps) | 40 samples at ss | under 1 minute a sample |
-| clock | 3 | seconds |
+| modulator (whole circuit, 256 cycles) | 9 (three inputs at three corners; power shares the tt run) | 66 to 72 minutes |
+| agreement (whole circuit with a sine, 256 cycles) | 1 (tt; at ss and ff it stops at once, since the model half is missing) | 72 minutes |
+| startup (three copies of bias, OTA1 and OTA2, 16 us) | 3 | 48 to 51 minutes |
+| settle | 3 | 2.5 to 2.7 minutes |
+| stability (both integrators, both networks) | 3 plus 3 for the planted fault | 3.4 to 4.3 minutes |
+| latch (three latches, slow ramps) | 40 samples at ss | 1 to 1.5 minutes a sample |
+| clock | 3 | about 10 seconds |
 | dwa_rtl | 1 plus 1 for the planted fault | seconds |
 
-The whole sign-off run had not finished when this page was written. With the whole-circuit runs started
-together (`signoff run -j 14`) it is expected to take about 85 minutes, against CI's limit of 120. A whole-circuit run holds about 900 PSP transistors and needs about 400 time
-points a clock cycle, and device evaluation takes most of its time, so it runs about 5 times over the plan's
-10 minutes even with trapezoidal integration and reltol 1e-3. The modulator decks are timed from their first
-netlist with a 90-minute limit.
+The whole `.ci/run` took 5055 s (84 minutes), of which the spec check took 4778 s and the planted faults 253 s,
+against CI's limit of 120 minutes: 2.4 times the plan's 35 minutes. A whole-circuit run holds about 900 PSP
+transistors and needs about 400 time points a clock cycle, and device evaluation takes most of its time, so even
+with trapezoidal integration and reltol 1e-3 it runs about 4 times over the plan's 10 minutes of CPU: the agreement bench at tt took 41 minutes of user CPU
+(45 minutes wall) in a `signoff sim signoff/snirot.toml agreement --corner tt` run timed with `time` on 2026-12-22. The
+whole-circuit benches have a limit of 110 minutes, the start-up bench 90.
