@@ -79,25 +79,28 @@ that failed is on the pending list, signoff/pending, which CI prints.
 ## Run times
 
 The plan budgets about 10 minutes of CPU for a 256-cycle whole-circuit run and about 35 minutes for the whole
-sign-off on 8 cores. Both are far over. The times below are wall-clock times of single-threaded ngspice runs in the
-`.ci/run` named under Results, on an 8-core machine that ran up to 14 of them at once (`signoff run -j 14`), read
-from the times of each run's files. They are not CPU times of runs alone: with 13 whole-circuit runs sharing 8 cores,
-each took longer than it would alone.
+sign-off on 8 cores. Both are far over. The table gives two times for each bench. The CPU time is of one run at tt
+with the machine otherwise idle but for the other runs of this list, each single-threaded in a clone of its own,
+timed by `/usr/bin/time` around `signoff sim signoff/snirot.toml BENCH --corner tt` on 2026-12-23 (the modulator at
+`--at vin=0`, the latch with `--samples 2`, halved). The agreement bench was timed the same way on 2026-12-22, on
+the same circuit. The wall time is of one run inside the `.ci/run` named under Results, on an 8-core machine that
+ran up to 14 runs at once (`signoff run -j 14`), read from the times of each run's files.
 
-| bench | runs in sign-off | wall time of one run |
-|---|---|---|
-| modulator (whole circuit, 256 cycles) | 9 (three inputs at three corners; power shares the tt run) | 66 to 72 minutes |
-| agreement (whole circuit with a sine, 256 cycles) | 1 (tt; at ss and ff it stops at once, since the model half is missing) | 72 minutes |
-| startup (three copies of bias, OTA1 and OTA2, 16 us) | 3 | 48 to 51 minutes |
-| settle | 3 | 2.5 to 2.7 minutes |
-| stability (both integrators, both networks) | 3 plus 3 for the planted fault | 3.4 to 4.3 minutes |
-| latch (three latches, slow ramps) | 40 samples at ss | 1 to 1.5 minutes a sample |
-| clock | 3 | about 10 seconds |
-| dwa_rtl | 1 plus 1 for the planted fault | seconds |
+| bench | runs in sign-off | CPU time of one run at tt | wall time of one run in sign-off |
+|---|---|---|---|
+| modulator (whole circuit, 256 cycles) | 9 (three inputs at three corners; power shares the tt run) | 38.4 minutes | 66 to 72 minutes |
+| agreement (whole circuit with a sine, 256 cycles) | 1 (tt; at ss and ff it stops at once, since the model half is missing) | 41 minutes | 72 minutes |
+| startup (three copies of bias, OTA1 and OTA2, 16 us) | 3 | 25.2 minutes | 48 to 51 minutes |
+| settle | 3 | 69 seconds | 2.5 to 2.7 minutes |
+| stability (both integrators, both networks) | 3 plus 3 for the planted fault | 92 seconds | 3.4 to 4.3 minutes |
+| latch (three latches, slow ramps) | 40 samples at ss | 37 seconds a sample | 1 to 1.5 minutes a sample |
+| clock | 3 | 7 seconds | about 10 seconds |
+| dwa_rtl | 1 plus 1 for the planted fault | seconds | seconds |
 
-The whole `.ci/run` took 5055 s (84 minutes), of which the spec check took 4778 s and the planted faults 253 s,
-against CI's limit of 120 minutes: 2.4 times the plan's 35 minutes. A whole-circuit run holds about 900 PSP
-transistors and needs about 400 time points a clock cycle, and device evaluation takes most of its time, so even
-with trapezoidal integration and reltol 1e-3 it runs about 4 times over the plan's 10 minutes of CPU: the agreement bench at tt took 41 minutes of user CPU
-(45 minutes wall) in a `signoff sim signoff/snirot.toml agreement --corner tt` run timed with `time` on 2026-12-22. The
-whole-circuit benches have a limit of 110 minutes, the start-up bench 90.
+The whole `.ci/run` took 5055 s (84 minutes) of wall time, of which the spec check took 4778 s and the planted faults
+253 s, against CI's limit of 120 minutes: 2.4 times the plan's 35 minutes. Its CPU time was not measured; the runs
+of the table add up to about 8.5 hours of CPU if the ss and ff runs take as long as those at tt (9 modulator, 1
+agreement and 3 start-up runs make most of it). A
+whole-circuit run holds about 900 PSP transistors and needs about 400 time points a clock cycle, and device
+evaluation takes most of its time, so even with trapezoidal integration and reltol 1e-3 the modulator bench takes
+3.8 times the plan's 10 minutes of CPU. The whole-circuit benches have a limit of 110 minutes, the start-up bench 90.
