@@ -3,6 +3,15 @@ Design notes
 
 Each failure met while building Snirot, with its cause and the fix that is now in the design.
 
+Where the figures come from: all are from the schematic; nothing here comes from an extracted layout or from the
+real-number model, which is not built. A figure marked "CI run" is from the run of `.ci/run` on a clean clone of
+revision 2a23e9e on 2026-12-23 that the README names, read from its bench logs. The other figures of failures were
+read off the bench that the note names (`signoff sim signoff/snirot.toml BENCH --corner C`) or off a trial deck of
+the block, on the schematic as it stood while the block was built on 2026-12-22. Those runs and trial decks were
+not kept. For a failure that is fixed, such a figure describes the design before its fix; for an open point it is
+the last figure seen, and it may predate later changes to the block.
+A figure marked "estimate" is a hand calculation.
+
 Bias
 ----
 
@@ -50,7 +59,8 @@ Stability bench hung under the planted nulling-resistor fault
    stepping failed and ngspice's transient operating point ran past the bench's 10 minutes, so CI's fault check
    failed on a time-out. The bench now puts a 100 Tohm shunt on every node (rshunt). Dynamic gmin stepping then
    finishes, the faulted copy gives pm_int1 of 36 to 42 degrees at the three corners in about 2 minutes each
-   (signoff sim, stability), and the design's figures at tt are the same to the fifth digit.
+   (`signoff sim signoff/snirot.toml stability --corner ss,ff,tt` on the patched copy, 2026-12-23), and the design's
+   figures at tt are the same to the fifth digit (the same bench at tt on the design, with and without the shunt).
 
 False gate-to-plate peak of 1.24 to 1.6 V in the settle bench
    uic left the refresh capacitors and top plates floating at the start. The bench now starts from reset initial
@@ -98,11 +108,12 @@ Whole-circuit operating point did not converge
    start from all nodes at 0 V (uic), which is also a power-on run.
 
 Open points of integrator 1
-   The output common mode sits 20 to 55 mV above 0.6 V at ss, from the CMFB amplifier's offset and the refresh
-   charge. The summing-node common mode has no DC path and is held only by the refresh of the sampling capacitors
-   each cycle. On the real bias the GBW is 68 MHz at ss, below the 80 MHz design target, while settling still
-   meets its row. The DC gain at ff is 61.6 dB, because the bias gives 14.9 uA there, and the gain window
-   target of 72 dB at 0.15 V per side is missed at ff, which the model will have to carry.
+   The output common mode sat 20 to 55 mV above 0.6 V at ss in the settle runs of 2026-12-22, from the CMFB
+   amplifier's offset and the refresh charge. The summing-node common mode has no DC path and is held only by the
+   refresh of the sampling capacitors each cycle. On the real bias the GBW is 67.6 MHz at ss (stability bench, CI
+   run), below the 80 MHz design target, while settling still meets its row (0.029 % at ss, CI run). The DC gain at
+   ff is 61.6 dB (stability bench, CI run), because the bias gives 14.9 uA there, and the gain window target of
+   72 dB at 0.15 V per side is missed at ff, which the model will have to carry.
    The vcm port of OTA1 is not used inside it.
 
 Integrator 2
@@ -136,7 +147,8 @@ Latch load underestimated
    the hold margin to 54 degrees. A nulling resistor of about 18 kohm restores 60 to 63 degrees.
 
 Integrator 2 steps about 1.2 % small (open)
-   OTA2's gain of 50.5 to 53.6 dB makes each step 1.1 to 1.3 % small and adds a leak of about 0.9 % a cycle.
+   OTA2's DC gain is 49.6 to 53.7 dB over the corners (stability bench, CI run). In a step deck of integrator 2
+   on 2026-12-22 (not kept) each step came out 1.1 to 1.3 % small, with a leak of about 0.9 % a cycle.
    The plan's gain target of 46 dB is met and integrator 1 shapes these errors, but a cascoded second stage
    like OTA1's would bring them under 1 %.
 
@@ -163,9 +175,10 @@ Kickback across the shared x2 (open)
    model's SNDR can be trusted.
 
 Random offset above its design target (open)
-   Offset sigma is about 3.6 mV on latch 4 and 4.5 to 5 mV on the end latches, against the 3 mV design target.
-   Doubling the input devices gave only 2.9 and 3.5 to 4 mV, so the regenerative pair contributes too. The 40 mV
-   row is met with a wide margin.
+   Over the 40 samples at ss of the CI run's latch bench the offset sigma is 4.1 mV on latch 4 and 4.5 and 4.3 mV
+   on latches 0 and 7, against the 3 mV design target; the worst offset is 12.5 mV. In a trial on 2026-12-22,
+   doubling the input devices gave only 2.9 mV on latch 4 and 3.5 to 4 mV on the end latches, so the regenerative
+   pair contributes too. The 40 mV row is met with a wide margin.
 
 Clock
 -----
@@ -180,8 +193,8 @@ Gap of 0.69 ns at ff
    feedback path sets the gap.
 
 Clock current above its budget (open)
-   The estimated phase loads (7.55 pF in all) need about 93 uA at 1.2 V, against the plan's 50 uA for clock and
-   drivers. The power row has room for it.
+   The estimated phase loads (7.55 pF in all) need about 93 uA at 1.2 V and 10.24 MHz (estimate, C V f), against
+   the plan's 50 uA for clock and drivers. The power row has room for it: 0.546 mW at tt against 1.2 mW (CI run).
 
 DWA logic and its library
 -------------------------
