@@ -67,6 +67,19 @@ def levels(counts):
     return [(2 * count - LEVELS) / LEVELS for count in counts]
 
 
+def warmup(cycles):
+    """Cycles left out of the averages: 56 in a whole 256-cycle run, a quarter of a short one."""
+    return min(56, cycles // 4)
+
+
+def record_cycles(times, period=PERIOD):
+    """Whole clock cycles in a waveform that starts at 0."""
+    cycles = round(times[-1] / period)
+    if cycles < 8 or abs(times[-1] - cycles * period) > 0.01 * period:
+        raise ValueError(f"the waveform ends at {times[-1]:.6g} s, not after a whole number of cycles")
+    return cycles
+
+
 def mean_code_error_pct(counts, applied, last=200):
     """Distance of the mean output level over the last cycles from the applied input, in % of full scale."""
     if len(counts) < last:
@@ -116,11 +129,13 @@ def main(argv):
     names = THERMOMETER + ["vsp", "vsn", "supply"]
     columns = read_columns(folder / "codes.txt", names)
     supply = sum(columns["supply"]) / len(columns["supply"])
-    counts = codes(columns, THERMOMETER, supply, 256)
+    cycles = record_cycles(columns["time"])
+    counts = codes(columns, THERMOMETER, supply, cycles)
+    last = cycles - warmup(cycles)
     applied = (sum(columns["vsp"]) - sum(columns["vsn"])) / len(columns["vsp"]) / FULL_SCALE
     print(f"applied_fs = {applied:.6f}")
-    print(f"mean_level_fs = {sum(levels(counts[-200:])) / 200:.6f}")
-    print(f"code_error_pct = {mean_code_error_pct(counts, applied):.4f}")
+    print(f"mean_level_fs = {sum(levels(counts[-last:])) / last:.6f}")
+    print(f"code_error_pct = {mean_code_error_pct(counts, applied, last):.4f}")
     print("codes: " + "".join(str(count) for count in counts))
 
 

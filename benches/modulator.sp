@@ -1,9 +1,15 @@
-Snirot modulator on transistors, DC input, 256 cycles
+Snirot modulator on transistors, DC input
 .include cells/quantizer.spice
 .include cells/modulator.spice
 
 .param vin=0
 .param period=97.65625n
+.param cycles=256
+
+* Cycles before the averages start: 56 in a whole run, a quarter of a short one.
+.param warmup={min(56, floor(cycles/4))}
+.csparam average_from={warmup*period}
+.csparam average_to={cycles*period}
 
 * supply and references, each through its bench wiring
 * The supply ramps up in 200 ns and the run starts from all nodes at 0 V, because the operating point of the
@@ -32,19 +38,19 @@ xmod vinp vinn clk rst_n vrefp vrefn therm0 therm1 therm2 therm3 therm4 therm5 t
 * A digitizing run: trapezoidal integration and reltol 1e-3 halve its CPU time, and the rows that judge
 * settling and stability run with the sign-off options.
 .option method=trap reltol=1e-3
-.tran 1n {256*period} uic
+.tran 1n {cycles*period} uic
 .control
 save v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(vsp) v(vsn) v(vdd) v(vrefp_s) v(vrefn_s) i(vsup) i(vrp) i(vrn)
 run
 
-* power over the last 200 cycles, from the supply and both references
+* power after the warm-up cycles, from the supply and both references
 * The measures stay in this block, because measure cards make ngspice run the whole transient twice in batch mode.
-meas tran ivdd avg i(vsup) from=5.46875u to=25u
-meas tran ivrefp avg i(vrp) from=5.46875u to=25u
-meas tran ivrefn avg i(vrn) from=5.46875u to=25u
-meas tran vsupply avg v(vdd) from=5.46875u to=25u
-meas tran vpos avg v(vrefp_s) from=5.46875u to=25u
-meas tran vneg avg v(vrefn_s) from=5.46875u to=25u
+meas tran ivdd avg i(vsup) from=$&average_from to=$&average_to
+meas tran ivrefp avg i(vrp) from=$&average_from to=$&average_to
+meas tran ivrefn avg i(vrn) from=$&average_from to=$&average_to
+meas tran vsupply avg v(vdd) from=$&average_from to=$&average_to
+meas tran vpos avg v(vrefp_s) from=$&average_from to=$&average_to
+meas tran vneg avg v(vrefn_s) from=$&average_from to=$&average_to
 let power_mw = 1000*(-ivdd*vsupply + abs(ivrefp*vpos) + abs(ivrefn*vneg))
 echo "power_mw = $&power_mw"
 wrdata codes.txt v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(vsp) v(vsn) v(vdd)

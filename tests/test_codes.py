@@ -72,3 +72,15 @@ def test_sine_fit_known_amplitude_and_skip():
     assert codes.sine_fit(half, cycles, record, skip=8)[0] == pytest.approx(amplitude / 2, rel=1e-9)
     with pytest.raises(ValueError):
         codes.sine_fit(samples[:10], cycles, record, skip=8)
+
+
+def test_record_length_and_warmup():
+    period = codes.PERIOD
+    assert codes.record_cycles([0, 128 * period, 256 * period]) == 256
+    assert codes.record_cycles([0, 64 * period]) == 64
+    assert codes.warmup(256) == 56
+    assert codes.warmup(64) == 16
+    with pytest.raises(ValueError, match="whole number"):
+        codes.record_cycles([0, 64.5 * period])
+    with pytest.raises(ValueError, match="whole number"):
+        codes.record_cycles([0, 3 * period])
