@@ -1,0 +1,10 @@
+# Corner crossings: each block's shortest bench at six corners, outside CI
+
+CROSSINGS_JOBS ?= 3
+
+.PHONY: crossings
+
+# The modulator deck needs the DWA library, so the build comes first. With three runs at a time the whole
+# run takes about 80 minutes, and with CROSSINGS_JOBS=8 on an idle machine about 35.
+crossings: build
+	signoff run -j $(CROSSINGS_JOBS) crossings/crossings.toml
