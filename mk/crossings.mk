@@ -4,7 +4,9 @@ CROSSINGS_JOBS ?= 3
 
 .PHONY: crossings
 
-# The modulator deck needs the DWA library, so the build comes first. With three runs at a time the whole
-# run takes about 80 minutes, and with CROSSINGS_JOBS=8 on an idle machine about 35.
+# The modulator deck needs the DWA library, so the build comes first. The configuration includes no locked
+# limits file, so the lock check is left out and the run judges the spec rows alone (PARTIAL when all are
+# met, FAIL when one is missed). With three runs at a time the whole run takes about 80 minutes, and with
+# CROSSINGS_JOBS=8 on an idle machine about 35.
 crossings: build
-	signoff run -j $(CROSSINGS_JOBS) crossings/crossings.toml
+	signoff run -j $(CROSSINGS_JOBS) --only spec crossings/crossings.toml
