@@ -2,9 +2,18 @@
 PYTHON ?= python3
 CONFIG := signoff/snirot.toml
 
-.PHONY: all setup build tables test pytest signoff modulator pending
+.PHONY: all help setup build tables check test pytest signoff modulator pending
 
 all: build
+
+help:
+	@echo "make setup      Python packages of the benches and tests"
+	@echo "make build      DWA library for ngspice and the integrator 1 layout"
+	@echo "make check      build, gm/ID tables, d_cosim check and pytest, without the sign-off"
+	@echo "make test       check, then the whole sign-off (the CI test command)"
+	@echo "make modulator  the whole modulator at typical with half-scale input"
+	@echo "make crossings  each block's shortest bench at the corner crossings (outside CI)"
+	@echo "make pending    the open items of the sign-off"
 
 -include mk/*.mk
 
@@ -26,7 +35,9 @@ pytest:
 signoff:
 	signoff run -j 14 $(CONFIG)
 
-test: build tables dwa-cosim-check pytest signoff
+check: build tables dwa-cosim-check pytest
+
+test: check signoff
 
 # the whole modulator at typical, with its codes and power
 modulator: build

@@ -1,10 +1,10 @@
 Snirot start-up: bias and common-mode loops after a supply ramp and from a zero-current bias
 .param period=97.65625n
-.param ramp=10u
-.param tend=16u
+.param ramp=1u
+.param tend=6u
 
 * Three copies of bias, OTA1 and OTA2, each OTA in a switched-capacitor network like its integrator's.
-* A ramps its supply over 10 us with every node at 0 V. B starts at full supply with the OTA outputs at the
+* A ramps its supply over 1 us with every node at 0 V. B starts at full supply with the OTA outputs at the
 * supply. C starts at full supply with the bias held in its zero-current state (PMOS gates at vdd, NMOS
 * gates at 0), so only the start-up device can turn it on; a ramp alone pushes enough displacement current
 * through the bias to start it even with a broken start-up device. B and C share one supply and clock.

@@ -8,8 +8,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import codes  # noqa: E402
 
-COPIES = {"a": 10e-6, "b": 0.0, "c": 0.0}
+COPIES = {"a": 1e-6, "b": 0.0, "c": 0.0}
 TOLERANCE = 0.01
+# A copy must then stay settled for this long before the end of the run, or it counts as never settled.
+HOLD = 1.5e-6
 PHASE = 0.45
 NAMES = [f"{node}{copy}" for copy in COPIES for node in ("x1p", "x1n", "x2p", "x2n", "ib1")] + ["supply"]
 
@@ -27,14 +29,17 @@ def samples(columns, name_p, name_n, period=codes.PERIOD, phase=PHASE):
     return times, values
 
 
-def settled_at(times, values, tolerance=TOLERANCE):
-    """First sample time after which every sample stays within the tolerance of the last one."""
+def settled_at(times, values, tolerance=TOLERANCE, hold=HOLD):
+    """First sample time after which every sample stays within the tolerance of the last one, or nan where that
+    leaves less than the hold time before the last sample."""
     if len(values) < 2:
         raise ValueError("too few samples to judge settling")
     final = values[-1]
     index = len(values) - 1
     while index > 0 and abs(values[index - 1] - final) <= tolerance:
         index -= 1
+    if times[-1] - times[index] < hold:
+        return math.nan
     return times[index]
 
 
@@ -48,7 +53,10 @@ def ready_us(columns, copy, start):
         times, values = samples(columns, f"x{stage}p{copy}", f"x{stage}n{copy}")
         if abs(values[-1] - 0.6) > 0.1:
             return math.nan
-        worst = max(worst, settled_at(times, values))
+        settled = settled_at(times, values)
+        if math.isnan(settled):
+            return math.nan
+        worst = max(worst, settled)
     return (worst - start) * 1e6
 
 

@@ -11,9 +11,16 @@ import startup_post  # noqa: E402
 def test_settled_at_known_answer():
     times = [1, 2, 3, 4, 5, 6]
     values = [0.0, 0.3, 0.55, 0.595, 0.601, 0.6]
-    assert startup_post.settled_at(times, values, 0.01) == 4
+    assert startup_post.settled_at(times, values, 0.01, hold=0) == 4
     # a late excursion moves the answer to after it
-    assert startup_post.settled_at(times, [0.6, 0.6, 0.6, 0.7, 0.6, 0.6], 0.01) == 5
+    assert startup_post.settled_at(times, [0.6, 0.6, 0.6, 0.7, 0.6, 0.6], 0.01, hold=0) == 5
+
+
+def test_settled_too_late_counts_as_never():
+    times = [1, 2, 3, 4, 5, 6]
+    values = [0.0, 0.3, 0.55, 0.595, 0.601, 0.6]
+    assert startup_post.settled_at(times, values, 0.01, hold=2) == 4
+    assert math.isnan(startup_post.settled_at(times, values, 0.01, hold=2.5))
 
 
 def test_settled_at_needs_samples():
