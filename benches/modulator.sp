@@ -15,6 +15,7 @@ Snirot modulator on transistors, DC input
 * The supply ramps up in 200 ns and the run starts from all nodes at 0 V, because the operating point of the
 * whole circuit does not converge. Start-up is over well before the cycles that are measured.
 vsup vdd 0 pwl(0 0 200n {vdd})
+vbench vbench 0 pwl(0 0 200n {vdd})
 vrp vrefp_s 0 {vrefp}
 vrn vrefn_s 0 {vrefn}
 rrp vrefp_s vrefp 2
@@ -26,11 +27,12 @@ vim vsn 0 {0.6 - 0.35*vin}
 rip vsp vinp 100
 rim vsn vinn 100
 
-* clock and reset through kit buffers for real edges
+* clock and reset through kit buffers on a bench supply of their own, so that power is the IP's
 vck ck0 0 pulse(0 {vdd} 0 0.3n 0.3n {period/2 - 0.3n} {period})
-xck clk ck0 vdd 0 sg13g2_buf_2
+rck ck0 ck1 50
+xck clk ck1 vbench 0 sg13g2_buf_2
 vrs rs0 0 pwl(0 0 40n 0 40.3n {vdd})
-xrs rst_n rs0 vdd 0 sg13g2_buf_1
+xrs rst_n rs0 vbench 0 sg13g2_buf_1
 
 xmod vinp vinn clk rst_n vrefp vrefn therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 dwa_clk vdd 0 modulator

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by hand calculation and by difference equations of the ideal
-loop. Nothing was simulated in the review itself. Each finding below names the case that broke the plan, what was
+The design was reviewed before any circuit was drawn, by hand calculation and by difference equations of the ideal
+loop. Nothing was simulated in the review itself. Each finding below names the case that broke the design, what was
 changed, and the run that now covers it. "Planned" marks a cover whose bench or part is not built yet; such parts
 stand on the pending list of sign-off.
 
@@ -125,3 +125,49 @@ Second review
      - The startup bench adds a run at full, steady supply with the bias held in its zero-current state at the
        start, and ready_us is the worst of all runs.
      - startup bench
+
+Third review
+------------
+
+This review took the specification and the design of the drawn integrator 1 and the model, and worked cases by
+hand. One more claim, that a configuration of kind models can't simulate a drawn cell, was wrong: a cell with a
+`layout` key is simulated from its extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - With 15 CPU minutes a whole-circuit run, the sign-off with the model and the extracted core costs about
+       390 CPU minutes: 49 minutes on 8 cores, but 98 on 4 and 130 on 3, past CI's 120.
+     - major
+     - The whole CI run is budgeted in CPU minutes (260 with the drawn core, 320 with the model), measured with
+       the extracted core at every corner, and a whole-circuit run aims at 10 CPU minutes.
+     - the CPU table of the README
+   * - T2
+     - OTA2's CMFB switched its common plates at the mirror level (0.55 to 0.93 V) through transmission gates,
+       where neither device has overdrive at 1.08 V, slow and cold.
+     - major
+     - The switched nodes move off the mirror level, as in OTA1: sense node at vrefn on single NMOS switches,
+       reference halves from vrefp and vrefn, and a small CMFB amplifier on the source gates.
+     - cm_pm_int2 and the startup bench at every corner and at the crossings
+   * - T3
+     - Settling at ss is 0.029 % on the schematic, a time constant near 4.9 ns. 7 % less closed-loop bandwidth
+       from OTA1's own wiring, input gates and the summing-node wires gives 0.051 %, which neither LVS nor an
+       extraction without OTA1 would show.
+     - major
+     - Integrator 1 is drawn as one cell with OTA1, its CMFB, the boost generators, the array, the dummies, the
+       switches and the drivers.
+     - settle_int1 on the extraction at every corner (integrator 1's own sign-off configuration)
+   * - T4
+     - The specification asks for two planted faults in circuits, one of which moves a model figure, and a slip
+       in the model's code or in the DWA is not a circuit fault.
+     - major
+     - A SPICE slip whose effect reaches the model through its block simulations (OTA1's gain curve) is planted
+       against sndr. Slips in the model's code are pytest cases.
+     - not built yet: the model fault (on the pending list)
