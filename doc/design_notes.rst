@@ -77,6 +77,114 @@ Whole-circuit run time
    booster per output, and the unit drivers lost one gate each, which took integrator 1 from 409 to 217 MOS.
    The digitizing decks also use trapezoidal integration and reltol 1e-3, which halved the time points.
 
+Whole-circuit run time, digitizing options (open)
+   The whole-circuit decks keep trapezoidal integration with reltol 1e-3 and a 1 ns step limit, and a 256-cycle
+   run still takes about 38 CPU minutes at tt, against the 15-minute target. Three kinds of looser options were
+   tried and each ended in 'timestep too small' with a step of 1.25e-21 or 6.25e-21 s, at a time that moved with
+   every change of options or circuit, so none was safe for nine runs at three corners. Because the circuit holds
+   XSPICE devices (the DWA's bridges and d_cosim), ngspice cuts trtol from 7 to 1 ("Reducing trtol to 1 for
+   xspice 'A' devices"), and about a quarter of the time points are rejected. The runs below were made on
+   2026-12-23 at tt with `signoff sim signoff/snirot.toml modulator`, on a machine that carried 8 to 16 runs on 8
+   cores, so the CPU seconds compare only with each other. Unless named, they ran revision 71036a9 at vin = 0.3.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Options added to the deck
+        - Cycles
+        - Result
+        - CPU s
+        - Accepted / rejected points
+        - Newton iterations
+      * - none
+        - 32
+        - done
+        - 300
+        - 13,169 / 4,179
+        - 65,413
+      * - chgtol 1e-13, vntol 1e-5, maximum step 5 ns
+        - 32
+        - done
+        - 181
+        - 5,018 / 1,613
+        - 41,446
+      * - chgtol 1e-13, vntol 1e-5
+        - 32
+        - stopped at 1.565 us
+        -
+        -
+        -
+      * - chgtol 1e-13 alone, or with itl4 30 or 100
+        - 32
+        - stopped at 1.565 us, the same iteration count
+        -
+        -
+        -
+      * - xtrtol 7 (trtol left at 7), alone or with a 5 ns step and chgtol
+        - 32
+        - stopped at 0.68, 2.64 and 0.73 us
+        -
+        -
+        -
+      * - KLU, 5 ns step, chgtol 1e-13, vntol 1e-5
+        - 32
+        - stopped at 2.15 us
+        -
+        -
+        -
+      * - chgtol 1e-13 with 1 nF at the reference pins, or with bridge thresholds at 0.4 and 0.6 of vdd
+        - 64
+        - stopped at 2.40 and 6.11 us
+        -
+        -
+        -
+      * - reltol 2e-3
+        - 64
+        - done
+        - 543
+        - 21,206 / 6,321
+        - 112,811
+      * - chgtol 3e-14
+        - 64
+        - done
+        - 522
+        - 19,686 / 5,558
+        - 109,460
+      * - chgtol 1e-13, xmu 0.45
+        - 64
+        - done
+        - 471
+        - 14,011 / 3,251
+        - 99,627
+      * - Gear, chgtol 1e-13
+        - 64
+        - done
+        - 477
+        - 17,923 / 4,945
+        - 101,490
+      * - chgtol 1e-13, xmu 0.45, at tt vin 0.5 and at ss vin -0.5
+        - 256
+        - stopped at 0.198 and 2.25 us
+        -
+        -
+        -
+      * - KLU, 5 ns step, chgtol 1e-13, vntol 1e-5 (revision 206d998)
+        - 256
+        - done at vin 0.3 (about 19 CPU minutes), stopped at 2.69 us at vin 0.5 and at 0.39 us in the agreement deck
+        -
+        - 39,468 / 10,528
+        - 292,077
+
+   The sign-off options (Gear, reltol 1e-4), which were to be the reference of an accuracy check, did not finish a
+   256-cycle run at tt within 110 minutes of wall time (4,197 CPU seconds), so no option passed that check either.
+   The pulse clock source and the bench's reference wiring were left as they were. Two circuit levers ran 32
+   cycles with chgtol 1e-13 and vntol 1e-5, where the unchanged circuit had stopped: Cint2 and Cx2 as one device a
+   side (227 s, 6,952 / 1,532 points) and the latch without its output buffer and dummy (219 s, 6,975 / 1,541).
+   Lacking a baseline that finished, neither was adopted. The unit drivers of the two integrators can't be shared,
+   because integrator 2's drivers add a phi1d term that integrator 1's lack. The start-up bench did gain: copy A
+   ramps in 1 us and the run ends at 6 us, which took it from 25.2 to 8.6 CPU minutes at tt with the same
+   ready_us of 1.70 us (the run's own figure).
+
 Settling of 0.73 % at ss on the real bias
    The constant-gm bias gives 6.3 uA at ss, so OTA1 ran at 63 % of its design current. The DAC step first drives
    the outputs about 0.59 V the wrong way, the first stage saturates, and the slow slew back through Cc ended in a
@@ -149,7 +257,7 @@ Latch load underestimated
 Integrator 2 steps about 1.2 % small (open)
    OTA2's DC gain is 49.6 to 53.7 dB over the corners (stability bench, CI run). In a step deck of integrator 2
    on 2026-12-22 (not kept) each step came out 1.1 to 1.3 % small, with a leak of about 0.9 % a cycle.
-   The plan's gain target of 46 dB is met and integrator 1 shapes these errors, but a cascoded second stage
+   The design target of 46 dB is met and integrator 1 shapes these errors, but a cascoded second stage
    like OTA1's would bring them under 1 %.
 
 Quantizer
@@ -189,12 +297,29 @@ DWA clock ahead of phi2d
    parallel. phi1's gate takes dwa_clk itself, which gives the DWA margin.
 
 Gap of 0.69 ns at ff
-   One delay cell was too short. Two delay cells in series make the delayed phases, and one more in each gate's
-   feedback path sets the gap.
+   One delay cell was too short. One delay cell in each gate's feedback path sets the gap. The delayed phases
+   took two delay cells in series, until the crossings showed that no gate chain fits their window (below).
+
+Delayed phases outside 0.5 to 1 ns at the crossings
+   With two delay cells the delay of phi1d and phi2d ran from 0.51 ns (ff, -20 C, 1.32 V) to 1.13 ns (ss, 85 C,
+   1.08 V) on the clock bench, a spread of 2.2 against a window of 2. Each delay is now an inverter driving an
+   rppd of 23/0.5 um into a 25 um² MIM capacitor, received by a 16x inverter, and a buffer ahead of the phase
+   drivers cancels the gates around the RC, so the delay follows the passives. It spans 0.58 to 0.91 ns over the
+   three corners and six crossings (clock bench, schematic, 2026-12-23).
+
+Slow receiver on the RC ramp
+   A 1x inverter behind the RC switched late on its slow ramp at low supply and cold, and gave 0.71 to 1.30 ns.
+   A 16x receiver follows the ramp closely, at about 7 uA more supply current at tt (clock bench, 109 uA).
+
+Operating point of the clock block at -20 C
+   At ss, -20 C the two phase gates and the delayed phases formed a latch while ck and ckb sat near mid-supply
+   during gmin stepping, and the operating point failed. A nodeset on the phi2 gate output (clk low) lets dynamic
+   gmin stepping finish.
 
 Clock current above its budget (open)
-   The estimated phase loads (7.55 pF in all) need about 93 uA at 1.2 V and 10.24 MHz (estimate, C V f), against
-   the plan's 50 uA for clock and drivers. The power row has room for it: 0.546 mW at tt against 1.2 mW (CI run).
+   The clock bench draws 109 uA at tt (94 to 136 uA over the corners, schematic, 2026-12-23), against the design
+   target of 50 uA for clock and drivers. Most of it charges the estimated phase loads of 7.55 pF. The power row
+   has room for it.
 
 DWA logic and its library
 -------------------------
