@@ -30,10 +30,16 @@ tables:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The ten whole-circuit runs outnumber the cores. Starting them together, rather than two of them back to
-# back, shortens the sign-off by about half an hour.
+# Both configurations run together, and the short one's log follows the long one's. The ten whole-circuit
+# runs outnumber the cores. Starting them together, rather than two of them back to back, shortens the
+# sign-off by about half an hour.
 signoff:
-	signoff run -j 14 $(CONFIG)
+	mkdir -p build
+	signoff run -j 2 signoff/integrator1.toml > build/integrator1-signoff.log 2>&1 & drawn=$$!; \
+	signoff run -j 14 $(CONFIG); status=$$?; \
+	wait $$drawn || status=1; \
+	cat build/integrator1-signoff.log; \
+	exit $$status
 
 check: build tables dwa-cosim-check pytest
 
