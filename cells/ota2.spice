@@ -22,14 +22,16 @@ xloadn firstn common1 vss vss sg13_lv_nmos w=2.4u l=1u ng=1
 xsensefp firstp vdd common1 vss sg13_lv_nmos w=0.15u l=14u ng=1
 xsensefn firstn vdd common1 vss sg13_lv_nmos w=0.15u l=14u ng=1
 
-* second stage, 30 uA a side; drivers sized to take 30 uA at the Vgs of the loads, so the output
-* common mode needs no CMFB offset at tt (within 15 mV over the corners)
+* second stage, 30 uA a side; drivers sized to take 30 uA at the Vgs of the loads
 xdrvp outp firstp vss vss sg13_lv_nmos w=4.8u l=0.5u ng=2
 xdrvn outn firstn vss vss sg13_lv_nmos w=4.8u l=0.5u ng=2
 
-* output sources, steered by the CMFB about the mirror level
-xsrcp outp cmfb vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
-xsrcn outn cmfb vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
+* output sources, 30 uA a side, steered whole by the CMFB amplifier
+* The drivers' current moves from 0.8 to 1.1 times that of the mirror over the corners. With every
+* source steered the CMFB pair stays near balance, while a steered third would need most of its
+* range for that spread.
+xsrcp outp cmgate vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
+xsrcn outn cmgate vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
 
 * Miller compensation with nulling resistor
 * Cc about 130 fF for GBW near 110 MHz; Rz about 18 kohm (rppd 260 ohm/sq) puts the zero
@@ -39,12 +41,35 @@ xrzn firstn zeron vss rppd w=0.5u l=36u
 xccp zerop outp cap_cmim w=9.3u l=9.3u
 xccn zeron outn cap_cmim w=9.3u l=9.3u
 
-* CMFB sense capacitors
-xsensep outp cmfb cap_cmim w=5.1u l=5.1u
-xsensen outn cmfb cap_cmim w=5.1u l=5.1u
+* CMFB amplifier
+* The sense node sits at vrefn, so its refresh and join switches are plain NMOS. A rise of the
+* sense node takes current from the diode branch, which lifts cmgate and throttles the steered
+* sources. That is one inversion, as the loop needs, because the sources invert once.
+* 1.7 uA tail and a pair in weak inversion. The tail is a little short of what the sources
+* need at balance, which centres the output common mode (it would sit about 10 mV high at tt).
+xcmtail cmtail ibias vdd vdd sg13_lv_pmos w=1.2u l=0.5u ng=1
+xcmsense mirrorin cmfb cmtail cmtail sg13_lv_pmos w=4u l=1u ng=1
+xcmref refdrain vrefn cmtail cmtail sg13_lv_pmos w=4u l=1u ng=1
+* matched diode on the reference side, so both pair drains sit at the same level
+xcmdiode mirrorin mirrorin vss vss sg13_lv_nmos w=1u l=2u ng=1
+xcmdummy refdrain refdrain vss vss sg13_lv_nmos w=1u l=2u ng=1
+* 4:1 in fingers of the diode's width into a PMOS diode at the density of the mirror, 3.75 uA
+* at balance. cmgate moves from about 0.55 to 0.93 V over the corners, so the sink is long and
+* cascoded from the mirror level, which keeps its gain within a few percent of 4.
+xcmsink sinkdrain mirrorin vss vss sg13_lv_nmos w=4u l=2u ng=4
+xcmcasc cmgate ibias sinkdrain vss sg13_lv_nmos w=2u l=0.5u ng=1
+xcmload cmgate cmgate vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1
+
+* CMFB sense capacitors, 20 fF a side over 200 fF to ground
+* The amplifier needs its high gain from the sense node to the source current to hold its offset
+* to a few mV, and the divider brings the common-mode crossover down to 4 to 10 MHz, below the
+* pole of the heavily loaded cmgate.
+xsensep outp cmfb cap_cmim w=3.65u l=3.65u
+xsensen outn cmfb cap_cmim w=3.65u l=3.65u
+xsenseground cmfb vss cap_cmim w=11.5u l=11.5u
 
 * refresh capacitors, each side split into a half from vrefp and a half from vrefn
-* The halves average to 0.6 V when joined, so the vcm port is left unconnected.
+* The halves average to 0.6 V across from vrefn when joined, so the vcm port is left unconnected.
 xrefhp hip common cap_cmim w=2.5u l=2.5u
 xreflp lop common cap_cmim w=2.5u l=2.5u
 xrefhn hin common cap_cmim w=2.5u l=2.5u
@@ -56,17 +81,15 @@ xchhp hip phi1_b vrefp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xchhn hin phi1_b vrefp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xchlp lop phi1 vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xchln lon phi1 vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-* The common plates sit at the mirror level (0.55 to 0.93 V) on transmission gates, not bootswitches,
-* because a bootswitch draws its boost charge from its driven side and would upset the CMFB node.
-xrefn common phi1 ibias vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xrefp common phi1_b ibias vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xrefcommon common phi1 vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* join
-xjhp outp hip phi2 phi2_b vdd vss bootswitch
-xjlp outp lop phi2 phi2_b vdd vss bootswitch
-xjhn outn hin phi2 phi2_b vdd vss bootswitch
-xjln outn lon phi2 phi2_b vdd vss bootswitch
-xjoinn common phi2 cmfb vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xjoinp common phi2_b cmfb vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* join, one boost generator per output
+xboostp outp gatep phi2 phi2_b vdd vss bootgate switches=2
+xboostn outn gaten phi2 phi2_b vdd vss bootgate switches=2
+xjhp outp gatep hip vss sg13_lv_nmos w=2u l=0.13u ng=1
+xjlp outp gatep lop vss sg13_lv_nmos w=2u l=0.13u ng=1
+xjhn outn gaten hin vss sg13_lv_nmos w=2u l=0.13u ng=1
+xjln outn gaten lon vss sg13_lv_nmos w=2u l=0.13u ng=1
+xjoin common phi2 cmfb vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 .ends ota2
