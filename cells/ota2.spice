@@ -55,7 +55,7 @@ xcmdiode mirrorin mirrorin vss vss sg13_lv_nmos w=1u l=2u ng=1
 xcmdummy refdrain refdrain vss vss sg13_lv_nmos w=1u l=2u ng=1
 * 4:1 in fingers of the diode's width into a PMOS diode at the density of the mirror, 3.75 uA
 * at balance. cmgate moves from about 0.55 to 0.93 V over the corners, so the sink is long and
-* cascoded from the mirror level, which keeps its gain within a few percent of 4.
+* cascoded from the mirror level, which holds its gain to 3.5 to 4.4 from ss to ff.
 xcmsink sinkdrain mirrorin vss vss sg13_lv_nmos w=4u l=2u ng=4
 xcmcasc cmgate ibias sinkdrain vss sg13_lv_nmos w=2u l=0.5u ng=1
 xcmload cmgate cmgate vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1
