@@ -16,191 +16,180 @@ rmid vcm_src vcm 4k
 vhigh high 0 {vdd}
 vboost boost 0 {vdd+0.6}
 
-* The switches are held in the state of each network. One bias block feeds both OTAs, one output each.
-* Both CMFBs are held in the phi2 state (sense capacitors only), because a held phi1 leaves the boosted gates without a DC level.
+* ---------------------------------------------------------------- integrator 1
 
-xbias ibias_1 ibias_2 vdd 0 bias
+* Each network holds its switches in their phase state, and one bias block feeds both OTAs.
+* Both CMFBs are held in the integrate state (sense capacitors only), because a held join (phi1)
+* would leave the boosted gates without a DC level.
+xbias ibias_hold ibias_integrate vdd 0 bias
 
-*** Integrator 1, phi2 network: sampling capacitors on the summing nodes, DAC references on
-xota2 fwdn_2 fwdp_2 x1p_2 x1n_2 0 high high 0 vcm vrefp vrefn ibias_2 vdd 0 ota1
-xintp_2 sump_2 x1p_2 cap_cmim w=51.6u l=51.6u
-xintn_2 sumn_2 x1n_2 cap_cmim w=51.6u l=51.6u
-xsump_2 topp_2 high sump_2 0 sg13_lv_nmos w=6u l=0.13u ng=2
-xsumn_2 topn_2 high sumn_2 0 sg13_lv_nmos w=6u l=0.13u ng=2
-xtopp_2 topp_2 0 vrefn 0 sg13_lv_nmos w=4u l=0.13u ng=2
-xtopn_2 topn_2 0 vrefn 0 sg13_lv_nmos w=4u l=0.13u ng=2
-xcsp_2 topp_2 platep_2 cap_cmim w=25.78u l=25.78u
-xcsn_2 topn_2 platen_2 cap_cmim w=25.78u l=25.78u
+* integrate network (phi2): sampling capacitors on the summing nodes, DAC references on
+xota_integrate forwardn_integrate forwardp_integrate x1p_integrate x1n_integrate 0 high high 0
++ vcm vrefp vrefn ibias_integrate vdd 0 ota1
+xintp_integrate sump_integrate x1p_integrate cap_cmim w=51.6u l=51.6u
+xintn_integrate sumn_integrate x1n_integrate cap_cmim w=51.6u l=51.6u
+xsump_integrate topp_integrate high sump_integrate 0 sg13_lv_nmos w=6u l=0.13u ng=2
+xsumn_integrate topn_integrate high sumn_integrate 0 sg13_lv_nmos w=6u l=0.13u ng=2
+xtopp_integrate topp_integrate 0 vrefn 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xtopn_integrate topn_integrate 0 vrefn 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xsamplep_integrate topp_integrate platep_integrate cap_cmim w=25.78u l=25.78u
+xsamplen_integrate topn_integrate platen_integrate cap_cmim w=25.78u l=25.78u
 * eight reference switches in parallel per side, all selected (P to vrefp, N to vrefn)
-xrefp_2 platep_2 0 vrefp vdd sg13_lv_pmos w=12u l=0.13u ng=8
-xrefn_2 platen_2 high vrefn 0 sg13_lv_nmos w=6.4u l=0.13u ng=8
+xrefp_integrate platep_integrate 0 vrefp vdd sg13_lv_pmos w=12u l=0.13u ng=8
+xrefn_integrate platen_integrate high vrefn 0 sg13_lv_nmos w=6.4u l=0.13u ng=8
 * wire estimates as in the integrator
-cwsp_2 sump_2 0 5f
-cwsn_2 sumn_2 0 5f
-cwtp_2 topp_2 0 25f
-cwtn_2 topn_2 0 25f
-cwxp_2 x1p_2 0 30f
-cwxn_2 x1n_2 0 30f
+cwiresp_integrate sump_integrate 0 5f
+cwiresn_integrate sumn_integrate 0 5f
+cwiretp_integrate topp_integrate 0 25f
+cwiretn_integrate topn_integrate 0 25f
+cwirexp_integrate x1p_integrate 0 30f
+cwirexn_integrate x1n_integrate 0 30f
 
-*** Integrator 1, hold network (phi1): sampling capacitors off the summing nodes,
-*** integrator 2 sampling x1 onto 0.8 pF per side
-xota1 fwdn_1 fwdp_1 x1p_1 x1n_1 0 high high 0 vcm vrefp vrefn ibias_1 vdd 0 ota1
-xintp_1 sump_1 x1p_1 cap_cmim w=51.6u l=51.6u
-xintn_1 sumn_1 x1n_1 cap_cmim w=51.6u l=51.6u
-xsump_1 topp_1 0 sump_1 0 sg13_lv_nmos w=6u l=0.13u ng=2
-xsumn_1 topn_1 0 sumn_1 0 sg13_lv_nmos w=6u l=0.13u ng=2
-xtopp_1 topp_1 high vrefn 0 sg13_lv_nmos w=4u l=0.13u ng=2
-xtopn_1 topn_1 high vrefn 0 sg13_lv_nmos w=4u l=0.13u ng=2
-xcsp_1 topp_1 platep_1 cap_cmim w=25.78u l=25.78u
-xcsn_1 topn_1 platen_1 cap_cmim w=25.78u l=25.78u
-vinp_1 platep_1 0 {vrefn}
-vinn_1 platen_1 0 {vrefp}
-cwsp_1 sump_1 0 5f
-cwsn_1 sumn_1 0 5f
-cwtp_1 topp_1 0 25f
-cwtn_1 topn_1 0 25f
-cwxp_1 x1p_1 0 30f
-cwxn_1 x1n_1 0 30f
-xldswp_1 x1p_1 boost ldp_1 0 sg13_lv_nmos w=2u l=0.13u ng=1
-xldswn_1 x1n_1 boost ldn_1 0 sg13_lv_nmos w=2u l=0.13u ng=1
-xldcp_1 ldp_1 ldgp_1 cap_cmim w=23u l=23u
-xldcn_1 ldn_1 ldgn_1 cap_cmim w=23u l=23u
-xldgp_1 ldgp_1 high vrefn 0 sg13_lv_nmos w=2u l=0.13u ng=1
-xldgn_1 ldgn_1 high vrefn 0 sg13_lv_nmos w=2u l=0.13u ng=1
+* hold network (phi1): sampling capacitors off the summing nodes, integrator 2 sampling x1
+* onto 0.8 pF per side
+xota_hold forwardn_hold forwardp_hold x1p_hold x1n_hold 0 high high 0
++ vcm vrefp vrefn ibias_hold vdd 0 ota1
+xintp_hold sump_hold x1p_hold cap_cmim w=51.6u l=51.6u
+xintn_hold sumn_hold x1n_hold cap_cmim w=51.6u l=51.6u
+xsump_hold topp_hold 0 sump_hold 0 sg13_lv_nmos w=6u l=0.13u ng=2
+xsumn_hold topn_hold 0 sumn_hold 0 sg13_lv_nmos w=6u l=0.13u ng=2
+xtopp_hold topp_hold high vrefn 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xtopn_hold topn_hold high vrefn 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xsamplep_hold topp_hold platep_hold cap_cmim w=25.78u l=25.78u
+xsamplen_hold topn_hold platen_hold cap_cmim w=25.78u l=25.78u
+vplatep_hold platep_hold 0 {vrefn}
+vplaten_hold platen_hold 0 {vrefp}
+cwiresp_hold sump_hold 0 5f
+cwiresn_hold sumn_hold 0 5f
+cwiretp_hold topp_hold 0 25f
+cwiretn_hold topn_hold 0 25f
+cwirexp_hold x1p_hold 0 30f
+cwirexn_hold x1n_hold 0 30f
+xloadswp_hold x1p_hold boost loadp_hold 0 sg13_lv_nmos w=2u l=0.13u ng=1
+xloadswn_hold x1n_hold boost loadn_hold 0 sg13_lv_nmos w=2u l=0.13u ng=1
+xloadcp_hold loadp_hold loadgroundp_hold cap_cmim w=23u l=23u
+xloadcn_hold loadn_hold loadgroundn_hold cap_cmim w=23u l=23u
+xloadgp_hold loadgroundp_hold high vrefn 0 sg13_lv_nmos w=2u l=0.13u ng=1
+xloadgn_hold loadgroundn_hold high vrefn 0 sg13_lv_nmos w=2u l=0.13u ng=1
 
-*** probes, the same for both networks (suffix _1 hold, _2 phi2)
-* Differential: series voltage and shunt current injection (Middlebrook) on the wires
-* from the summing nodes to the OTA inputs. vm* measure the current into the OTA.
-* Common mode: the series resistor xrcm inside the OTA carries the whole CM loop, so the
-* series voltage is injected as its Norton pair (v/R out of cmfb, into cmfbgate).
+* probes, the same in both networks
+* Differential: series voltage and shunt current injection (Middlebrook) on the wires from the
+* summing nodes to the OTA inputs. The series sources also measure the current into the OTA.
+* Common mode: the series resistor xrcm inside the OTA carries the whole CM loop, so the series
+* voltage is injected as its Norton pair (v/R out of cmfb, into cmfbgate).
 * DC only: the summing nodes and the sense node get their operating point through 1 TH.
-vzp_1 sump_1 fwdp_1 dc 0 ac 0
-vzn_1 sumn_1 fwdn_1 dc 0 ac 0
-izp_1 0 fwdp_1 dc 0 ac 0
-izn_1 0 fwdn_1 dc 0 ac 0
-vzp_2 sump_2 fwdp_2 dc 0 ac 0
-vzn_2 sumn_2 fwdn_2 dc 0 ac 0
-izp_2 0 fwdp_2 dc 0 ac 0
-izn_2 0 fwdn_2 dc 0 ac 0
-icv_1 xota1.cmfb xota1.cmfbgate dc 0 ac 0
-ici_1 0 xota1.cmfb dc 0 ac 0
-icv_2 xota2.cmfb xota2.cmfbgate dc 0 ac 0
-ici_2 0 xota2.cmfb dc 0 ac 0
-edcp_1 dcp_1 0 vol='{vrefn}+0.5*(v(x1p_1)-v(x1n_1))'
-edcn_1 dcn_1 0 vol='{vrefn}-0.5*(v(x1p_1)-v(x1n_1))'
-ldcp_1 dcp_1 sump_1 1e12
-ldcn_1 dcn_1 sumn_1 1e12
-ecm_1 dccm_1 0 vol='{vrefn}+20*((v(x1p_1)+v(x1n_1))/2-0.6)'
-lcm_1 dccm_1 xota1.cmfb 1e12
-edcp_2 dcp_2 0 vol='{vrefn}+0.5*(v(x1p_2)-v(x1n_2))'
-edcn_2 dcn_2 0 vol='{vrefn}-0.5*(v(x1p_2)-v(x1n_2))'
-ldcp_2 dcp_2 sump_2 1e12
-ldcn_2 dcn_2 sumn_2 1e12
-ecm_2 dccm_2 0 vol='{vrefn}+20*((v(x1p_2)+v(x1n_2))/2-0.6)'
-lcm_2 dccm_2 xota2.cmfb 1e12
+vseriesp_hold sump_hold forwardp_hold dc 0 ac 0
+vseriesn_hold sumn_hold forwardn_hold dc 0 ac 0
+ishuntp_hold 0 forwardp_hold dc 0 ac 0
+ishuntn_hold 0 forwardn_hold dc 0 ac 0
+icmseries_hold xota_hold.cmfb xota_hold.cmfbgate dc 0 ac 0
+icmshunt_hold 0 xota_hold.cmfb dc 0 ac 0
+edcp_hold dcp_hold 0 vol='{vrefn}+0.5*(v(x1p_hold)-v(x1n_hold))'
+edcn_hold dcn_hold 0 vol='{vrefn}-0.5*(v(x1p_hold)-v(x1n_hold))'
+ldcp_hold dcp_hold sump_hold 1e12
+ldcn_hold dcn_hold sumn_hold 1e12
+ecm_hold dccm_hold 0 vol='{vrefn}+20*((v(x1p_hold)+v(x1n_hold))/2-0.6)'
+lcm_hold dccm_hold xota_hold.cmfb 1e12
+
+vseriesp_integrate sump_integrate forwardp_integrate dc 0 ac 0
+vseriesn_integrate sumn_integrate forwardn_integrate dc 0 ac 0
+ishuntp_integrate 0 forwardp_integrate dc 0 ac 0
+ishuntn_integrate 0 forwardn_integrate dc 0 ac 0
+icmseries_integrate xota_integrate.cmfb xota_integrate.cmfbgate dc 0 ac 0
+icmshunt_integrate 0 xota_integrate.cmfb dc 0 ac 0
+edcp_integrate dcp_integrate 0 vol='{vrefn}+0.5*(v(x1p_integrate)-v(x1n_integrate))'
+edcn_integrate dcn_integrate 0 vol='{vrefn}-0.5*(v(x1p_integrate)-v(x1n_integrate))'
+ldcp_integrate dcp_integrate sump_integrate 1e12
+ldcn_integrate dcn_integrate sumn_integrate 1e12
+ecm_integrate dccm_integrate 0 vol='{vrefn}+20*((v(x1p_integrate)+v(x1n_integrate))/2-0.6)'
+lcm_integrate dccm_integrate xota_integrate.cmfb 1e12
 
 * small-signal value of the probed resistor, from a copy at the sense-node bias
 vrtest rtest 0 dc {vrefn} ac 1
 xrtest rtest 0 0 rppd w=0.5u l=4u
 
-.nodeset v(x1p_1)=0.6 v(x1n_1)=0.6 v(x1p_2)=0.6 v(x1n_2)=0.6 v(sump_1)=0.25 v(sumn_1)=0.25
-+ v(sump_2)=0.25 v(sumn_2)=0.25 v(xota1.cmfb)=0.25 v(xota2.cmfb)=0.25
+.nodeset v(x1p_hold)=0.6 v(x1n_hold)=0.6 v(x1p_integrate)=0.6 v(x1n_integrate)=0.6
++ v(sump_hold)=0.25 v(sumn_hold)=0.25 v(sump_integrate)=0.25 v(sumn_integrate)=0.25
++ v(xota_hold.cmfb)=0.25 v(xota_integrate.cmfb)=0.25
 
 .control
 save all
+set networks = ( hold integrate )
+
 * run 1: differential voltage injection
-alter @vzp_1[acmag]=0.5
-alter @vzn_1[acmag]=-0.5
-alter @vzp_2[acmag]=0.5
-alter @vzn_2[acmag]=-0.5
+foreach net $networks
+  alter @vseriesp_{$net}[acmag]=0.5
+  alter @vseriesn_{$net}[acmag]=-0.5
+end
 ac dec 40 100 2g
 let rcm = -1/real(vrtest#branch[0])
 set rprobe = $&rcm
-alter @vzp_1[acmag]=0
-alter @vzn_1[acmag]=0
-alter @vzp_2[acmag]=0
-alter @vzn_2[acmag]=0
+foreach net $networks
+  alter @vseriesp_{$net}[acmag]=0
+  alter @vseriesn_{$net}[acmag]=0
+end
 
 * run 2: differential current injection
-alter @izp_1[acmag]=0.5
-alter @izn_1[acmag]=-0.5
-alter @izp_2[acmag]=0.5
-alter @izn_2[acmag]=-0.5
+foreach net $networks
+  alter @ishuntp_{$net}[acmag]=0.5
+  alter @ishuntn_{$net}[acmag]=-0.5
+end
 ac dec 40 100 2g
-alter @izp_1[acmag]=0
-alter @izn_1[acmag]=0
-alter @izp_2[acmag]=0
-alter @izn_2[acmag]=0
+foreach net $networks
+  alter @ishuntp_{$net}[acmag]=0
+  alter @ishuntn_{$net}[acmag]=0
+end
 
 * run 3: common-mode voltage injection, 1 V in series with the resistor
 let gprobe = 1/$rprobe
-alter @icv_1[acmag]=$&gprobe
-alter @icv_2[acmag]=$&gprobe
+foreach net $networks
+  alter @icmseries_{$net}[acmag]=$&gprobe
+end
 ac dec 40 100 2g
-alter @icv_1[acmag]=0
-alter @icv_2[acmag]=0
+foreach net $networks
+  alter @icmseries_{$net}[acmag]=0
+end
 
 * run 4: common-mode current injection into the sense node
-alter @ici_1[acmag]=1
-alter @ici_2[acmag]=1
+foreach net $networks
+  alter @icmshunt_{$net}[acmag]=1
+end
 ac dec 40 100 2g
 
-* loop gains, Middlebrook: T = (Tv Ti - 1) / (Tv + Ti + 2)
-let tv_1 = -(ac1.v(sump_1)-ac1.v(sumn_1))/(ac1.v(fwdp_1)-ac1.v(fwdn_1))
-let iy_1 = ac2.vzn_1#branch-ac2.vzp_1#branch
-let ti_1 = iy_1/(1-iy_1)
-let loop_1 = (tv_1*ti_1-1)/(tv_1+ti_1+2)
-let tv_2 = -(ac1.v(sump_2)-ac1.v(sumn_2))/(ac1.v(fwdp_2)-ac1.v(fwdn_2))
-let iy_2 = ac2.vzn_2#branch-ac2.vzp_2#branch
-let ti_2 = iy_2/(1-iy_2)
-let loop_2 = (tv_2*ti_2-1)/(tv_2+ti_2+2)
-let cv_1 = -ac3.v(xota1.cmfb)/(ac3.v(xota1.cmfb)+1)
-let cx_1 = (v(xota1.cmfb)-v(xota1.cmfbgate))/$rprobe
-let ci_1 = (1-cx_1)/cx_1
-let cmloop_1 = (cv_1*ci_1-1)/(cv_1+ci_1+2)
-let cv_2 = -ac3.v(xota2.cmfb)/(ac3.v(xota2.cmfb)+1)
-let cx_2 = (v(xota2.cmfb)-v(xota2.cmfbgate))/$rprobe
-let ci_2 = (1-cx_2)/cx_2
-let cmloop_2 = (cv_2*ci_2-1)/(cv_2+ci_2+2)
-let gain = -(ac1.v(x1p_2)-ac1.v(x1n_2))/(ac1.v(fwdp_2)-ac1.v(fwdn_2))
+* loop gains, Middlebrook: T = (Tv Ti - 1)/(Tv + Ti + 2)
+* Margins are folded into (-180, 180], since the unwrapped phase may start a turn away.
+foreach net $networks
+  let tv = -(ac1.v(sump_{$net})-ac1.v(sumn_{$net}))/(ac1.v(forwardp_{$net})-ac1.v(forwardn_{$net}))
+  let iy = ac2.vseriesn_{$net}#branch-ac2.vseriesp_{$net}#branch
+  let ti = iy/(1-iy)
+  let loopmag = db((tv*ti-1)/(tv+ti+2))
+  let loopphase = 180/pi*cph((tv*ti-1)/(tv+ti+2))
+  let cv = -ac3.v(xota_{$net}.cmfb)/(ac3.v(xota_{$net}.cmfb)+1)
+  let cx = (v(xota_{$net}.cmfb)-v(xota_{$net}.cmfbgate))/$rprobe
+  let ci = (1-cx)/cx
+  let cmmag = db((cv*ci-1)/(cv+ci+2))
+  let cmphase = 180/pi*cph((cv*ci-1)/(cv+ci+2))
+  meas ac crossover when loopmag=0 fall=1
+  meas ac phase find loopphase at=crossover
+  meas ac cmcrossover when cmmag=0 fall=1
+  meas ac cmphase_at find cmphase at=cmcrossover
+  let margin = 180+phase
+  let cmmargin = 180+cmphase_at
+  let pm_{$net} = margin-360*floor((margin+180)/360)
+  let cm_pm_{$net} = cmmargin-360*floor((cmmargin+180)/360)
+  let loop_mhz_{$net} = crossover/1e6
+end
 
-let mag_1 = db(loop_1)
-let mag_2 = db(loop_2)
-let cmmag_1 = db(cmloop_1)
-let cmmag_2 = db(cmloop_2)
-let ph_1 = 180/pi*cph(loop_1)
-let ph_2 = 180/pi*cph(loop_2)
-let cmph_1 = 180/pi*cph(cmloop_1)
-let cmph_2 = 180/pi*cph(cmloop_2)
-let gain_db = db(gain)
-meas ac fc_hold when mag_1=0 fall=1
-meas ac fc_phi2 when mag_2=0 fall=1
-meas ac cmfc_hold when cmmag_1=0 fall=1
-meas ac cmfc_phi2 when cmmag_2=0 fall=1
-meas ac ph_hold find ph_1 at=fc_hold
-meas ac ph_phi2 find ph_2 at=fc_phi2
-meas ac cmph_hold find cmph_1 at=cmfc_hold
-meas ac cmph_phi2 find cmph_2 at=cmfc_phi2
+let gain_db = db(-(ac1.v(x1p_integrate)-ac1.v(x1n_integrate))/(ac1.v(forwardp_integrate)-ac1.v(forwardn_integrate)))
 meas ac gbw_hz when gain_db=0 fall=1
 meas ac dc_gain_int1_db find gain_db at=100
 
 * worse of the two networks
-* margins folded into (-180, 180], since the unwrapped phase may start a turn away
-let pm_hold = 180+ph_hold
-let pm_phi2 = 180+ph_phi2
-let cm_pm_hold = 180+cmph_hold
-let cm_pm_phi2 = 180+cmph_phi2
-let pm_hold = pm_hold-360*floor((pm_hold+180)/360)
-let pm_phi2 = pm_phi2-360*floor((pm_phi2+180)/360)
-let cm_pm_hold = cm_pm_hold-360*floor((cm_pm_hold+180)/360)
-let cm_pm_phi2 = cm_pm_phi2-360*floor((cm_pm_phi2+180)/360)
-let pm_int1_deg = (pm_hold+pm_phi2-abs(pm_hold-pm_phi2))/2
-let cm_pm_int1_deg = (cm_pm_hold+cm_pm_phi2-abs(cm_pm_hold-cm_pm_phi2))/2
+let pm_int1_deg = (pm_hold+pm_integrate-abs(pm_hold-pm_integrate))/2
+let cm_pm_int1_deg = (cm_pm_hold+cm_pm_integrate-abs(cm_pm_hold-cm_pm_integrate))/2
 let gbw_int1_mhz = gbw_hz/1e6
-let loop_mhz_phi2 = fc_phi2/1e6
-let loop_mhz_hold = fc_hold/1e6
 echo probe resistor $rprobe ohm
-print pm_hold pm_phi2 cm_pm_hold cm_pm_phi2 loop_mhz_phi2 loop_mhz_hold
+print pm_hold pm_integrate cm_pm_hold cm_pm_integrate loop_mhz_integrate loop_mhz_hold
 print pm_int1_deg
 print cm_pm_int1_deg
 print gbw_int1_mhz
@@ -210,10 +199,29 @@ print dc_gain_int1_db
 * ---------------------------------------------------------------- integrator 2
 
 * Integrator 2 around OTA2, with the loop open at the OTA inputs. The switches sit at their
-* phase levels, and the output carries the eight latches and an estimate of the wiring.
-.subckt b2_network sump sumn gatep gaten outp outn phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b
-+ latchclk x1 tap9 tap11 tap13 tap15 tap17 tap19 tap21 tap23 vrefp vrefn vcm ibias vdd params: hold=0
+* phase levels (hold = 1 for phi1), and the output carries the eight latches and an estimate of
+* the wiring.
+.subckt integrator2_network sump sumn gatep gaten outp outn ibias vdd params: hold=0
 xota gatep gaten outp outn phi1 phi1_b phi2 phi2_b vcm vrefp vrefn ibias vdd 0 ota2
+
+* phases, references and ladder taps
+vphi1 phi1 0 {hold*vdd}
+vphi1_b phi1_b 0 {(1-hold)*vdd}
+vphi2 phi2 0 {(1-hold)*vdd}
+vphi2_b phi2_b 0 {hold*vdd}
+vlatchclk latchclk 0 {hold*vdd}
+vrefp vrefp 0 {vrefp}
+vrefn vrefn 0 {vrefn}
+vcm vcm 0 {(vrefp+vrefn)/2}
+vx1 x1 0 {(vrefp+vrefn)/2}
+vtap9 tap9 0 {vrefn+9*(vrefp-vrefn)/32}
+vtap11 tap11 0 {vrefn+11*(vrefp-vrefn)/32}
+vtap13 tap13 0 {vrefn+13*(vrefp-vrefn)/32}
+vtap15 tap15 0 {vrefn+15*(vrefp-vrefn)/32}
+vtap17 tap17 0 {vrefn+17*(vrefp-vrefn)/32}
+vtap19 tap19 0 {vrefn+19*(vrefp-vrefn)/32}
+vtap21 tap21 0 {vrefn+21*(vrefp-vrefn)/32}
+vtap23 tap23 0 {vrefn+23*(vrefp-vrefn)/32}
 
 * integrating capacitors, 8 units
 xintp sump outp cap_cmim w=5.7u l=45.6u
@@ -225,13 +233,13 @@ xsumn topn phi2 sumn 0 sg13_lv_nmos w=4u l=0.13u ng=1
 xtopp topp phi1 vrefn 0 sg13_lv_nmos w=2u l=0.13u ng=1
 xtopn topn phi1 vrefn 0 sg13_lv_nmos w=2u l=0.13u ng=1
 
-* x1 capacitors, 16 units, sampled from x1 and joined
+* x1 capacitors, 16 units, sampled from x1 in phi1d and joined in phi2d
 xcxp topp bottomxp cap_cmim w=5.7u l=91.2u
 xcxn topn bottomxn cap_cmim w=5.7u l=91.2u
-xsamplep x1 bottomxp phi1d phi1d_b vdd 0 bootswitch
-xsamplen x1 bottomxn phi1d phi1d_b vdd 0 bootswitch
-xjoinp bottomxp joint phi2d phi2d_b vdd 0 bootswitch
-xjoinn bottomxn joint phi2d phi2d_b vdd 0 bootswitch
+xsamplep x1 bottomxp phi1 phi1_b vdd 0 bootswitch
+xsamplen x1 bottomxn phi1 phi1_b vdd 0 bootswitch
+xjoinp bottomxp joint phi2 phi2_b vdd 0 bootswitch
+xjoinn bottomxn joint phi2 phi2_b vdd 0 bootswitch
 
 * DAC capacitors at n = 4, four units on each reference
 xdachp topp bottomhp cap_cmim w=5.7u l=22.8u
@@ -257,18 +265,21 @@ cwiren outn 0 30f
 
 * DC operating point
 * The switched loops have no DC path, so large inductors stand in for them. The summing nodes
-* follow the outputs 0.35 V down, and the CMFB gate takes the level the refresh leaves on it.
+* follow the outputs' difference about vrefn, and the CMFB sense node sits as far from vrefn as the
+* outputs sit from 0.6 V, which is where the refresh leaves it. The summing nodes must not follow
+* the outputs' common mode, because that closes a positive loop through the input pair, and
+* gmin stepping then fails at ss.
 lsump sump shiftp 1G
 lsumn sumn shiftn 1G
-vshiftp shiftp outp dc {-(vrefp-vrefn)/2}
-vshiftn shiftn outn dc {-(vrefp-vrefn)/2}
+bshiftp shiftp 0 v = v(vrefn) + (v(outp) - v(outn))/2
+bshiftn shiftn 0 v = v(vrefn) - (v(outp) - v(outn))/2
 lbottomp bottomxp vcm 1G
 lbottomn bottomxn vcm 1G
 ljoint joint vcm 1G
-lcmfb xota.cmfb cmfbset 1G
-bcmfb cmfbset 0 v = v(ibias) + (v(outp) + v(outn))/2 - v(vcm)
+lsense xota.cmfb senseset 1G
+bsense senseset 0 v = v(vrefn) + (v(outp) + v(outn))/2 - v(vcm)
 
-* A boost capacitor holds no charge in the operating point, so each closed bootswitch gets a
+* A boost capacitor holds no charge in the operating point, so each closed boosted switch gets a
 * source across it instead. Open ones see 1 Tohm, which leaves them as they are.
 rboostjoinp xjoinp.top boostjoinp {1 + hold*1e12}
 vboostjoinp boostjoinp xjoinp.bottom {vdd}
@@ -278,176 +289,119 @@ rboostsamplep xsamplep.top boostsamplep {1 + (1-hold)*1e12}
 vboostsamplep boostsamplep xsamplep.bottom {vdd}
 rboostsamplen xsamplen.top boostsamplen {1 + (1-hold)*1e12}
 vboostsamplen boostsamplen xsamplen.bottom {vdd}
-rboosthp xota.xjhp.top boosthp {1 + hold*1e12}
-vboosthp boosthp xota.xjhp.bottom {vdd}
-rboostlp xota.xjlp.top boostlp {1 + hold*1e12}
-vboostlp boostlp xota.xjlp.bottom {vdd}
-rboosthn xota.xjhn.top boosthn {1 + hold*1e12}
-vboosthn boosthn xota.xjhn.bottom {vdd}
-rboostln xota.xjln.top boostln {1 + hold*1e12}
-vboostln boostln xota.xjln.bottom {vdd}
-.ends b2_network
+rboostcmfbp xota.xboostp.top boostcmfbp {1 + hold*1e12}
+vboostcmfbp boostcmfbp xota.xboostp.bottom {vdd}
+rboostcmfbn xota.xboostn.top boostcmfbn {1 + hold*1e12}
+vboostcmfbn boostcmfbn xota.xboostn.bottom {vdd}
+.ends integrator2_network
 
-* supplies, references and taps
-vb2_vdd b2_vdd 0 {vdd}
-vb2_vrefp b2_vrefp 0 {vrefp}
-vb2_vrefn b2_vrefn 0 {vrefn}
-vb2_vcm b2_vcm 0 {(vrefp+vrefn)/2}
-vb2_x1 b2_x1 0 {(vrefp+vrefn)/2}
-vb2_tap9 b2_tap9 0 {vrefn+9*(vrefp-vrefn)/32}
-vb2_tap11 b2_tap11 0 {vrefn+11*(vrefp-vrefn)/32}
-vb2_tap13 b2_tap13 0 {vrefn+13*(vrefp-vrefn)/32}
-vb2_tap15 b2_tap15 0 {vrefn+15*(vrefp-vrefn)/32}
-vb2_tap17 b2_tap17 0 {vrefn+17*(vrefp-vrefn)/32}
-vb2_tap19 b2_tap19 0 {vrefn+19*(vrefp-vrefn)/32}
-vb2_tap21 b2_tap21 0 {vrefn+21*(vrefp-vrefn)/32}
-vb2_tap23 b2_tap23 0 {vrefn+23*(vrefp-vrefn)/32}
+* Each network is built four times: the differential loop by Tian's voltage and current
+* injections, and the common-mode loop, opened at the CMFB sense node, by a current into that
+* node and by forcing the outputs. One bias block feeds two copies.
+vsupply2 vdd2 0 {vdd}
+xbias2_hold ibias_hold_voltage ibias_hold_current vdd2 0 bias
+xbias2_integrate ibias_integrate_voltage ibias_integrate_current vdd2 0 bias
+xbias2_cmhold ibias_hold_sense ibias_hold_forced vdd2 0 bias
+xbias2_cmintegrate ibias_integrate_sense ibias_integrate_forced vdd2 0 bias
 
-* Each network is built four times: differential loop by Tian's voltage and current injections,
-* and the common-mode loop by a current into the CMFB gate and by forcing the outputs.
+* differential, voltage injection
+xhold_voltage sump_hold_voltage sumn_hold_voltage gatep_hold_voltage gaten_hold_voltage
++ outp_hold_voltage outn_hold_voltage ibias_hold_voltage vdd2 integrator2_network hold=1
+vinjectp_hold sump_hold_voltage gaten_hold_voltage dc 0 ac 1
+vinjectn_hold sumn_hold_voltage gatep_hold_voltage dc 0 ac 1 180
+xintegrate_voltage sump_integrate_voltage sumn_integrate_voltage gatep_integrate_voltage
++ gaten_integrate_voltage outp_integrate_voltage outn_integrate_voltage ibias_integrate_voltage vdd2
++ integrator2_network hold=0
+vinjectp_integrate sump_integrate_voltage gaten_integrate_voltage dc 0 ac 1
+vinjectn_integrate sumn_integrate_voltage gatep_integrate_voltage dc 0 ac 1 180
 
-* phi2 network, differential, voltage injection
-xb2_p2v b2_p2v_sump b2_p2v_sumn b2_p2v_gatep b2_p2v_gaten b2_p2v_outp b2_p2v_outn 0 b2_vdd 0 b2_vdd
-+ b2_vdd 0 b2_vdd 0 0 b2_x1 b2_tap9 b2_tap11 b2_tap13 b2_tap15 b2_tap17 b2_tap19 b2_tap21 b2_tap23
-+ b2_vrefp b2_vrefn b2_vcm b2_p2v_ibias b2_vdd b2_network
-vb2_p2v_p b2_p2v_sump b2_p2v_gaten dc 0 ac 1
-vb2_p2v_n b2_p2v_sumn b2_p2v_gatep dc 0 ac 1 180
+* differential, current injection
+xhold_current sump_hold_current sumn_hold_current gatep_hold_current gaten_hold_current
++ outp_hold_current outn_hold_current ibias_hold_current vdd2 integrator2_network hold=1
+vprobep_hold sump_hold_current gaten_hold_current dc 0
+vproben_hold sumn_hold_current gatep_hold_current dc 0
+iinjectp_hold 0 gaten_hold_current dc 0 ac 1
+iinjectn_hold 0 gatep_hold_current dc 0 ac 1 180
+xintegrate_current sump_integrate_current sumn_integrate_current gatep_integrate_current
++ gaten_integrate_current outp_integrate_current outn_integrate_current ibias_integrate_current vdd2
++ integrator2_network hold=0
+vprobep_integrate sump_integrate_current gaten_integrate_current dc 0
+vproben_integrate sumn_integrate_current gatep_integrate_current dc 0
+iinjectp_integrate 0 gaten_integrate_current dc 0 ac 1
+iinjectn_integrate 0 gatep_integrate_current dc 0 ac 1 180
 
-* phi2 network, differential, current injection
-xb2_p2i b2_p2i_sump b2_p2i_sumn b2_p2i_gatep b2_p2i_gaten b2_p2i_outp b2_p2i_outn 0 b2_vdd 0 b2_vdd
-+ b2_vdd 0 b2_vdd 0 0 b2_x1 b2_tap9 b2_tap11 b2_tap13 b2_tap15 b2_tap17 b2_tap19 b2_tap21 b2_tap23
-+ b2_vrefp b2_vrefn b2_vcm b2_p2i_ibias b2_vdd b2_network
-xb2_bias0 b2_p2v_ibias b2_p2i_ibias b2_vdd 0 bias
-vb2_p2i_p b2_p2i_sump b2_p2i_gaten dc 0
-vb2_p2i_n b2_p2i_sumn b2_p2i_gatep dc 0
-ib2_p2i_p 0 b2_p2i_gaten dc 0 ac 1
-ib2_p2i_n 0 b2_p2i_gatep dc 0 ac 1 180
+* common mode, current into the sense node
+xhold_sense sump_hold_sense sumn_hold_sense sumn_hold_sense sump_hold_sense
++ outp_hold_sense outn_hold_sense ibias_hold_sense vdd2 integrator2_network hold=1
+isense_hold 0 xhold_sense.xota.cmfb dc 0 ac 1u
+xintegrate_sense sump_integrate_sense sumn_integrate_sense sumn_integrate_sense sump_integrate_sense
++ outp_integrate_sense outn_integrate_sense ibias_integrate_sense vdd2 integrator2_network hold=0
+isense_integrate 0 xintegrate_sense.xota.cmfb dc 0 ac 1u
 
-* phi2 network, common mode, current into the CMFB gate
-xb2_p2c b2_p2c_sump b2_p2c_sumn b2_p2c_sumn b2_p2c_sump b2_p2c_outp b2_p2c_outn 0 b2_vdd 0 b2_vdd
-+ b2_vdd 0 b2_vdd 0 0 b2_x1 b2_tap9 b2_tap11 b2_tap13 b2_tap15 b2_tap17 b2_tap19 b2_tap21 b2_tap23
-+ b2_vrefp b2_vrefn b2_vcm b2_p2c_ibias b2_vdd b2_network
-ib2_p2c_cmfb 0 xb2_p2c.xota.cmfb dc 0 ac 1u
-
-* phi2 network, common mode, outputs forced
-xb2_p2f b2_p2f_sump b2_p2f_sumn b2_p2f_sumn b2_p2f_sump b2_p2f_outp b2_p2f_outn 0 b2_vdd 0 b2_vdd
-+ b2_vdd 0 b2_vdd 0 0 b2_x1 b2_tap9 b2_tap11 b2_tap13 b2_tap15 b2_tap17 b2_tap19 b2_tap21 b2_tap23
-+ b2_vrefp b2_vrefn b2_vcm b2_p2f_ibias b2_vdd b2_network
-xb2_bias1 b2_p2c_ibias b2_p2f_ibias b2_vdd 0 bias
-vb2_p2f_force b2_p2f_force 0 dc 0 ac 1
-cb2_p2f_p b2_p2f_force b2_p2f_outp 1
-cb2_p2f_n b2_p2f_force b2_p2f_outn 1
-
-* hold network, differential, voltage injection
-xb2_h1v b2_h1v_sump b2_h1v_sumn b2_h1v_gatep b2_h1v_gaten b2_h1v_outp b2_h1v_outn b2_vdd 0 b2_vdd 0
-+ 0 b2_vdd 0 b2_vdd b2_vdd b2_x1 b2_tap9 b2_tap11 b2_tap13 b2_tap15 b2_tap17 b2_tap19 b2_tap21 b2_tap23
-+ b2_vrefp b2_vrefn b2_vcm b2_h1v_ibias b2_vdd b2_network hold=1
-vb2_h1v_p b2_h1v_sump b2_h1v_gaten dc 0 ac 1
-vb2_h1v_n b2_h1v_sumn b2_h1v_gatep dc 0 ac 1 180
-
-* hold network, differential, current injection
-xb2_h1i b2_h1i_sump b2_h1i_sumn b2_h1i_gatep b2_h1i_gaten b2_h1i_outp b2_h1i_outn b2_vdd 0 b2_vdd 0
-+ 0 b2_vdd 0 b2_vdd b2_vdd b2_x1 b2_tap9 b2_tap11 b2_tap13 b2_tap15 b2_tap17 b2_tap19 b2_tap21 b2_tap23
-+ b2_vrefp b2_vrefn b2_vcm b2_h1i_ibias b2_vdd b2_network hold=1
-xb2_bias2 b2_h1v_ibias b2_h1i_ibias b2_vdd 0 bias
-vb2_h1i_p b2_h1i_sump b2_h1i_gaten dc 0
-vb2_h1i_n b2_h1i_sumn b2_h1i_gatep dc 0
-ib2_h1i_p 0 b2_h1i_gaten dc 0 ac 1
-ib2_h1i_n 0 b2_h1i_gatep dc 0 ac 1 180
-
-* hold network, common mode, current into the CMFB gate
-xb2_h1c b2_h1c_sump b2_h1c_sumn b2_h1c_sumn b2_h1c_sump b2_h1c_outp b2_h1c_outn b2_vdd 0 b2_vdd 0
-+ 0 b2_vdd 0 b2_vdd b2_vdd b2_x1 b2_tap9 b2_tap11 b2_tap13 b2_tap15 b2_tap17 b2_tap19 b2_tap21 b2_tap23
-+ b2_vrefp b2_vrefn b2_vcm b2_h1c_ibias b2_vdd b2_network hold=1
-ib2_h1c_cmfb 0 xb2_h1c.xota.cmfb dc 0 ac 1u
-
-* hold network, common mode, outputs forced
-xb2_h1f b2_h1f_sump b2_h1f_sumn b2_h1f_sumn b2_h1f_sump b2_h1f_outp b2_h1f_outn b2_vdd 0 b2_vdd 0
-+ 0 b2_vdd 0 b2_vdd b2_vdd b2_x1 b2_tap9 b2_tap11 b2_tap13 b2_tap15 b2_tap17 b2_tap19 b2_tap21 b2_tap23
-+ b2_vrefp b2_vrefn b2_vcm b2_h1f_ibias b2_vdd b2_network hold=1
-xb2_bias3 b2_h1c_ibias b2_h1f_ibias b2_vdd 0 bias
-vb2_h1f_force b2_h1f_force 0 dc 0 ac 1
-cb2_h1f_p b2_h1f_force b2_h1f_outp 1
-cb2_h1f_n b2_h1f_force b2_h1f_outn 1
+* common mode, outputs forced
+xhold_forced sump_hold_forced sumn_hold_forced sumn_hold_forced sump_hold_forced
++ outp_hold_forced outn_hold_forced ibias_hold_forced vdd2 integrator2_network hold=1
+vforce_hold force_hold 0 dc 0 ac 1
+cforcep_hold force_hold outp_hold_forced 1
+cforcen_hold force_hold outn_hold_forced 1
+xintegrate_forced sump_integrate_forced sumn_integrate_forced sumn_integrate_forced sump_integrate_forced
++ outp_integrate_forced outn_integrate_forced ibias_integrate_forced vdd2 integrator2_network hold=0
+vforce_integrate force_integrate 0 dc 0 ac 1
+cforcep_integrate force_integrate outp_integrate_forced 1
+cforcen_integrate force_integrate outn_integrate_forced 1
 
 .control
 set num_threads=1
-save b2_p2v_sump b2_p2v_gaten b2_p2v_outp b2_p2v_outn b2_p2v_gatep vb2_p2i_p#branch
-+ b2_p2c_outp b2_p2c_outn xb2_p2c.xota.cmfb b2_p2f_outp b2_p2f_outn xb2_p2f.xota.cmfb
-+ b2_h1v_sump b2_h1v_gaten b2_h1v_outp b2_h1v_outn b2_h1v_gatep vb2_h1i_p#branch
-+ b2_h1c_outp b2_h1c_outn xb2_h1c.xota.cmfb b2_h1f_outp b2_h1f_outn xb2_h1f.xota.cmfb
+set networks = ( hold integrate )
+foreach net $networks
+  save sump_{$net}_voltage gatep_{$net}_voltage gaten_{$net}_voltage outp_{$net}_voltage outn_{$net}_voltage
+  save vprobep_{$net}#branch outp_{$net}_sense outn_{$net}_sense x{$net}_sense.xota.cmfb
+  save outp_{$net}_forced outn_{$net}_forced x{$net}_forced.xota.cmfb
+end
 ac dec 40 10k 3g
 
-* Tian: T = (Tv Ti - 1)/(Tv + Ti + 2)
-let b2_tv_phi2 = -v(b2_p2v_sump)/v(b2_p2v_gaten)
-let b2_ti_phi2 = -i(vb2_p2i_p)/(i(vb2_p2i_p) + 1)
-let b2_t_phi2 = (b2_tv_phi2*b2_ti_phi2 - 1)/(b2_tv_phi2 + b2_ti_phi2 + 2)
-let b2_tv_hold = -v(b2_h1v_sump)/v(b2_h1v_gaten)
-let b2_ti_hold = -i(vb2_h1i_p)/(i(vb2_h1i_p) + 1)
-let b2_t_hold = (b2_tv_hold*b2_ti_hold - 1)/(b2_tv_hold + b2_ti_hold + 2)
-let b2_tmag_phi2 = mag(b2_t_phi2)
-let b2_tph_phi2 = 180/pi*cph(b2_t_phi2)
-let b2_tmag_hold = mag(b2_t_hold)
-let b2_tph_hold = 180/pi*cph(b2_t_hold)
+foreach net $networks
+  * Tian: T = (Tv Ti - 1)/(Tv + Ti + 2)
+  let tv = -v(sump_{$net}_voltage)/v(gaten_{$net}_voltage)
+  let ti = -i(vprobep_{$net})/(i(vprobep_{$net}) + 1)
+  let loop = (tv*ti - 1)/(tv + ti + 2)
+  let loopmag = mag(loop)
+  let loopphase = 180/pi*cph(loop)
 
-* common mode: forward gain from the CMFB gate times the sense ratio
-let b2_fwd_phi2 = (v(b2_p2c_outp) + v(b2_p2c_outn))/2/v(xb2_p2c.xota.cmfb)
-let b2_sense_phi2 = v(xb2_p2f.xota.cmfb)/((v(b2_p2f_outp) + v(b2_p2f_outn))/2)
-let b2_cm_phi2 = -b2_fwd_phi2*b2_sense_phi2
-let b2_fwd_hold = (v(b2_h1c_outp) + v(b2_h1c_outn))/2/v(xb2_h1c.xota.cmfb)
-let b2_sense_hold = v(xb2_h1f.xota.cmfb)/((v(b2_h1f_outp) + v(b2_h1f_outn))/2)
-let b2_cm_hold = -b2_fwd_hold*b2_sense_hold
-let b2_cmmag_phi2 = mag(b2_cm_phi2)
-let b2_cmph_phi2 = 180/pi*cph(b2_cm_phi2)
-let b2_cmmag_hold = mag(b2_cm_hold)
-let b2_cmph_hold = 180/pi*cph(b2_cm_hold)
+  * common mode: forward gain from the sense node times the sense ratio
+  let forward = (v(outp_{$net}_sense) + v(outn_{$net}_sense))/2/v(x{$net}_sense.xota.cmfb)
+  let senseratio = v(x{$net}_forced.xota.cmfb)/((v(outp_{$net}_forced) + v(outn_{$net}_forced))/2)
+  let cmloop = -forward*senseratio
+  let cmmag = mag(cmloop)
+  let cmphase = 180/pi*cph(cmloop)
 
-* open-loop OTA gain in the phi2 network
-let b2_gain = mag((v(b2_p2v_outp) - v(b2_p2v_outn))/(v(b2_p2v_gatep) - v(b2_p2v_gaten)))
-let b2_gain_hold = mag((v(b2_h1v_outp) - v(b2_h1v_outn))/(v(b2_h1v_gatep) - v(b2_h1v_gaten)))
+  * open-loop OTA gain
+  let gain = mag((v(outp_{$net}_voltage) - v(outn_{$net}_voltage))/(v(gatep_{$net}_voltage) - v(gaten_{$net}_voltage)))
 
-meas ac b2_fc_phi2 when b2_tmag_phi2=1 fall=1
-meas ac b2_ph_phi2 find b2_tph_phi2 at=b2_fc_phi2
-meas ac b2_fc_hold when b2_tmag_hold=1 fall=1
-meas ac b2_ph_hold find b2_tph_hold at=b2_fc_hold
-meas ac b2_cmfc_phi2 when b2_cmmag_phi2=1 fall=1
-meas ac b2_cmph_phi2_at find b2_cmph_phi2 at=b2_cmfc_phi2
-meas ac b2_cmfc_hold when b2_cmmag_hold=1 fall=1
-meas ac b2_cmph_hold_at find b2_cmph_hold at=b2_cmfc_hold
-meas ac b2_gbw_phi2 when b2_gain=1 fall=1
-meas ac b2_gbw_hold when b2_gain_hold=1 fall=1
-meas ac b2_a0 find b2_gain at=10k
-meas ac b2_a0_hold find b2_gain_hold at=10k
+  meas ac crossover when loopmag=1 fall=1
+  meas ac phase find loopphase at=crossover
+  meas ac cmcrossover when cmmag=1 fall=1
+  meas ac cmphase_at find cmphase at=cmcrossover
+  meas ac unity when gain=1 fall=1
+  meas ac lowgain find gain at=10k
+  let margin = 180 + phase
+  let cmmargin = 180 + cmphase_at
+  let loopmhz = crossover/1e6
+  let cmloopmhz = cmcrossover/1e6
+  let gbwmhz = unity/1e6
+  let gaindb = db(lowgain)
+  echo "integrator 2, $net network: crossover $&loopmhz MHz, PM $&margin deg, CM crossover $&cmloopmhz MHz, CM PM $&cmmargin deg, OTA unity gain $&gbwmhz MHz"
+  let pm_{$net} = margin
+  let cm_pm_{$net} = cmmargin
+  let gbw_mhz_{$net} = gbwmhz
+  let gain_db_{$net} = gaindb
+end
 
-let b2_pm_phi2 = 180 + b2_ph_phi2
-let b2_pm_hold = 180 + b2_ph_hold
-let b2_cmpm_phi2 = 180 + b2_cmph_phi2_at
-let b2_cmpm_hold = 180 + b2_cmph_hold_at
-let pm_int2_deg = b2_pm_phi2
-if b2_pm_hold < pm_int2_deg
-  let pm_int2_deg = b2_pm_hold
-end
-let cm_pm_int2_deg = b2_cmpm_phi2
-if b2_cmpm_hold < cm_pm_int2_deg
-  let cm_pm_int2_deg = b2_cmpm_hold
-end
-let gbw_int2_mhz = b2_gbw_phi2/1e6
-if b2_gbw_hold/1e6 < gbw_int2_mhz
-  let gbw_int2_mhz = b2_gbw_hold/1e6
-end
-let dc_gain_int2_db = db(b2_a0)
-if db(b2_a0_hold) < dc_gain_int2_db
-  let dc_gain_int2_db = db(b2_a0_hold)
-end
-let b2_fc_phi2_mhz = b2_fc_phi2/1e6
-let b2_fc_hold_mhz = b2_fc_hold/1e6
-let b2_cmfc_phi2_mhz = b2_cmfc_phi2/1e6
-let b2_cmfc_hold_mhz = b2_cmfc_hold/1e6
-echo "int2 phi2 network: crossover $&b2_fc_phi2_mhz MHz, PM $&b2_pm_phi2 deg, CM crossover $&b2_cmfc_phi2_mhz MHz, CM PM $&b2_cmpm_phi2 deg"
-echo "int2 hold network: crossover $&b2_fc_hold_mhz MHz, PM $&b2_pm_hold deg, CM crossover $&b2_cmfc_hold_mhz MHz, CM PM $&b2_cmpm_hold deg"
-let b2_gbw_phi2_mhz = b2_gbw_phi2/1e6
-let b2_gbw_hold_mhz = b2_gbw_hold/1e6
-echo "int2 OTA unity gain: phi2 network $&b2_gbw_phi2_mhz MHz, hold network $&b2_gbw_hold_mhz MHz"
+* worse of the two networks
+let pm_int2_deg = (pm_hold+pm_integrate-abs(pm_hold-pm_integrate))/2
+let cm_pm_int2_deg = (cm_pm_hold+cm_pm_integrate-abs(cm_pm_hold-cm_pm_integrate))/2
+let gbw_int2_mhz = (gbw_mhz_hold+gbw_mhz_integrate-abs(gbw_mhz_hold-gbw_mhz_integrate))/2
+let dc_gain_int2_db = (gain_db_hold+gain_db_integrate-abs(gain_db_hold-gain_db_integrate))/2
 echo "pm_int2_deg = $&pm_int2_deg"
 echo "cm_pm_int2_deg = $&cm_pm_int2_deg"
 echo "gbw_int2_mhz = $&gbw_int2_mhz"

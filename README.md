@@ -52,7 +52,7 @@ off, so this revision is not: its sign-off ends SIGNOFF OPEN.
 | integrator 1 | cells/integrator1.spice | OTA1, 2 × 8 units of 125 fF (input sampling and DAC), Cint1 = 4 pF per side, boosted input switches |
 | OTA1 | cells/ota1.spice | fully differential two-stage Miller OTA, PMOS input, switched-capacitor CMFB |
 | integrator 2 | cells/integrator2.spice | OTA2, Cx2, Cd2 and Cint2 of unit capacitors |
-| OTA2 | cells/ota2.spice | the OTA1 topology, scaled down |
+| OTA2 | cells/ota2.spice | fully differential two-stage Miller OTA, PMOS input, switched-capacitor CMFB on the output sources |
 | boosted switch | cells/bootswitch.spice | clock-boosted NMOS switch for mid-rail nodes |
 | latch | cells/latch.spice | StrongARM with two input pairs and a set-reset latch |
 | ladder | cells/ladder.spice | 32 rsil units from vrefp to vrefn |
