@@ -62,7 +62,7 @@ xcmload cmgate cmgate vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1
 
 * CMFB sense capacitors, 20 fF a side over 200 fF to ground
 * The amplifier needs its high gain from the sense node to the source current to hold its offset
-* to a few mV, and the divider brings the common-mode crossover down to 4 to 10 MHz, below the
+* to a few mV, and the divider brings the common-mode crossover down to 3 to 12 MHz, below the
 * pole of the heavily loaded cmgate.
 xsensep outp cmfb cap_cmim w=3.65u l=3.65u
 xsensen outn cmfb cap_cmim w=3.65u l=3.65u
