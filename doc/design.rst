@@ -101,6 +101,36 @@ into a half charged from vrefp through a PMOS and a half from vrefn through an N
 they are joined. No gate-source or gate-drain voltage may exceed 1.1 times the supply, transients included, so a
 boosted gate rises only as fast as its plate can follow.
 
+Common-mode feedback
+--------------------
+
+Both OTAs hold their outputs at 0.6 V with switched-capacitor CMFB of the same form. Two sense capacitors join the
+outputs to a sense node that sits at vrefn, so every switch on it is a single NMOS. Each output also carries two
+refresh capacitors, one charged from vrefp through a PMOS and one from vrefn through an NMOS, whose common plate is
+reset to vrefn. When the refresh capacitors are joined to the outputs through boosted switches (one bootgate per
+output for its two switches), they pull the sense node towards vrefn + (outputs - 0.6 V). A small PMOS pair compares
+the sense node with vrefn and closes the loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - OTA
+     - Refresh
+     - Join
+     - CMFB amplifier drives
+   * - OTA1
+     - phi2
+     - phi1
+     - the first-stage NMOS loads, through a cascoded 4:1 mirror
+   * - OTA2
+     - phi1
+     - phi2
+     - the gates of the second-stage PMOS sources, through a cascoded 4:1 sink into a PMOS diode
+
+OTA2 refreshes in phi1 and joins in phi2, so its refresh capacitors are off the outputs when the latches decide on
+the rising edge of phi1. In OTA2 the sense capacitors are 20 fF a side over 200 fF to ground, which keeps the
+common-mode crossover (3 to 12 MHz) below the pole at the heavily loaded source gates.
+
 Blocks
 ------
 
@@ -128,7 +158,7 @@ Blocks
      - x1p x1n x2p x2n sel0..7 phases vrefp vrefn vcm ibias vdd vss
    * - OTA2
      - cells/ota2.spice
-     - the topology of OTA1 scaled down, switched-capacitor CMFB
+     - two-stage Miller with nulling resistor, PMOS input, switched-capacitor CMFB on the output sources
      - as OTA1
    * - boosted switch
      - cells/bootswitch.spice

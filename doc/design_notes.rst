@@ -254,6 +254,37 @@ Latch load underestimated
    A deciding StrongARM input is 64 to 75 fF, not 30 fF, which puts about 0.6 pF on each output in hold and took
    the hold margin to 54 degrees. A nulling resistor of about 18 kohm restores 60 to 63 degrees.
 
+CMFB switched at the mirror level
+   OTA2's common plates sat at the mirror level (0.55 to 0.93 V) on transmission gates, where neither device
+   conducts at 1.08 V, slow and cold. The sense node now sits at vrefn on single NMOS switches, the outputs join
+   the refresh capacitors through boosted switches, and a small PMOS pair against vrefn drives the output sources
+   through a cascoded 4:1 sink. cm_pm_int2 is 62 to 72 degrees at tt, ss and ff and 63 to 70 degrees at the four
+   supply and temperature crossings (stability bench, schematic, 2026-12-23).
+
+CMFB pair at the end of its range
+   With a third of the source current steered, the sense node sat 20 to 63 mV above vrefn and the output common
+   mode at 0.61 to 0.67 V, because the drivers' current moves from 0.8 to 1.1 times the mirror's over the corners.
+   Every source is now steered, which keeps the pair near balance (output common mode 0.594 to 0.619 V over the
+   corners and crossings run, startup bench).
+
+Replica bias of the sources
+   A narrow replica of the drivers on the first stage's level took 1/14 to 1/9 of their current over the corners
+   and tracked worse than the mirror. It was dropped.
+
+CMFB mirror gain of 2.6 instead of 2
+   The diode and the sink had different finger widths and sat at 0.33 and 0.73 V of drain voltage. The sink now has
+   fingers of the diode's width, L = 2 um and a cascode, which holds the 4:1 mirror's gain at 3.5 to 4.4.
+
+Common-mode margin of 15 to 21 degrees
+   With every source steered and 39 fF sense capacitors, the common-mode crossover sat at 18 MHz, near the pole of
+   the heavily loaded source gates. Sense capacitors of 20 fF over 200 fF to ground give 62 to 72 degrees.
+
+Stability bench without an operating point after the CMFB change
+   Gmin and source stepping failed at tt and ss, because the bench's summing nodes followed the outputs' common
+   mode, which closed a positive loop through the input pair while gmin swamped the CMFB's sub-uA branches. The
+   summing nodes now follow only the outputs' difference, and dynamic gmin stepping finishes at every corner and
+   crossing. An echo of $& variables built from a loop name voided a run, so plain vectors are echoed.
+
 Integrator 2 steps about 1.2 % small (open)
    OTA2's DC gain is 49.6 to 53.7 dB over the corners (stability bench, CI run). In a step deck of integrator 2
    on 2026-12-22 (not kept) each step came out 1.1 to 1.3 % small, with a leak of about 0.9 % a cycle.
