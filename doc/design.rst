@@ -80,6 +80,11 @@ and phi2d.
      - rises as phi2d falls
      - DWA pointer register
 
+Each delayed phase takes its delay from an rppd resistor (23/0.5 um) into a 25 um² MIM capacitor between a 4x
+and a 16x inverter, and a buffer ahead of the undelayed drivers cancels the gates around the RC, so the delay
+follows the passives rather than the transistors. A gate chain spreads about 2.5 times over supply, temperature
+and process, more than the 0.5 to 1 ns window allows.
+
 The latches decide as phi1 rises, on an x2 that has been still since the end of phi2. sel is combinational from
 the decisions and the pointer, so it settles early in phi1 and holds until the pointer moves, after every DAC
 switch has opened. phi1 itself is started from dwa_clk, so the pointer register is always clocked before a new
