@@ -62,9 +62,9 @@ xloadgp loadvgp vdd vrefn 0 sg13_lv_nmos w=2u l=0.13u ng=1
 xloadgn loadvgn vdd vrefn 0 sg13_lv_nmos w=2u l=0.13u ng=1
 
 * reset state of the integrator and of the CMFB refresh capacitors
-.ic v(x1p)=0.6 v(x1n)=0.6 v(xdut.sump)={vrefn} v(xdut.sumn)={vrefn} v(xdut.xota.cmfb)={vrefn}
-+ v(xdut.topp)={vrefn} v(xdut.topn)={vrefn} v(xdut.xota.common)={vrefn}
-+ v(xdut.xota.hip)={vrefp} v(xdut.xota.hin)={vrefp} v(xdut.xota.lop)={vrefn} v(xdut.xota.lon)={vrefn}
+.ic v(x1p)=0.6 v(x1n)=0.6 v(xdut.sump)={vrefn} v(xdut.sumn)={vrefn} v(xdut.xota_cmfb)={vrefn}
++ v(xdut.topp)={vrefn} v(xdut.topn)={vrefn} v(xdut.xota_common)={vrefn}
++ v(xdut.xota_hip)={vrefp} v(xdut.xota_hin)={vrefp} v(xdut.xota_lop)={vrefn} v(xdut.xota_lon)={vrefn}
 + v(loadp)=0.6 v(loadn)=0.6
 
 .control

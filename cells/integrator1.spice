@@ -83,8 +83,8 @@ xintn30 sumn x1n cap_cmim w=9.08u l=9.08u
 xintn31 sumn x1n cap_cmim w=9.08u l=9.08u
 
 * input switch gates, one boost generator per side for its eight switches
-xbootp vinp gatep phi1d phi1d_b vdd vss bootgate switches=8
-xbootn vinn gaten phi1d phi1d_b vdd vss bootgate switches=8
+xbootp vinp gatep phi1d phi1d_b vdd vss bootgate8
+xbootn vinn gaten phi1d phi1d_b vdd vss bootgate8
 
 * unit drivers
 * The gate of each reference switch is the complement of the opposite side's, because a unit
@@ -202,15 +202,5 @@ xgdnp7 gdnp7 sel7 phi2d_b vdd vss sg13g2_nor2_1
 xgupn7 gupn7 gdnp7 vdd vss sg13g2_inv_1
 xupn7 platen7 gupn7 vrefp vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xdnn7 platen7 gdnn7 vrefn vss sg13_lv_nmos w=0.8u l=0.13u ng=1
-
-* estimated wire loads
-* Summing nodes about 15 um of wire to the OTA, 5 fF. Shared top plates run along the
-* array, about 120 um, 25 fF. Outputs run past Cint1 to integrator 2, about 150 um, 30 fF.
-cwsump sump vss 5f
-cwsumn sumn vss 5f
-cwtopp topp vss 25f
-cwtopn topn vss 25f
-cwx1p x1p vss 30f
-cwx1n x1n vss 30f
 
 .ends integrator1

@@ -73,8 +73,8 @@ xchln lon phi2 vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrefcommon common phi2 vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * sense: plates joined onto the outputs in phi1, one boost generator per output
-xboostp outp gatep phi1 phi1_b vdd vss bootgate switches=2
-xboostn outn gaten phi1 phi1_b vdd vss bootgate switches=2
+xboostp outp gatep phi1 phi1_b vdd vss bootgate2
+xboostn outn gaten phi1 phi1_b vdd vss bootgate2
 xjhp outp gatep hip vss sg13_lv_nmos w=2u l=0.13u ng=1
 xjlp outp gatep lop vss sg13_lv_nmos w=2u l=0.13u ng=1
 xjhn outn gaten hin vss sg13_lv_nmos w=2u l=0.13u ng=1
