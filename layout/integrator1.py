@@ -23,9 +23,12 @@ LAYER = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
 PORTS = ("vinp vinn x1p x1n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 phi1 phi1_b phi1d phi1d_b "
          "phi2 phi2_b phi2d phi2d_b vrefp vrefn vcm ibias vdd vss").split()
 
-TRACK_PITCH = 0.6
-SPINE_PITCH = 0.8
+TRACK_PITCH = 0.8
+SPINE_PITCH = 1.2
 CAP_UNIT = "9.08u"
+
+# summing nodes, top plates, outputs and the first stage, kept a free lane or spine away from other nets
+QUIET = {"sump", "sumn", "topp", "topn", "x1p", "x1n", "gatep", "gaten", "firstp", "firstn", "zerop", "zeron", "tail"}
 
 
 def snap(value):
@@ -38,12 +41,14 @@ def box(cell, name, x1, y1, x2, y2):
 
 
 def square(cell, name, x, y, half):
+    x, y = snap(x), snap(y)
     box(cell, name, x - half, y - half, x + half, y + half)
 
 
 def via(cell, level, x, y, pads=True):
     """Via between metal `level` and the one above, with square pads on both."""
     cut = {1: "v1", 2: "v2", 3: "v3", 4: "v4"}[level]
+    x, y = snap(x), snap(y)
     square(cell, cut, x, y, 0.095)
     if pads:
         # a lone first-metal pad needs the taller shape for its minimum area
@@ -199,16 +204,24 @@ class Row:
         for net in spans:
             if net in spines:
                 spans[net].append(spines[net])
+        # A quiet net keeps the lanes on either side free along its length.
         lanes = []
+
+        def clash(lane, low, high, quiet):
+            return any(start < high + 0.6 and end > low - 0.6 and (quiet or other_quiet) for start, end, other_quiet in lane)
+
         for net in sorted(spans, key=lambda n: min(spans[n])):
             low, high = min(spans[net]) - 0.4, max(spans[net]) + 0.4
-            for index, lane_end in enumerate(lanes):
-                if lane_end < low - 0.6:
-                    lanes[index] = high
+            quiet = net in QUIET
+            index = 0
+            while True:
+                if index + 1 >= len(lanes):
+                    lanes += [[], []]
+                if not clash(lanes[index], low, high, True) and not any(
+                        clash(lanes[side], low, high, quiet) for side in (index - 1, index + 1) if side >= 0):
                     break
-            else:
-                index = len(lanes)
-                lanes.append(high)
+                index += 1
+            lanes[index].append((low, high, quiet))
             y = -1.5 - index * TRACK_PITCH
             self.tracks[net] = y
             box(self.cell, "m3", low, y - 0.145, high, y + 0.145)
@@ -218,9 +231,9 @@ class Row:
                 box(self.cell, "m2", x - 0.1, track - 0.145, x + 0.1, y)
                 via(self.cell, 2, x, track)
             else:
-                box(self.cell, "m4", x - 0.15, track - 0.145, x + 0.15, y)
+                box(self.cell, "m4", x - 0.15, min(track, y) - 0.145, x + 0.15, max(track, y) + 0.145)
                 via(self.cell, 3, x, track)
-        self.depth = 1.5 + len(lanes) * TRACK_PITCH
+        self.depth = 1.5 + (max(index for index, lane in enumerate(lanes) if lane) + 1) * TRACK_PITCH
 
 
 # standard cells: via x, via y and wire x of each pin in the order Y A B
@@ -272,58 +285,60 @@ def unit(row, index):
     row.skip(1.0)
 
 
-def ota_pmos(row):
-    row.mos("pmos", "8u", "2u", 1, "ibias", "ibias", "vdd", body="vdd")
+def ota_half(row, side, mirrored):
+    """One side of OTA1's signal path, in order from its Miller capacitor to the input device."""
+    first, zero, out, cascode, load, vin = (f"first{side}", f"zero{side}", f"x1{side}", f"cas{side}", f"load{side}",
+                                            "sumn" if side == "p" else "sump")
+    steps = [lambda: row.cap("15.5u", zero, out),
+             lambda: row.resistor("1u", "16u", first, zero),
+             lambda: row.mos("pmos", "64u", "2u", 8, out, "ibias", "vdd", body="vdd"),
+             lambda: row.mos("nmos", "12u", "0.5u", 2, out, "vcasn", cascode),
+             lambda: row.mos("nmos", "12u", "0.5u", 2, cascode, first, "vss"),
+             lambda: row.mos("nmos", "4u", "0.5u", 1, first, "vcasl", load),
+             lambda: row.mos("nmos", "2u", "1u", 1, load, "mirrortop", "vss"),
+             lambda: row.mos("pmos", "28u", "1u", 4, first, vin, "tail", body="tail")]
+    for step in reversed(steps) if mirrored else steps:
+        step()
+
+
+def ota_core(row):
+    ota_half(row, "p", False)
     row.mos("pmos", "32u", "2u", 4, "tail", "ibias", "vdd", body="vdd")
+    ota_half(row, "n", True)
+
+
+def ota_bias(row):
+    row.mos("pmos", "8u", "2u", 1, "ibias", "ibias", "vdd", body="vdd")
     row.mos("pmos", "4u", "2u", 1, "vcasn", "ibias", "vdd", body="vdd")
+    row.mos("nmos", "0.2u", "2u", 1, "vcasn", "vcasn", "vss")
     row.mos("pmos", "4u", "2u", 1, "vcasl", "ibias", "vdd", body="vdd")
-    row.mos("pmos", "28u", "1u", 4, "firstp", "sumn", "tail", body="tail")
-    row.mos("pmos", "28u", "1u", 4, "firstn", "sump", "tail", body="tail")
-    row.mos("pmos", "64u", "2u", 8, "x1p", "ibias", "vdd", body="vdd")
-    row.mos("pmos", "64u", "2u", 8, "x1n", "ibias", "vdd", body="vdd")
+    row.mos("nmos", "0.5u", "2u", 1, "vcasl", "vcasl", "vss")
     row.mos("pmos", "8u", "2u", 1, "cmtail", "ibias", "vdd", body="vdd")
     row.mos("pmos", "2u", "1u", 1, "mirrortop", "cmfbgate", "cmtail", body="cmtail")
     row.mos("pmos", "2u", "1u", 1, "vss", "vrefn", "cmtail", body="cmtail")
-    row.mos("pmos", "0.5u", "0.13u", 1, "hip", "phi2_b", "vrefp", body="vdd")
-    row.mos("pmos", "0.5u", "0.13u", 1, "hin", "phi2_b", "vrefp", body="vdd")
-
-
-def ota_nmos(row):
-    row.mos("nmos", "0.2u", "2u", 1, "vcasn", "vcasn", "vss")
-    row.mos("nmos", "0.5u", "2u", 1, "vcasl", "vcasl", "vss")
-    row.mos("nmos", "2u", "1u", 1, "loadp", "mirrortop", "vss")
-    row.mos("nmos", "2u", "1u", 1, "loadn", "mirrortop", "vss")
-    row.mos("nmos", "4u", "0.5u", 1, "firstp", "vcasl", "loadp")
-    row.mos("nmos", "4u", "0.5u", 1, "firstn", "vcasl", "loadn")
-    row.mos("nmos", "12u", "0.5u", 2, "casp", "firstp", "vss")
-    row.mos("nmos", "12u", "0.5u", 2, "casn", "firstn", "vss")
-    row.mos("nmos", "12u", "0.5u", 2, "x1p", "vcasn", "casp")
-    row.mos("nmos", "12u", "0.5u", 2, "x1n", "vcasn", "casn")
     row.mos("nmos", "1u", "0.5u", 1, "mirrortop", "vcasl", "mirrorbottom")
     row.mos("nmos", "0.5u", "1u", 1, "mirrorbottom", "mirrortop", "vss")
-    row.mos("nmos", "0.5u", "0.13u", 1, "lop", "phi2", "vrefn")
-    row.mos("nmos", "0.5u", "0.13u", 1, "lon", "phi2", "vrefn")
-    row.mos("nmos", "0.5u", "0.13u", 1, "common", "phi2", "vrefn")
-    row.mos("nmos", "2u", "0.13u", 1, "x1p", "ota.gatep", "hip")
-    row.mos("nmos", "2u", "0.13u", 1, "x1p", "ota.gatep", "lop")
-    row.mos("nmos", "2u", "0.13u", 1, "x1n", "ota.gaten", "hin")
-    row.mos("nmos", "2u", "0.13u", 1, "x1n", "ota.gaten", "lon")
-    row.mos("nmos", "0.5u", "0.13u", 1, "common", "phi1", "cmfb")
-    row.resistor("1u", "16u", "firstp", "zerop")
-    row.resistor("1u", "16u", "firstn", "zeron")
     row.resistor("0.5u", "4u", "cmfb", "cmfbgate")
 
 
-def ota_caps(row):
-    row.cap("15.5u", "zerop", "x1p")
-    row.cap("15.5u", "zeron", "x1n")
+def ota_cmfb(row):
     row.cap("8.1u", "x1p", "cmfb")
-    row.cap("8.1u", "x1n", "cmfb")
     row.cap("4u", "hip", "common")
     row.cap("4u", "lop", "common")
+    row.mos("pmos", "0.5u", "0.13u", 1, "hip", "phi2_b", "vrefp", body="vdd")
+    row.mos("nmos", "0.5u", "0.13u", 1, "lop", "phi2", "vrefn")
+    row.mos("nmos", "2u", "0.13u", 1, "x1p", "ota.gatep", "hip")
+    row.mos("nmos", "2u", "0.13u", 1, "x1p", "ota.gatep", "lop")
+    bootgate(row, 2, "ota.bootp", "x1p", "ota.gatep", "phi1", "phi1_b")
+    row.mos("nmos", "0.5u", "0.13u", 1, "common", "phi2", "vrefn")
+    row.mos("nmos", "0.5u", "0.13u", 1, "common", "phi1", "cmfb")
+    row.cap("8.1u", "x1n", "cmfb")
     row.cap("4u", "hin", "common")
     row.cap("4u", "lon", "common")
-    bootgate(row, 2, "ota.bootp", "x1p", "ota.gatep", "phi1", "phi1_b")
+    row.mos("pmos", "0.5u", "0.13u", 1, "hin", "phi2_b", "vrefp", body="vdd")
+    row.mos("nmos", "0.5u", "0.13u", 1, "lon", "phi2", "vrefn")
+    row.mos("nmos", "2u", "0.13u", 1, "x1n", "ota.gaten", "hin")
+    row.mos("nmos", "2u", "0.13u", 1, "x1n", "ota.gaten", "lon")
     bootgate(row, 2, "ota.bootn", "x1n", "ota.gaten", "phi1", "phi1_b")
 
 
@@ -427,13 +442,13 @@ def draw_cint(x0, y0, side, offset, spines):
 
 
 def main():
-    row_a, row_b, row_c1, row_c2, row_c3 = (Row(f"integrator1_row_{name}") for name in ("units", "switches", "ota_p", "ota_n", "ota_caps"))
+    row_a, row_b, row_c1, row_c2, row_c3 = (Row(f"integrator1_row_{name}") for name in ("units", "switches", "ota_core", "ota_bias", "ota_cmfb"))
     for index in range(8):
         unit(row_a, index)
     switches(row_b)
-    ota_pmos(row_c1)
-    ota_nmos(row_c2)
-    ota_caps(row_c3)
+    ota_core(row_c1)
+    ota_bias(row_c2)
+    ota_cmfb(row_c3)
     rows = [row_a, row_b, row_c1, row_c2, row_c3]
 
     # M4 spines on the left carry every port and every net of more than one row
@@ -443,7 +458,14 @@ def main():
             used.setdefault(net, set()).add(index)
     spined = [net for net in PORTS] + sorted(n for n, r in used.items() if len(r) > 1 and n not in PORTS)
     spined += [net for net in ("sump", "sumn") if net not in spined]
-    spines = {net: -3.0 - index * SPINE_PITCH for index, net in enumerate(spined)}
+    slots = []
+    for net in spined:
+        if net in QUIET and slots and slots[-1] is not None:
+            slots.append(None)
+        slots.append(net)
+        if net in QUIET:
+            slots.append(None)
+    spines = {net: -3.0 - index * SPINE_PITCH for index, net in enumerate(slots) if net}
 
     for row_index, column in ((r, c) for r in range(6) for c in range(6)):
         row_a.reach(array_nets(row_index, column)[1], drop_x(row_index, column))
