@@ -5,21 +5,23 @@
 * bias mirror, 10 uA in at ibias
 * All PMOS sources are 4 um / 2 um per 10 uA (gm/ID near 10), so they mirror at equal density.
 xdiode ibias ibias vdd vdd sg13_lv_pmos w=8u l=2u ng=1
-xtail tail ibias vdd vdd sg13_lv_pmos w=32u l=2u ng=4
+xtail tail ibias vdd vdd sg13_lv_pmos w=40u l=2u ng=5
 xcasbias vcasn ibias vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 * narrow diodes: vcasn near 0.82 V and vcasl near 0.63 V at ss, 5 uA each
 xcasdiode vcasn vcasn vss vss sg13_lv_nmos w=0.2u l=2u ng=1
 xlowbias vcasl ibias vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 xlowdiode vcasl vcasl vss vss sg13_lv_nmos w=0.5u l=2u ng=1
 
-* input pair, gm/ID about 14 at 20 uA each; L = 1 um keeps gm/gds near 75 at 0.3 V drain-source
+* input pair, 25 uA each; L = 1 um keeps gm/gds high at 0.3 V drain-source
+* The tail is 50 uA rather than 40 uA to carry the wiring load of the drawn integrator, which
+* left the extracted integrator settling to only 0.105 % at ss with 40 uA.
 xinp firstp inp tail tail sg13_lv_pmos w=28u l=1u ng=4
 xinn firstn inn tail tail sg13_lv_pmos w=28u l=1u ng=4
 
-* first-stage loads, mirrored 4:1 from the CMFB amplifier and cascoded
+* first-stage loads, mirrored 5:1 from the CMFB amplifier and cascoded
 * NMOS gm/gds is only 25 to 40, so the cascode carries the first-stage gain (about 37 dB at ss).
-xloadp loadp mirrortop vss vss sg13_lv_nmos w=2u l=1u ng=1
-xloadn loadn mirrortop vss vss sg13_lv_nmos w=2u l=1u ng=1
+xloadp loadp mirrortop vss vss sg13_lv_nmos w=2.5u l=1u ng=1
+xloadn loadn mirrortop vss vss sg13_lv_nmos w=2.5u l=1u ng=1
 xlcascp firstp vcasl loadp vss sg13_lv_nmos w=4u l=0.5u ng=1
 xlcascn firstn vcasl loadn vss sg13_lv_nmos w=4u l=0.5u ng=1
 

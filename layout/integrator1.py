@@ -295,7 +295,7 @@ def ota_half(row, side, mirrored):
              lambda: row.mos("nmos", "12u", "0.5u", 2, out, "vcasn", cascode),
              lambda: row.mos("nmos", "12u", "0.5u", 2, cascode, first, "vss"),
              lambda: row.mos("nmos", "4u", "0.5u", 1, first, "vcasl", load),
-             lambda: row.mos("nmos", "2u", "1u", 1, load, "mirrortop", "vss"),
+             lambda: row.mos("nmos", "2.5u", "1u", 1, load, "mirrortop", "vss"),
              lambda: row.mos("pmos", "28u", "1u", 4, first, vin, "tail", body="tail")]
     for step in reversed(steps) if mirrored else steps:
         step()
@@ -303,7 +303,7 @@ def ota_half(row, side, mirrored):
 
 def ota_core(row):
     ota_half(row, "p", False)
-    row.mos("pmos", "32u", "2u", 4, "tail", "ibias", "vdd", body="vdd")
+    row.mos("pmos", "40u", "2u", 5, "tail", "ibias", "vdd", body="vdd")
     ota_half(row, "n", True)
 
 
