@@ -62,6 +62,20 @@ off, so this revision is not: its sign-off ends SIGNOFF OPEN.
 | modulator | cells/modulator.spice | the whole circuit (level above the leaf cells) |
 | DWA | rtl/dwa.sv | pointer register and rotator, run in ngspice through d_cosim and Verilator |
 
+## Layout
+
+Integrator 1 is drawn. `make build` runs layout/integrator1.py, which writes build/layout/integrator1.gds from the
+kit's PCells and standard cells, and `make layout-picture` redraws doc/integrator1_layout.png from it. The devices
+stand in rows, each over M3 tracks of its own nets, and M4 spines on the left join the rows and carry the ports.
+From the bottom up the cell holds the unit switches and drivers, the DAC array (4 x 4 units in columns P N N P
+inside a ring of dummies), the top-plate switches with the two input boost generators, OTA1 in three rows (signal
+path, bias, CMFB) and Cint1 (2 x 32 units). Top plates and summing nodes run on TopMetal1 over the M5 bottom
+plates, and the reference-switch gate lines stay in the bottom row, so the two never share a metal or a channel.
+`signoff run signoff/integrator1.toml` checks DRC and LVS, extracts the cell and runs the settling testbench on
+the extraction, and signoff/snirot.toml simulates the same extraction wherever a bench uses integrator 1.
+
+![integrator 1](doc/integrator1_layout.png)
+
 ## Set-up and use
 
 Two commands set up a fresh machine of this kind (ngspice, Icarus, Verilator, Yosys and `signoff` are already
