@@ -145,7 +145,7 @@ class Row:
         via(self.cell, 4, x + 0.8, 0.0)
         self.pin(bottom_net, x + 0.8, 0.0, metal=4)
         centre = origin + size / 2
-        box(self.cell, "tm1", centre - 0.9, -3.4, centre + 0.9, 0.5 if size > 3 else size - 0.13)
+        box(self.cell, "tm1", centre - 0.9, -3.4, centre + 0.9, 0.5 if size > 3 else size + 0.1)
         box(self.cell, "m5", centre - 0.7, -3.2, centre + 0.7, -1.8)
         square(self.cell, "tv1", centre, -2.5, 0.21)
         via(self.cell, 4, centre, -2.5)
@@ -397,8 +397,11 @@ def draw_array(y0, row_a):
     risers = {}
     for column, (side, _) in INNER.items():
         x = ARRAY_X + column * ARRAY_PITCH_X
-        y1, y4 = y0 + ARRAY_PITCH_Y, y0 + 4 * ARRAY_PITCH_Y
-        box(top, "tm1", x + 0.13, y1 + 0.13, x + 8.95, y4 + 8.95)
+        y4 = y0 + 4 * ARRAY_PITCH_Y
+        # narrow bridges clear of the plate tabs, so that every unit sees the same top-plate wiring
+        for row in range(1, 4):
+            box(top, "tm1", x + 6.1, y0 + row * ARRAY_PITCH_Y + 8.9, x + 7.9, y0 + (row + 1) * ARRAY_PITCH_Y + 0.2)
+        box(top, "tm1", x + 6.1, y0 + ARRAY_PITCH_Y - 0.9, x + 7.9, y0 + ARRAY_PITCH_Y + 0.2)
         box(top, "tm1", x + 6.1, y4 + 8.9, x + 7.9, y4 + 11.2)
         box(top, "m5", x + 6.3, y4 + 9.98, x + 7.7, y4 + 11.38)
         square(top, "tv1", x + 7.0, y4 + 10.5, 0.21)

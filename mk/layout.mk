@@ -1,16 +1,20 @@
-# Integrator 1 layout and its picture
+# Integrator 1 layout, the drawn cells of its settling testbench, and the picture
 
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 INTEGRATOR1_GDS := build/layout/integrator1.gds
+BENCH_CELL_GDS := build/layout/bias.gds build/layout/bootswitch.gds
 
-BUILD_TARGETS += $(INTEGRATOR1_GDS)
+BUILD_TARGETS += $(INTEGRATOR1_GDS) $(BENCH_CELL_GDS)
 
 .PHONY: layout layout-picture
 
-layout: $(INTEGRATOR1_GDS)
+layout: $(INTEGRATOR1_GDS) $(BENCH_CELL_GDS)
 
 $(INTEGRATOR1_GDS): layout/integrator1.py
 	$(LAYOUT_PYTHON) layout/integrator1.py $@
+
+$(BENCH_CELL_GDS) &: layout/bench_cells.py layout/integrator1.py
+	$(LAYOUT_PYTHON) layout/bench_cells.py build/layout
 
 # picture for the documents, redrawn only on request
 layout-picture: $(INTEGRATOR1_GDS)
