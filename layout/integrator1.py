@@ -370,7 +370,6 @@ def drop_x(row, column):
 
 def draw_array(y0, row_a):
     unit_cap = pcell("cmim", w=CAP_UNIT, l=CAP_UNIT)
-    top_y = y0
     for row in range(6):
         for column in range(6):
             x, y = ARRAY_X + column * ARRAY_PITCH_X, y0 + row * ARRAY_PITCH_Y
@@ -392,13 +391,13 @@ def draw_array(y0, row_a):
             track = row_a.tracks[plate] + row_a.y
             box(top, "m4", dx - 0.15, track - 0.145, dx + 0.15, drop_top)
             via(top, 3, dx, track)
-            top_y = max(top_y, y + 11.1)
     # top plates of the inner columns, each brought out above row 4 on an island
     risers = {}
     for column, (side, _) in INNER.items():
         x = ARRAY_X + column * ARRAY_PITCH_X
         y4 = y0 + 4 * ARRAY_PITCH_Y
-        # narrow bridges clear of the plate tabs, so that every unit sees the same top-plate wiring
+        # Narrow bridges clear of the plate tabs, and a matching stub under row 1, so that every unit
+        # sees about the same top-plate wiring over its bottom plate.
         for row in range(1, 4):
             box(top, "tm1", x + 6.1, y0 + row * ARRAY_PITCH_Y + 8.9, x + 7.9, y0 + (row + 1) * ARRAY_PITCH_Y + 0.2)
         box(top, "tm1", x + 6.1, y0 + ARRAY_PITCH_Y - 0.9, x + 7.9, y0 + ARRAY_PITCH_Y + 0.2)
@@ -407,7 +406,7 @@ def draw_array(y0, row_a):
         square(top, "tv1", x + 7.0, y4 + 10.5, 0.21)
         via(top, 4, x + 7.0, y4 + 10.5)
         risers[column] = (f"top{side}", x + 7.0, y4 + 10.5)
-    return top_y, risers
+    return risers
 
 
 def riser_points():
@@ -441,7 +440,7 @@ def draw_cint(x0, y0, side, offset, spines):
     box(top, "m5", spines[summing] - 0.7, centre - 0.7, spines[summing] + 0.7, centre + 0.7)
     square(top, "tv1", spines[summing], centre, 0.21)
     via(top, 4, spines[summing], centre)
-    return {output: sum(bar_m5) / 2, summing: centre}, bar_tm1[1]
+    return {output: sum(bar_m5) / 2, summing: centre}
 
 
 def main():
@@ -489,17 +488,14 @@ def main():
     for row in rows:
         top.insert(db.DCellInstArray(row.cell.cell_index(), db.DTrans(0, row.y)))
 
-    _, risers = draw_array(array_y, row_a)
+    risers = draw_array(array_y, row_a)
     for net, x, y_island in risers.values():
         track = row_b.tracks[net] + row_b.y
         box(top, "m4", x - 0.15, y_island, x + 0.15, track + 0.145)
         via(top, 3, x, track)
 
-    ends = {}
-    cint_ends, _ = draw_cint(0.0, y + 8.0, "p", 0.0, spines)
-    ends.update(cint_ends)
-    cint_ends, _ = draw_cint(4 * CINT_PITCH + 10.0, y + 8.0, "n", 4.0, spines)
-    ends.update(cint_ends)
+    ends = draw_cint(0.0, y + 8.0, "p", 0.0, spines)
+    ends.update(draw_cint(4 * CINT_PITCH + 10.0, y + 8.0, "n", 4.0, spines))
 
     for net, x in spines.items():
         points = [row.tracks[net] + row.y for row in rows if net in row.tracks]

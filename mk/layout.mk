@@ -6,7 +6,7 @@ BENCH_CELL_GDS := build/layout/bias.gds build/layout/bootswitch.gds
 
 BUILD_TARGETS += $(INTEGRATOR1_GDS) $(BENCH_CELL_GDS)
 
-.PHONY: layout layout-picture
+.PHONY: layout layout-picture layout-coupling
 
 layout: $(INTEGRATOR1_GDS) $(BENCH_CELL_GDS)
 
@@ -19,3 +19,8 @@ $(BENCH_CELL_GDS) &: layout/bench_cells.py layout/integrator1.py
 # picture for the documents, redrawn only on request
 layout-picture: $(INTEGRATOR1_GDS)
 	$(LAYOUT_PYTHON) layout/picture.py $(INTEGRATOR1_GDS) doc/integrator1_layout.png
+
+# coupling of the summing nodes and top plates to the switching nets, from a fresh extraction
+layout-coupling: $(INTEGRATOR1_GDS) $(BENCH_CELL_GDS)
+	signoff extract signoff/integrator1.toml integrator1
+	$(LAYOUT_PYTHON) layout/coupling.py build/extracted/integrator1.spice
