@@ -72,7 +72,9 @@ inside a ring of dummies), the top-plate switches with the two input boost gener
 path, bias, CMFB) and Cint1 (2 x 32 units). Top plates and summing nodes run on TopMetal1 over the M5 bottom
 plates, and the reference-switch gate lines stay in the bottom row, so the two never share a metal or a channel.
 `signoff run signoff/integrator1.toml` checks DRC and LVS, extracts the cell and runs the settling testbench on
-the extraction, and signoff/snirot.toml simulates the same extraction wherever a bench uses integrator 1.
+the extraction, and signoff/snirot.toml simulates the same extraction wherever a bench uses integrator 1. The bias
+block and the boosted switch are drawn as well (layout/bench_cells.py), only because the settling testbench holds
+them and the row is judged on extracted netlists alone. The modulator configuration still simulates their schematics.
 
 ![integrator 1](doc/integrator1_layout.png)
 
