@@ -224,6 +224,43 @@ Open points of integrator 1
    72 dB at 0.15 V per side is missed at ff, which the model will have to carry.
    The vcm port of OTA1 is not used inside it.
 
+Integrator 1 layout
+-------------------
+
+First extraction settled at 0.043 % at tt
+   Long parallel M3 tracks and neighbouring spines coupled the differential nets (sump to sumn 42 fF, gatep to
+   gaten 81 fF, x1n to phi1 49 fF), and OTA1's first-stage nets ran out through the spine region. Removing groups of
+   extracted capacitors showed that OTA1's internal capacitance to ground mattered most. OTA1 was laid out again by
+   signal path, with sensitive nets one empty track and spine apart, which gave 0.0026 % at tt.
+
+Extracted settling of 0.105 % at ss
+   The wiring loads the outputs (134 to 154 fF) and the summing nodes (106 to 111 fF). Trials on the extracted
+   netlist at ss gave 0.034 % with a 1.25 times stronger second stage, 0.045 % with 16 % less Cc and 0.013 % with a
+   1.25 times larger tail. OTA1 now has a 50 uA tail and 2.5 um loads, which keep the 5:1 mirror balanced, and
+   settles to 0.031 % at ss (integrator 1 sign-off, extracted, 2026-12-23). The costs on the schematic are a
+   common-mode margin of 53 to 58 degrees (was 61 to 64) and an overshoot that lifts the error at tt to 0.009 %.
+
+Extracted settling rings after 40 ns (open)
+   At the crossings with ss transistors the error at 40 ns is 0.083 to 0.097 %. A waveform of the same deck at ss,
+   85 C, 1.08 V shows a ring of about 35 MHz that is still +-0.06 % after 40 ns, and at the ss corner itself the
+   error is 0.024 % at 40 ns but 0.057 % at 42 to 45 ns (settle deck with its step written out, 2026-12-23). The
+   deck reads one instant, so the ss corner passes near a zero of the ring. The common-mode loop of OTA1, whose
+   margin fell with the larger tail, is the suspect. It is on the pending list.
+
+Settling row judged on the schematic
+   A row of the drawn block is judged on the layout only if every cell of its bench is drawn, and the settling
+   testbench holds the bias block and the boosted switch of integrator 2's load. Both are drawn too
+   (layout/bench_cells.py) and have layouts in integrator 1's own configuration only.
+
+Unequal plate coupling in the DAC array
+   A continuous TopMetal1 strip over the plate tabs gave 1.0 to 1.6 fF of plate-to-top-plate coupling between
+   units. Narrow bridges clear of the tabs and a stub under the first row bring it to 0.9 to 1.3 fF.
+
+DRC while drawing
+   Lone 0.29 um Metal1 via pads were under the minimum area, neighbouring standard cells broke the NWell spacing,
+   8 um PMOS fingers needed a second tie (LU.a), the ntap PCell's nBuLay broke NBL.b, centres fell off the 5 nm
+   grid, and the small MIMs' own TopMetal1 plate was under the minimum width. Each was fixed in the script.
+
 Integrator 2
 ------------
 

@@ -171,3 +171,47 @@ hand. One more claim, that a configuration of kind models can't simulate a drawn
      - A SPICE slip whose effect reaches the model through its block simulations (OTA1's gain curve) is planted
        against sndr. Slips in the model's code are pytest cases.
      - not built yet: the model fault (on the pending list)
+
+Review of OTA2's CMFB and the delayed phases
+--------------------------------------------
+
+One reviewer who had no part in either change read the specification and the design description, and worked
+cases by hand. Headroom of every CMFB node at both extreme corners, start-up of the CMFB from outputs at 0 V and at
+the supply, the order of refresh, join and decision, the non-overlap of the delayed phases and the DWA margin held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The rppd (12 kohm) and the 25 um² MIM (37.5 fF) alone give 0.25 to 0.38 ns, below the 0.5 ns floor, so
+       about half of the delay is the 16x receiver's gate, which the design does not state.
+     - major
+     - None yet. The delay was measured with the kit's transistors on both edges of both phases: 0.58 to 0.91 ns
+       over the three corners and six crossings. A longer resistor and a small inverter between the RC and the 16x
+       would make it follow the passives more closely.
+     - clock bench at every corner and at the crossings
+   * - C2
+     - The 16x receiver on the slow ramp draws a through-current spike of 1 to 2 mA on the shared supply 0.5 to 1 ns
+       after phi1 rises, while the latches may still be regenerating.
+     - minor
+     - None yet. The latch bench does not see this spike.
+     - not covered (pending list)
+   * - C3
+     - The shared boosted gate of OTA2's join switches follows the output, while the vrefn half's plate is still at
+       0.25 V, so at 1.32 V with the output at 0.85 V its gate-drain voltage reaches about 1.8 V against 1.45 V.
+       OTA1's CMFB joins the same way.
+     - major
+     - None yet. A printed peak Vgs and Vgd of every join switch is needed first.
+     - not covered (pending list)
+   * - C4
+     - OTA2's 200 fF sense capacitor returns to vss, while the pair compares with vrefn, so a supply bounce
+       moves x2's common mode and with it the end comparators' thresholds.
+     - minor
+     - None yet. Returning it to vrefn would take vss out of the loop.
+     - not covered (pending list)
