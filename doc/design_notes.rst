@@ -261,6 +261,53 @@ DRC while drawing
    8 um PMOS fingers needed a second tie (LU.a), the ntap PCell's nBuLay broke NBL.b, centres fell off the 5 nm
    grid, and the small MIMs' own TopMetal1 plate was under the minimum width. Each was fixed in the script.
 
+Coupling of the summing nodes and top plates
+   `make layout-coupling` extracts integrator 1 and prints the capacitance from each summing node and top plate to
+   the switching nets of the extraction. On the landed layout (2026-12-23) it gave, in fF:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Switching nets
+        - sump
+        - sumn
+        - topp
+        - topn
+      * - phases
+        - 0.44
+        - 0.61
+        - 0.87
+        - 0.46
+      * - sel lines, reference-switch gates, driver inner nodes
+        - 0
+        - 0
+        - 0
+        - 0
+      * - input boosted gates
+        - 0
+        - 1.83 (gatep)
+        - 0.11
+        - 0.39
+      * - CMFB boosted gates
+        - 0
+        - 0
+        - 0
+        - 0
+      * - unit plates, all eight of a side
+        - 0
+        - 0
+        - 8.66
+        - 8.82
+      * - boost generator nodes
+        - 0
+        - 0.01
+        - 0
+        - 3.42
+
+   Each plate couples 0.9 to 1.3 fF to its own top plate. Nothing is shielded by grounded metal; the separation is
+   spacing, and the reference-switch gate lines stay in the bottom row. The 1.83 fF from gatep to sumn is a
+   signal-dependent charge on one side that the layout should lose.
+
 Integrator 2
 ------------
 
