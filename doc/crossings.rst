@@ -145,6 +145,36 @@ Results
      - 1.07
      - 0.71
 
+The settle bench also prints the peak gate-source and gate-drain voltage of one boosted input switch of
+integrator 1 (unit 0 of the N side) over its run. Against 1.1 times the supply (1.19 V at 1.08 V, 1.45 V at 1.32 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Supply
+     - Peak Vgs
+     - Peak Vgd
+   * - ss_cold_high
+     - 1.32 V
+     - 1.013 V
+     - 0.998 V
+   * - ff_cold_high
+     - 1.32 V
+     - 0.998 V
+     - 1.009 V
+   * - ss_hot_low
+     - 1.08 V
+     - 1.007 V
+     - 1.011 V
+   * - ff_hot_low
+     - 1.08 V
+     - 0.992 V
+     - 1.034 V
+
+No other boosted switch is printed: the other input switches, the x1 switches of integrator 2 and the CMFB join
+switches of both OTAs are not measured (pending list, boosted_switch_stress).
+
 The latch bench ran two mismatch samples at ss_hot_low only (5.96 and 8.47 mV against 40 mV), because that
 configuration's latch row names a single crossing. The 64-cycle modulator averages 48 cycles, so its mean code moves
 in steps of 1/192 of full scale and 0.52 % is one step. Power in those runs was 0.48 to 0.67 mW.
