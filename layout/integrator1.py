@@ -322,24 +322,18 @@ def ota_bias(row):
 
 
 def ota_cmfb(row):
-    row.cap("8.1u", "x1p", "cmfb")
-    row.cap("4u", "hip", "common")
-    row.cap("4u", "lop", "common")
-    row.mos("pmos", "0.5u", "0.13u", 1, "hip", "phi2_b", "vrefp", body="vdd")
-    row.mos("nmos", "0.5u", "0.13u", 1, "lop", "phi2", "vrefn")
-    row.mos("nmos", "2u", "0.13u", 1, "x1p", "ota.gatep", "hip")
-    row.mos("nmos", "2u", "0.13u", 1, "x1p", "ota.gatep", "lop")
-    bootgate(row, 2, "ota.bootp", "x1p", "ota.gatep", "phi1", "phi1_b")
-    row.mos("nmos", "0.5u", "0.13u", 1, "common", "phi2", "vrefn")
-    row.mos("nmos", "0.5u", "0.13u", 1, "common", "phi1", "cmfb")
-    row.cap("8.1u", "x1n", "cmfb")
-    row.cap("4u", "hin", "common")
-    row.cap("4u", "lon", "common")
-    row.mos("pmos", "0.5u", "0.13u", 1, "hin", "phi2_b", "vrefp", body="vdd")
-    row.mos("nmos", "0.5u", "0.13u", 1, "lon", "phi2", "vrefn")
-    row.mos("nmos", "2u", "0.13u", 1, "x1n", "ota.gaten", "hin")
-    row.mos("nmos", "2u", "0.13u", 1, "x1n", "ota.gaten", "lon")
-    bootgate(row, 2, "ota.bootn", "x1n", "ota.gaten", "phi1", "phi1_b")
+    for side in "pn":
+        row.cap("8.1u", f"x1{side}", "cmfb")
+        row.cap("4u", f"hi{side}", "common")
+        row.cap("4u", f"lo{side}", "common")
+        row.mos("pmos", "0.5u", "0.13u", 1, f"hi{side}", "phi2_b", "vrefp", body="vdd")
+        row.mos("nmos", "0.5u", "0.13u", 1, f"lo{side}", "phi2", "vrefn")
+        row.mos("nmos", "2u", "0.13u", 1, f"x1{side}", f"ota.gate{side}", f"hi{side}")
+        row.mos("nmos", "2u", "0.13u", 1, f"x1{side}", f"ota.gate{side}", f"lo{side}")
+        bootgate(row, 2, f"ota.boot{side}", f"x1{side}", f"ota.gate{side}", "phi1", "phi1_b")
+        if side == "p":
+            row.mos("nmos", "0.5u", "0.13u", 1, "common", "phi2", "vrefn")
+            row.mos("nmos", "0.5u", "0.13u", 1, "common", "phi1", "cmfb")
 
 
 def switches(row):

@@ -17,33 +17,41 @@ shaped. The clock and the 0.95 V and 0.25 V references come from the bench.
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wiring), and every one was made by one run
-of `.ci/run` on a clean clone of revision 2a23e9e with an empty HOME, on 2026-12-23: its whole sign-off,
-`signoff run signoff/snirot.toml -j 14`, which ended SIGNOFF OPEN and printed these rows (the per-corner values are
-from that run's build/signoff/snirot/spec/values.csv). Nothing here comes from an extracted layout, and nothing yet
-from the real-number model, which is not built.
+Every figure below was made by one run of `.ci/run` on a clean clone of revision 128f393 with an empty HOME, on
+2026-12-23 from 14:02 UTC: its sign-off of both configurations, which ended SIGNOFF OPEN for signoff/snirot.toml
+and SIGNOFF PASS for signoff/integrator1.toml (per-corner values from each run's spec/values.csv). Integrator 1 is
+simulated from its extracted layout (capacitance only) in every bench of both configurations, and the other blocks
+from their schematics with estimated wire loads. In integrator 1's own configuration the bias block and the boosted
+switch of the settling testbench are drawn and extracted too. Nothing comes from the real-number model, which is
+not built.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| integrator 1 settling error after 40 ns (settle_int1) | ≤ 0.05 % | 0.0019 % | 0.029 % | 0.0004 % | schematic |
-| peak Vgs / Vgd of a boosted input switch (settle bench) | ≤ 1.1 × supply | 1.01 / 1.10 V | 1.02 / 1.10 V | 1.08 / 1.12 V | schematic |
-| integrator 1 phase margin, worse network (pm_int1) | ≥ 55° | 72.0° | 75.0° | 68.6° | schematic |
-| integrator 2 phase margin, worse network (pm_int2) | ≥ 55° | 62.6° | 61.6° | 57.7° | schematic |
-| integrator 1 common-mode margin (cm_pm_int1) | ≥ 45° | 62.2° | 61.1° | 64.3° | schematic |
-| integrator 2 common-mode margin (cm_pm_int2) | ≥ 45° | 77.0° | 73.6° | 71.3° | schematic |
+| integrator 1 settling error after 40 ns, own configuration (integrator1: settle_int1) | ≤ 0.05 % | 0.0091 % | 0.031 % | 0.0051 % | extracted |
+| the same in the modulator configuration (settle_int1) | ≤ 0.05 % | 0.0094 % | 0.017 % | 0.0050 % | extracted integrator 1 |
+| peak Vgs / Vgd of a boosted input switch (settle bench) | ≤ 1.1 × supply | 1.004 / 1.004 V | 1.011 / 1.002 V | 0.988 / 1.028 V | extracted integrator 1 |
+| integrator 1 phase margin, worse network (pm_int1) | ≥ 55° | 72.0° | 74.6° | 68.8° | schematic |
+| integrator 2 phase margin, worse network (pm_int2) | ≥ 55° | 62.1° | 62.0° | 58.5° | schematic |
+| integrator 1 common-mode margin (cm_pm_int1) | ≥ 45° | 54.2° | 53.3° | 58.3° | schematic |
+| integrator 2 common-mode margin (cm_pm_int2) | ≥ 45° | 68.8° | 71.7° | 62.3° | schematic |
 | latch offset, worst of latches 0, 4, 7 over 40 samples (latch_offset) | < 40 mV | | 12.5 mV (sample 13) | | schematic |
-| start-up after the supply ramp, worst of three runs (startup) | ≤ 10 µs | 1.70 µs | 1.51 µs | 1.90 µs | schematic |
-| mean code error at -0.5, 0, +0.5 of full scale (dc_code) | ≤ 1 % | 0.125 % (±0.5), 0.000 % (0) | 0.000 % (all three) | 0.000 % (all three) | schematic |
-| power from supply and references at vin = 0 (power) | ≤ 1.2 mW | 0.546 mW | | | schematic |
-| sine gain error at -3 dBFS over 256 cycles (sine_gain) | ≤ 1 % | 0.055 % | | | schematic |
+| start-up, worst of three runs (startup) | ≤ 10 µs | 0.92 µs | 1.02 µs | 0.92 µs | schematic |
+| mean code error at -0.5, 0, +0.5 of full scale (dc_code) | ≤ 1 % | @@DCTT | @@DCSS | @@DCFF | extracted integrator 1 |
+| power from supply and references at vin = 0 (power) | ≤ 1.2 mW | @@POWER | | | extracted integrator 1 |
+| sine gain error at -3 dBFS over 256 cycles (sine_gain) | ≤ 1 % | @@SINE | | | extracted integrator 1 |
 | DWA bench and reset test failures (dwa_rtl) | 0 | 0 | | | RTL in Icarus |
-| non-overlap gap of phi1 and phi2 (clock_gap_min, clock_gap_max) | 1 to 3 ns | 1.52 to 1.71 ns | 2.23 to 2.51 ns | 1.19 to 1.31 ns | schematic |
-| DWA clock to phi1 margin (dwa_margin) | ≥ 0.4 ns | 0.78 ns | 1.22 ns | 0.56 ns | schematic |
+| non-overlap gap of phi1 and phi2 (clock_gap_min, clock_gap_max) | 1 to 3 ns | 1.61 to 1.79 ns | 2.29 to 2.59 ns | 1.29 to 1.41 ns | schematic |
+| delay of phi1d and phi2d (clock_delay) | 0.5 to 1 ns | 0.71 to 0.76 ns | 0.85 to 0.90 ns | 0.64 to 0.67 ns | schematic |
+| DWA clock to phi1 margin (dwa_margin) | ≥ 0.4 ns | 0.88 ns | 1.37 ns | 0.63 ns | schematic |
 | SNDR at -3 dBFS (sndr), DAC mismatch error (dac_error), agreement | | not built | | | model |
 | DWA setup and hold slack, routing (dwa_setup, dwa_hold, dwa_route) | | not built | | | flow |
 
-The rows that are not met or not built stand on signoff/pending with their reasons. Only SIGNOFF PASS is signed
-off, so this revision is not: its sign-off ends SIGNOFF OPEN.
+Integrator 1's configuration also passed DRC and LVS of integrator 1, the bias block and the boosted switch, and
+caught its planted layout fault (a dummy unit left floating) in LVS. The planted circuit fault (OTA1 without its
+nulling resistors) and the DWA fault (no pointer wrap) were caught too. The corner crossings, which CI does not
+run, are in doc/crossings.rst. There the settling row misses at the three crossings with ss transistors (0.083 to
+0.097 %), and the rows that are not met or not built stand on signoff/pending with their reasons. Only SIGNOFF
+PASS is signed off, so this revision is not: the modulator's sign-off ends SIGNOFF OPEN.
 
 ## Blocks
 
@@ -53,7 +61,7 @@ off, so this revision is not: its sign-off ends SIGNOFF OPEN.
 | OTA1 | cells/ota1.spice | fully differential two-stage Miller OTA, PMOS input, switched-capacitor CMFB |
 | integrator 2 | cells/integrator2.spice | OTA2, Cx2, Cd2 and Cint2 of unit capacitors |
 | OTA2 | cells/ota2.spice | fully differential two-stage Miller OTA, PMOS input, switched-capacitor CMFB on the output sources |
-| boosted switch | cells/bootswitch.spice | clock-boosted NMOS switch for mid-rail nodes |
+| boosted switch | cells/bootswitch.spice | clock-boosted NMOS switch for mid-rail nodes, and the shared boost generators (bootgate8, bootgate2, bootgate) |
 | latch | cells/latch.spice | StrongARM with two input pairs and a set-reset latch |
 | ladder | cells/ladder.spice | 32 rsil units from vrefp to vrefn |
 | quantizer | cells/quantizer.spice | ladder and eight latches (level above the leaf cells) |
@@ -61,6 +69,20 @@ off, so this revision is not: its sign-off ends SIGNOFF OPEN.
 | bias | cells/bias.spice | constant-gm reference with start-up |
 | modulator | cells/modulator.spice | the whole circuit (level above the leaf cells) |
 | DWA | rtl/dwa.sv | pointer register and rotator, run in ngspice through d_cosim and Verilator |
+
+## Benches and rows
+
+| block | benches | rows |
+|---|---|---|
+| integrator 1 (drawn) | settle, stability, startup, modulator, agreement | settle_int1 (both configurations), pm_int1, cm_pm_int1, startup, dc_code, power, sine_gain |
+| OTA1 | stability, startup, settle | pm_int1, cm_pm_int1, startup |
+| integrator 2 and OTA2 | stability, startup, modulator, agreement | pm_int2, cm_pm_int2, startup, dc_code |
+| boosted switch | settle (peak Vgs and Vgd of one input switch) | printed, no row |
+| latch and ladder | latch, modulator | latch_offset, dc_code |
+| clock | clock, modulator | clock_gap_min, clock_gap_max, clock_delay, dwa_margin, dc_code |
+| bias | startup and every bench that biases an OTA | startup |
+| DWA | dwa_rtl, modulator (through d_cosim) | dwa_rtl, dc_code |
+| real-number model, DWA flow | not built | sndr, dac_error, agreement, dwa_setup, dwa_hold, dwa_route (pending) |
 
 ## Layout
 
@@ -76,6 +98,9 @@ the extraction, and signoff/snirot.toml simulates the same extraction wherever a
 block and the boosted switch are drawn as well (layout/bench_cells.py), only because the settling testbench holds
 them and the row is judged on extracted netlists alone. The modulator configuration still simulates their schematics.
 
+The layout script draws through KLayout's Python module (klayout.db), which the tool Python ($PYTHON_EXE) holds
+together with the kit's PCells, in place of gdstk, which it does not hold.
+
 ![integrator 1](doc/integrator1_layout.png)
 
 ## Set-up and use
@@ -86,9 +111,11 @@ installed there):
     apt-get install -y make patch
     make setup
 
-`make modulator` runs the whole modulator on transistors at typical with a DC input of half scale and prints its
-codes and power. `make test` builds the DWA library for ngspice, runs the pytest tests and then the whole sign-off,
-`signoff run signoff/snirot.toml`. The project needs the `signoff` command, which judges every row of the
+`make help` lists the targets. `make check` builds the DWA library and the layout, regenerates the gm/ID tables,
+checks the d_cosim path and runs pytest, without the sign-off. `make modulator` runs the whole modulator on transistors at typical with a DC input of half scale and prints its
+codes and power. `make test`, the test command that CI runs, is `make check` followed by the whole sign-off of
+both configurations, `signoff run signoff/snirot.toml` and `signoff run signoff/integrator1.toml`. `make crossings`
+runs each block's shortest bench at the corner crossings (outside CI). The project needs the `signoff` command, which judges every row of the
 specification at its corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
 that failed is on the pending list, signoff/pending, which CI prints.
 
