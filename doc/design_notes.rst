@@ -3,13 +3,14 @@ Design notes
 
 Each failure met while building Snirot, with its cause and the fix that is now in the design.
 
-Where the figures come from: all are from the schematic; nothing here comes from an extracted layout or from the
-real-number model, which is not built. A figure marked "CI run" is from the run of `.ci/run` on a clean clone of
-revision 2a23e9e on 2026-12-23 that the README names, read from its bench logs. The other figures of failures were
-read off the bench that the note names (`signoff sim signoff/snirot.toml BENCH --corner C`) or off a trial deck of
-the block, on the schematic as it stood while the block was built on 2026-12-22. Those runs and trial decks were
-not kept. For a failure that is fixed, such a figure describes the design before its fix; for an open point it is
-the last figure seen, and it may predate later changes to the block.
+Where the figures come from: the notes under "Integrator 1 layout" and those that say "extracted" come from the
+extracted integrator 1, every other figure from the schematic, and nothing from the real-number model, which is not
+built. A figure marked "CI run" is from the run of `.ci/run` on a clean clone of revision 2a23e9e on 2026-12-23,
+read from its bench logs. The other figures of failures were read off the bench that the note names (`signoff sim
+signoff/snirot.toml BENCH --corner C`) or off a trial deck of the block, as the block stood while it was built on
+2026-12-22 and 2026-12-23. Those runs and trial decks were not kept. For a failure that is fixed, such a figure
+describes the design before its fix; for an open point it is the last figure seen, and it may predate later
+changes to the block.
 A figure marked "estimate" is a hand calculation.
 
 Bias

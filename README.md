@@ -36,9 +36,9 @@ not built.
 | integrator 2 common-mode margin (cm_pm_int2) | ≥ 45° | 68.8° | 71.7° | 62.3° | schematic |
 | latch offset, worst of latches 0, 4, 7 over 40 samples (latch_offset) | < 40 mV | | 12.5 mV (sample 13) | | schematic |
 | start-up, worst of three runs (startup) | ≤ 10 µs | 0.92 µs | 1.02 µs | 0.92 µs | schematic |
-| mean code error at -0.5, 0, +0.5 of full scale (dc_code) | ≤ 1 % | @@DCTT | @@DCSS | @@DCFF | extracted integrator 1 |
-| power from supply and references at vin = 0 (power) | ≤ 1.2 mW | @@POWER | | | extracted integrator 1 |
-| sine gain error at -3 dBFS over 256 cycles (sine_gain) | ≤ 1 % | @@SINE | | | extracted integrator 1 |
+| mean code error at -0.5, 0, +0.5 of full scale (dc_code) | ≤ 1 % | 0.125 % (-0.5), 0.250 % (0), 0.375 % (+0.5) | 0.125 %, 0.250 %, 0.375 % | 0.125 %, 0.125 %, 0.375 % | extracted integrator 1 |
+| power from supply and references at vin = 0 (power) | ≤ 1.2 mW | 0.590 mW | | | extracted integrator 1 |
+| sine gain error at -3 dBFS over 256 cycles (sine_gain) | ≤ 1 % | 0.118 % | | | extracted integrator 1 |
 | DWA bench and reset test failures (dwa_rtl) | 0 | 0 | | | RTL in Icarus |
 | non-overlap gap of phi1 and phi2 (clock_gap_min, clock_gap_max) | 1 to 3 ns | 1.61 to 1.79 ns | 2.29 to 2.59 ns | 1.29 to 1.41 ns | schematic |
 | delay of phi1d and phi2d (clock_delay) | 0.5 to 1 ns | 0.71 to 0.76 ns | 0.85 to 0.90 ns | 0.64 to 0.67 ns | schematic |
@@ -49,7 +49,7 @@ not built.
 Integrator 1's configuration also passed DRC and LVS of integrator 1, the bias block and the boosted switch, and
 caught its planted layout fault (a dummy unit left floating) in LVS. The planted circuit fault (OTA1 without its
 nulling resistors) and the DWA fault (no pointer wrap) were caught too. The corner crossings, which CI does not
-run, are in doc/crossings.rst. There the settling row misses at the three crossings with ss transistors (0.083 to
+run, are in the document Corner crossings. There the settling row misses at the three crossings with ss transistors (0.083 to
 0.097 %), and the rows that are not met or not built stand on signoff/pending with their reasons. Only SIGNOFF
 PASS is signed off, so this revision is not: the modulator's sign-off ends SIGNOFF OPEN.
 
@@ -121,29 +121,30 @@ that failed is on the pending list, signoff/pending, which CI prints.
 
 ## Run times
 
-The plan budgets about 10 minutes of CPU for a 256-cycle whole-circuit run and about 35 minutes for the whole
-sign-off on 8 cores. Both are far over. The table gives two times for each bench. The CPU time is of one run at tt
-with the machine otherwise idle but for the other runs of this list, each single-threaded in a clone of its own,
-timed by `/usr/bin/time` around `signoff sim signoff/snirot.toml BENCH --corner tt` on 2026-12-23 (the modulator at
-`--at vin=0`, the latch with `--samples 2`, halved). The agreement bench was timed the same way on 2026-12-22, on
-the same circuit. The wall time is of one run inside the `.ci/run` named under Results, on an 8-core machine that
-ran up to 14 runs at once (`signoff run -j 14`), read from the times of each run's files.
+The whole `.ci/run` named under Results took 88.5 minutes of wall time and 607 minutes of CPU (36,404 s user,
+61 s system, by `/usr/bin/time` around it) on an 8-core machine on which the settle bench takes 70 CPU seconds at tt
+(69.8 s on the schematic, the same machine, 2026-12-23 at 11:57 while it was idle). That is 2.3 times the CPU budget
+of 260 minutes, and on 4 cores it would take about 150 minutes, past CI's 120, so the budget is missed and stands
+on the pending list (run_time). For its first 55 minutes the same machine also ran the crossings (three runs at a
+time), which is counted in neither figure but slowed the wall time. The nine modulator runs and the agreement run
+make about 85 % of the CPU time. Their sign-off has `minutes = 150`, about twice their wall time in that run.
 
-| bench | runs in sign-off | CPU time of one run at tt | wall time of one run in sign-off |
+| bench | runs in CI | CPU time of one run at tt | wall time of one run in CI |
 |---|---|---|---|
-| modulator (whole circuit, 256 cycles) | 9 (three inputs at three corners; power shares the tt run) | 38.4 minutes | 66 to 72 minutes |
-| agreement (whole circuit with a sine, 256 cycles) | 1 (tt; at ss and ff it stops at once, since the model half is missing) | 41 minutes | 72 minutes |
-| startup (three copies of bias, OTA1 and OTA2, 16 us) | 3 | 25.2 minutes | 48 to 51 minutes |
-| settle | 3 | 69 seconds | 2.5 to 2.7 minutes |
-| stability (both integrators, both networks) | 3 plus 3 for the planted fault | 92 seconds | 3.4 to 4.3 minutes |
-| latch (three latches, slow ramps) | 40 samples at ss | 37 seconds a sample | 1 to 1.5 minutes a sample |
-| clock | 3 | 7 seconds | about 10 seconds |
+| modulator (whole circuit, extracted integrator 1, 256 cycles) | 9 (three inputs at three corners; power shares the tt run) | about 51 minutes (45.7 at 68 of its 76.5 minutes of wall time, read with ps) | 75 to 77 minutes |
+| agreement (whole circuit with a sine, 256 cycles) | 1 (tt; at ss and ff it stops at once) | about 52 minutes (49.3 at 76 of its 80 minutes, ps) | 80 minutes |
+| startup (three copies of bias, OTA1 and OTA2, 6 us) | 3 | 8.6 minutes (schematic, before OTA2's new CMFB) | 17 minutes |
+| settle (extracted integrator 1) | 3 in each configuration | 129 s (modulator configuration), 134 s (integrator 1's) | a few minutes |
+| stability (both integrators, both networks) | 3 plus 3 for the planted fault | 119 s | about 2 minutes for the fault reruns |
+| latch (three latches, slow ramps) | 40 samples at ss | 37 seconds a sample (before this revision) | 1 to 1.5 minutes a sample |
+| clock | 3 | 7 seconds | seconds |
+| integrator 1 sign-off (DRC, LVS, extraction, three settle runs, the layout fault) | 1 | 435 s in all (`-j 3`) | 11.5 minutes for its spec check |
 | dwa_rtl | 1 plus 1 for the planted fault | seconds | seconds |
 
-The whole `.ci/run` took 5055 s (84 minutes) of wall time, of which the spec check took 4778 s and the planted faults
-253 s, against CI's limit of 120 minutes: 2.4 times the plan's 35 minutes. Its CPU time was not measured; the runs
-of the table add up to about 8.5 hours of CPU if the ss and ff runs take as long as those at tt (9 modulator, 1
-agreement and 3 start-up runs make most of it). A
-whole-circuit run holds about 900 PSP transistors and needs about 400 time points a clock cycle, and device
-evaluation takes most of its time, so even with trapezoidal integration and reltol 1e-3 the modulator bench takes
-3.8 times the plan's 10 minutes of CPU. The whole-circuit benches have a limit of 110 minutes, the start-up bench 90.
+The CPU times of one run were taken with `/usr/bin/time` around `signoff sim` on 2026-12-23 on the same machine,
+which carried 8 to 16 other runs then, so they can read up to about 10 % high. The startup figure is from the bench
+of this revision before OTA2's CMFB changed, the stability figure after. The schematic modulator run of revision 2a23e9e took 38.4
+CPU minutes at tt, so the extracted integrator 1 costs about a third more. Shortening the start-up bench from 16 to
+6 us saved about 17 CPU minutes a run. Looser digitizing options for the whole-circuit runs would have saved half,
+but each of them stopped some run with 'timestep too small', so none is used (Design notes, "Whole-circuit run time, digitizing options"). A change that
+adds a whole-circuit run adds about 51 CPU minutes.
