@@ -145,6 +145,6 @@ The CPU times of one run were taken with `/usr/bin/time` around `signoff sim` on
 which carried 8 to 16 other runs then, so they can read up to about 10 % high. The startup figure is from the bench
 of this revision before OTA2's CMFB changed, the stability figure after. The schematic modulator run of revision 2a23e9e took 38.4
 CPU minutes at tt, so the extracted integrator 1 costs about a third more. Shortening the start-up bench from 16 to
-6 us saved about 17 CPU minutes a run. Looser digitizing options for the whole-circuit runs would have saved half,
-but each of them stopped some run with 'timestep too small', so none is used (Design notes, "Whole-circuit run time, digitizing options"). A change that
+6 us saved about 17 CPU minutes a run. Looser digitizing options for the whole-circuit runs that saved about half
+stopped some run with 'timestep too small', and those that finished saved about a fifth, so none is used (Design notes, "Whole-circuit run time, digitizing options"). A change that
 adds a whole-circuit run adds about 51 CPU minutes.
