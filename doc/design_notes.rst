@@ -83,7 +83,7 @@ Whole-circuit run time, digitizing options (open)
    run still takes about 38 CPU minutes at tt, against the 15-minute target. Every looser option that cut the
    time points by half ended some run in 'timestep too small' with a step of 1.25e-21 or 6.25e-21 s, at a time
    that moved with every change of options or circuit, so none was safe for nine runs at three corners. The
-   options that finished 64 cycles saved about a fifth and were not run at full length. Because the circuit holds
+   options that finished 64 cycles saved a tenth to a fifth and were not run at full length. Because the circuit holds
    XSPICE devices (the DWA's bridges and d_cosim), ngspice cuts trtol from 7 to 1 ("Reducing trtol to 1 for
    xspice 'A' devices"), and about a quarter of the time points are rejected. The runs below were made on
    2026-12-23 at tt with `signoff sim signoff/snirot.toml modulator`, on a machine that carried 8 to 16 runs on 8
