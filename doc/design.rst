@@ -134,7 +134,7 @@ the sense node with vrefn and closes the loop.
 
 OTA2 refreshes in phi1 and joins in phi2, so its refresh capacitors are off the outputs when the latches decide on
 the rising edge of phi1. In OTA2 the sense capacitors are 20 fF a side over 200 fF to ground, which keeps the
-common-mode crossover (3 to 12 MHz) below the pole at the heavily loaded source gates.
+common-mode crossover (3 to 12 MHz on the stability bench, schematic, 2026-12-23) below the pole at the heavily loaded source gates.
 
 Blocks
 ------
