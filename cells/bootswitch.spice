@@ -34,11 +34,36 @@ xfollow a gate bottom vss sg13_lv_nmos w=0.3u l=1u ng=1
 
 .ends bootswitch
 
-* Boost generators shared by several switches on one input node, for eight switches and for two
-* Every device and capacitor is the bootswitch's own, scaled by the number of switches (capacitor
-* sides by its square root, to 5 nm), so the gate line sees the same ratio of boost to load
-* capacitance and rises at the same rate. The switches (NMOS 2/0.13 um from a to their plates) are
-* placed in the parent cell. The sizes are written out because LVS can't evaluate expressions.
+* Boost generator shared by several switches on one input node
+* Every device and capacitor is the bootswitch's own, scaled by the number of switches, so the
+* gate line sees the same ratio of boost to load capacitance and rises at the same rate. The
+* switches (NMOS 2/0.13 um from a to their plates) are placed in the parent cell.
+.subckt bootgate a gate phi phi_b vdd vss switches=1
+
+* boost capacitor, 80 fF a switch, and the ground capacitor of the bottom plate, 45 fF a switch
+xcb top bottom cap_cmim w={7.3u*sqrt(switches)} l={7.3u*sqrt(switches)}
+xsteady bottom vss cap_cmim w={5.5u*sqrt(switches)} l={5.5u*sqrt(switches)}
+xcharge top gate vdd top sg13_lv_pmos w={0.5u*switches} l=0.13u ng={switches}
+xbottom bottom phi_b vss vss sg13_lv_nmos w={0.5u*switches} l=0.13u ng={switches}
+
+* cascoded gate pull-down
+xcascode gate vdd mid vss sg13_lv_nmos w={0.5u*switches} l=0.13u ng={switches}
+xdown mid phi_b vss vss sg13_lv_nmos w={0.5u*switches} l=0.13u ng={switches}
+
+* top plate onto the gate line
+xpass top hold gate top sg13_lv_pmos w={1u*switches} l=0.13u ng={switches}
+xrelease top gate hold top sg13_lv_pmos w={0.15u*switches} l=0.13u ng={switches}
+xtrack hold gate bottom vss sg13_lv_nmos w={0.5u*switches} l=0.13u ng={switches}
+xkick hold phi bottom vss sg13_lv_nmos w={0.5u*switches} l=0.13u ng={switches}
+xnudge hold phi_b cap_cmim w={1.2u*sqrt(switches)} l={1.2u*sqrt(switches)}
+
+* slow follower of a, which limits the rise of the gate line to that of the plates
+xfollow a gate bottom vss sg13_lv_nmos w={0.3u*switches} l=1u ng={switches}
+
+.ends bootgate
+
+* The two sizes drawn in integrator 1, written out because LVS can't evaluate the expressions above.
+* Every size is bootgate's at switches=8 and switches=2, capacitor sides to 5 nm.
 .subckt bootgate8 a gate phi phi_b vdd vss
 xcb top bottom cap_cmim w=20.65u l=20.65u
 xsteady bottom vss cap_cmim w=15.555u l=15.555u

@@ -84,8 +84,8 @@ xchln lon phi1 vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrefcommon common phi1 vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * join, one boost generator per output
-xboostp outp gatep phi2 phi2_b vdd vss bootgate2
-xboostn outn gaten phi2 phi2_b vdd vss bootgate2
+xboostp outp gatep phi2 phi2_b vdd vss bootgate switches=2
+xboostn outn gaten phi2 phi2_b vdd vss bootgate switches=2
 xjhp outp gatep hip vss sg13_lv_nmos w=2u l=0.13u ng=1
 xjlp outp gatep lop vss sg13_lv_nmos w=2u l=0.13u ng=1
 xjhn outn gaten hin vss sg13_lv_nmos w=2u l=0.13u ng=1

@@ -167,7 +167,7 @@ Blocks
      - as OTA1
    * - boosted switch
      - cells/bootswitch.spice
-     - bootswitch (one switch with its booster), and bootgate8 and bootgate2 (one booster for eight or two switches)
+     - bootswitch (one switch with its booster) and bootgate (one booster for several switches)
      - a b phi phi_b vdd vss; a gate phi phi_b vdd vss
    * - latch
      - cells/latch.spice
