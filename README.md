@@ -23,9 +23,7 @@ and SIGNOFF PASS for signoff/integrator1.toml (per-corner values from each run's
 simulated from its extracted layout (capacitance only) in every bench of both configurations, and the other blocks
 from their schematics with estimated wire loads. In integrator 1's own configuration the bias block and the boosted
 switch of the settling testbench are drawn and extracted too. Nothing comes from the real-number model, which is
-not built. Since that run, OTA2's two boost generators became the written-out bootgate2 of the same sizes
-(capacitor sides to 5 nm); the stability and start-up benches at tt gave the same figures after it (`signoff sim`,
-2026-12-23, 15:55 UTC).
+not built.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
@@ -63,7 +61,7 @@ PASS is signed off, so this revision is not: the modulator's sign-off ends SIGNO
 | OTA1 | cells/ota1.spice | fully differential two-stage Miller OTA, PMOS input, switched-capacitor CMFB |
 | integrator 2 | cells/integrator2.spice | OTA2, Cx2, Cd2 and Cint2 of unit capacitors |
 | OTA2 | cells/ota2.spice | fully differential two-stage Miller OTA, PMOS input, switched-capacitor CMFB on the output sources |
-| boosted switch | cells/bootswitch.spice | clock-boosted NMOS switch for mid-rail nodes, and the shared boost generators for eight and two switches (bootgate8, bootgate2) |
+| boosted switch | cells/bootswitch.spice | clock-boosted NMOS switch for mid-rail nodes, and the shared boost generators (bootgate8, bootgate2, bootgate) |
 | latch | cells/latch.spice | StrongARM with two input pairs and a set-reset latch |
 | ladder | cells/ladder.spice | 32 rsil units from vrefp to vrefn |
 | quantizer | cells/quantizer.spice | ladder and eight latches (level above the leaf cells) |
