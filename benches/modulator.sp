@@ -42,7 +42,7 @@ xmod vinp vinn clk rst_n vrefp vrefn therm0 therm1 therm2 therm3 therm4 therm5 t
 .option method=trap reltol=1e-3
 .tran 1n {cycles*period} uic
 .control
-save v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(vsp) v(vsn) v(vdd) v(vrefp_s) v(vrefn_s) i(vsup) i(vrp) i(vrn)
+save v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(vsp) v(vsn) v(vdd) v(vrefp_s) v(vrefn_s) i(vsup) i(vrp) i(vrn)
 run
 
 * power after the warm-up cycles, from the supply and both references
@@ -55,5 +55,17 @@ meas tran vpos avg v(vrefp_s) from=$&average_from to=$&average_to
 meas tran vneg avg v(vrefn_s) from=$&average_from to=$&average_to
 let power_mw = 1000*(-ivdd*vsupply + abs(ivrefp*vpos) + abs(ivrefn*vneg))
 echo "power_mw = $&power_mw"
+
+* highest integrator output over the supply, every time point after the warm-up
+meas tran x1p_peak max v(xmod.x1p) from=$&average_from to=$&average_to
+meas tran x1n_peak max v(xmod.x1n) from=$&average_from to=$&average_to
+meas tran x2p_peak max v(xmod.x2p) from=$&average_from to=$&average_to
+meas tran x2n_peak max v(xmod.x2n) from=$&average_from to=$&average_to
+let x1_peak = (x1p_peak + x1n_peak + abs(x1p_peak - x1n_peak))/2
+let x2_peak = (x2p_peak + x2n_peak + abs(x2p_peak - x2n_peak))/2
+let x1_peak_ratio = x1_peak/vsupply
+let x2_peak_ratio = x2_peak/vsupply
+echo "x1_peak_ratio = $&x1_peak_ratio"
+echo "x2_peak_ratio = $&x2_peak_ratio"
 wrdata codes.txt v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(vsp) v(vsn) v(vdd)
 .endc

@@ -399,6 +399,17 @@ Kickback across the shared x2 (open)
    distortion on x2 (see the review's R5), so the quantizer needs isolation or a small preamplifier before the
    model's SNDR can be trusted.
 
+x2 above the supply after each decision (open)
+   In a 24-cycle modulator run at ss with vin = 0.7 (`signoff sim signoff/snirot.toml modulator --corner ss --at
+   vin=0.7 --at cycles=24`, x1 and x2 extracted integrator 1, 2026-12-23), x2p rose from 0.69 to 1.19 V (1.10 times
+   the 1.08 V supply) within 0.8 ns and fell back within 2 ns. The jump starts as phi1 falls, 1.8 ns before phi2
+   rises, so it is the latches' reset and not integrator 2's phase. When the reset devices pull dl and dr back to
+   the supply, the source nodes of the input pairs follow, and each 7 um^2 input device returns its channel and
+   Cgs charge to x2. With eight latches on one x2 and most of them on one side at this input, the kick is
+   differential and larger than OTA2 can absorb in a nanosecond. x1 stayed within 0.76 V. The modulator bench
+   prints x1_peak_ratio and x2_peak_ratio (highest output of either side over the supply after the warm-up). The
+   row of at most 1.1 waits for the quantizer's isolation or preamplifier, the same mend as the kickback above.
+
 Random offset above its design target (open)
    Over the 40 samples at ss of the CI run's latch bench the offset sigma is 4.1 mV on latch 4 and 4.5 and 4.3 mV
    on latches 0 and 7, against the 3 mV design target; the worst offset is 12.5 mV. In a trial on 2026-12-22,
