@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
-"""Agreement bench: the whole transistor modulator with a -3 dBFS sine for 256 cycles.
-
-The transistor half prints the sine gain. The model half, which drives the model's integrator 1 with the same
-input and the recorded sel sequence, is not built yet.
-"""
+"""Agreement bench: the whole transistor modulator with a -3 dBFS sine for 256 cycles, and the model's integrator 1
+driven with the same input and the sel sequence recorded from the transistors."""
+import math
 import os
 import re
 import subprocess
@@ -12,6 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 
 import codes  # noqa: E402
 
@@ -19,6 +18,13 @@ CYCLES = 256
 SINE_CYCLES = 1
 AMPLITUDE_FS = 10 ** (-3 / 20)
 SKIP = 8
+SEL = [f"sel{index}" for index in range(8)]
+
+# Instants within a cycle, as fractions of the period: the input at the end of phi1, sel in the middle of phi2,
+# and x1 at the end of phi2, 2.4 ns before the clock rises.
+INPUT_PHASE = 0.48
+SEL_PHASE = 0.75
+X1_PHASE = 0.975
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open|undefined parameter", re.I | re.M)
 
 
@@ -60,9 +66,10 @@ xmod vinp vinn clk rst_n vrefp vrefn therm0 therm1 therm2 therm3 therm4 therm5 t
 .tran 1n {{{CYCLES}*period}} uic
 .control
 set num_threads=1
-save v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(vsp) v(vsn) v(vdd)
+save v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(vsp) v(vsn) v(vdd) v(xmod.x1p) v(xmod.x1n) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7)
 run
 wrdata codes.txt v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(vsp) v(vsn) v(vdd)
+wrdata int1.txt v(xmod.x1p) v(xmod.x1n) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7) v(vsp) v(vsn) v(vdd)
 .endc
 .end
 """
@@ -95,6 +102,61 @@ def sine_gain(folder):
     return out_amplitude / in_amplitude, in_amplitude, counts
 
 
+def transistor_cycles(folder):
+    """Input, sel and x1 of each cycle of the transistor run, all differential volts but sel (8-bit masks)."""
+    names = ["x1p", "x1n"] + SEL + ["vsp", "vsn", "supply"]
+    columns = codes.read_columns(folder / "int1.txt", names)
+    times = columns["time"]
+    supply = sum(columns["supply"]) / len(columns["supply"])
+    inputs, masks, x1 = [], [], []
+    for cycle in range(CYCLES):
+        start = cycle * codes.PERIOD
+        inputs.append(codes.value_at(times, columns["vsp"], start + INPUT_PHASE * codes.PERIOD)
+                      - codes.value_at(times, columns["vsn"], start + INPUT_PHASE * codes.PERIOD))
+        mask = 0
+        for index, name in enumerate(SEL):
+            if codes.value_at(times, columns[name], start + SEL_PHASE * codes.PERIOD) > supply / 2:
+                mask |= 1 << index
+        masks.append(mask)
+        x1.append(codes.value_at(times, columns["x1p"], start + X1_PHASE * codes.PERIOD)
+                  - codes.value_at(times, columns["x1n"], start + X1_PHASE * codes.PERIOD))
+    return inputs, masks, x1
+
+
+def rms_difference_pct(transistor, model, skip=SKIP, full_scale=codes.FULL_SCALE):
+    """RMS of transistor - g (model + offset) over the cycles after skip, in % of full scale.
+
+    The model starts from zero while the transistors start up, and an open-loop integrator keeps that
+    difference, so the model is moved to the transistors' state at the cycle before the first one judged.
+    g is then the least-squares gain over the judged cycles.
+    """
+    if len(transistor) != len(model):
+        raise ValueError(f"{len(transistor)} transistor cycles against {len(model)} of the model")
+    if not 0 < skip < len(transistor) - 1:
+        raise ValueError(f"cannot skip {skip} of {len(transistor)} cycles")
+    offset = transistor[skip - 1] - model[skip - 1]
+    judged = list(range(skip, len(transistor)))
+    moved = [model[n] + offset for n in judged]
+    power = sum(value * value for value in moved)
+    if power == 0:
+        raise ValueError("the model's integrator 1 output is zero throughout")
+    gain = sum(transistor[n] * value for n, value in zip(judged, moved)) / power
+    residual = [transistor[n] - gain * value for n, value in zip(judged, moved)]
+    rms = math.sqrt(sum(value * value for value in residual) / len(residual))
+    return 100 * rms / full_scale, gain
+
+
+def model_half(folder, inputs, masks, transistor_x1):
+    """The model's integrator 1, with parameters from this corner's block simulations, against the transistors."""
+    import loop
+    import model_params
+
+    params = loop.check_params(model_params.measure(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    executable = loop.build(folder, "replay")
+    model_x1 = loop.run_int1_replay(params, folder, executable, inputs, masks, noise=False)
+    return rms_difference_pct(transistor_x1, list(model_x1))
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -103,17 +165,24 @@ def main():
         sys.exit(f"agreement.py: {missing} is not set; run it through signoff")
     corner = os.environ.get("SIGNOFF_CORNER", "")
     if corner != "tt":
-        sys.exit(f"agreement.py: the model half is not built yet, and at {corner or 'this corner'} the transistor half "
-                 "serves no row (the sine gain is a typical row), so nothing is simulated here")
+        sys.exit(f"agreement.py: at {corner or 'this corner'} the whole-circuit run is left out of CI for its run time "
+                 "(two more runs of about 52 CPU minutes each), so nothing is simulated here")
     try:
         simulate(folder, header, netlist)
         gain, amplitude, counts = sine_gain(folder)
+        inputs, masks, transistor_x1 = transistor_cycles(folder)
     except (RuntimeError, ValueError) as error:
         sys.exit(f"agreement.py: {error}")
     print(f"input_amplitude_fs = {amplitude:.5f}")
     print(f"sine_gain = {gain:.5f}")
     print(f"gain_error_pct = {100 * abs(gain - 1):.4f}")
     print("codes: " + "".join(str(count) for count in counts))
+    try:
+        rms_pct, model_gain = model_half(folder, inputs, masks, transistor_x1)
+    except Exception as error:  # the model half's own errors are reported, never passed
+        sys.exit(f"agreement.py: model half: {type(error).__name__}: {error}")
+    print(f"int1_model_gain = {model_gain:.5f}")
+    print(f"int1_rms_pct = {rms_pct:.4f}")
 
 
 if __name__ == "__main__":
