@@ -82,6 +82,7 @@ meas tran vgs_peak_v max gate_source
 meas tran vgd_peak_v max gate_drain
 print step_v
 print error_pct
+wrdata step step
 .endc
 
 .end

@@ -178,6 +178,7 @@ foreach net $networks
   let pm_{$net} = margin-360*floor((margin+180)/360)
   let cm_pm_{$net} = cmmargin-360*floor((cmmargin+180)/360)
   let loop_mhz_{$net} = crossover/1e6
+  wrdata loop_int1_$net loopmag loopphase
 end
 
 let gain_db = db(-(ac1.v(x1p_integrate)-ac1.v(x1n_integrate))/(ac1.v(forwardp_integrate)-ac1.v(forwardn_integrate)))
@@ -395,6 +396,8 @@ foreach net $networks
   let cm_pm_{$net} = cmmargin
   let gbw_mhz_{$net} = gbwmhz
   let gain_db_{$net} = gaindb
+  let loopdb = db(loopmag)
+  wrdata loop_int2_$net loopdb loopphase
 end
 
 * worse of the two networks
