@@ -200,7 +200,7 @@ def _check_finished(output, cycles, log):
 
 
 def run_loop(params, folder, executable, cycles, sine_bin, amplitude_v, seed, warmup=64, offset_v=0.0,
-             noise=True):
+             noise=True, extra=()):
     """Runs the modulator model and returns its record of codes, sel, x1 and x2."""
     folder = Path(folder)
     params_file = folder / "model_params.txt"
@@ -210,7 +210,7 @@ def run_loop(params, folder, executable, cycles, sine_bin, amplitude_v, seed, wa
     log = folder / "model_run.log"
     output = _run([*executable, f"+params={params_file}", f"+out={record_file}", f"+cycles={cycles}",
                    f"+warmup={warmup}", f"+bin={sine_bin}", f"+amplitude={amplitude_v:.12g}",
-                   f"+offset={offset_v:.12g}", f"+seed={seed}"], log)
+                   f"+offset={offset_v:.12g}", f"+seed={seed}", *extra], log)
     _check_finished(output, cycles, log)
     return read_record(record_file, cycles)
 

@@ -145,6 +145,10 @@ module snirot_int1 #(
   always_comb begin
     settled = (x1 * (1.0 + 1.0 / gain_now) + step) / (1.0 + (1.0 + units / cint) / gain_next);
     x1_next = x1 + (1.0 - settle_error) * (settled - x1);
+
+    // The output stays within the measured curve, which stands in for the OTA's swing in overload.
+    if (x1_next > vout_curve[points - 1]) x1_next = vout_curve[points - 1];
+    if (x1_next < vout_curve[0]) x1_next = vout_curve[0];
   end
 
   always @(posedge clk or negedge rst_n)
@@ -200,8 +204,11 @@ module snirot_int2 #(
     target = x2 + step;
   end
 
-  always_comb
+  always_comb begin
     x2_next = (x2 * (1.0 + 1.0 / gain_now) + step) / (1.0 + (1.0 + (cx + cd) / cint) / gain_next);
+    if (x2_next > vout_curve[points - 1]) x2_next = vout_curve[points - 1];
+    if (x2_next < vout_curve[0]) x2_next = vout_curve[0];
+  end
 
   always @(posedge clk or negedge rst_n)
     if (!rst_n)

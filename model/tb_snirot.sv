@@ -18,7 +18,8 @@ module tb_snirot;
 
   string params_path, out_path;
   int    cycles, warmup, sine_bin, out, code;
-  real   amplitude, offset;
+  real   amplitude, offset, overload;
+  int    overload_from, overload_to;
 
   snirot_model #(.POINTS(POINTS)) dut (
     .clk, .rst_n, .u, .vrefp, .vrefn, .vcm, .unit_p, .unit_n,
@@ -36,6 +37,11 @@ module tb_snirot;
     if (!$value$plusargs("amplitude=%g", amplitude)) amplitude = 0.0;
     if (!$value$plusargs("offset=%g", offset)) offset = 0.0;
     if (!$value$plusargs("seed=%d", seed)) seed = 64'd1;
+
+    // optional overload: a larger amplitude over cycles [overload_from, overload_to)
+    if (!$value$plusargs("overload=%g", overload)) overload = amplitude;
+    if (!$value$plusargs("overload_from=%d", overload_from)) overload_from = 0;
+    if (!$value$plusargs("overload_to=%d", overload_to)) overload_to = 0;
     load(params_path);
 
     out = $fopen(out_path, "w");
@@ -49,7 +55,8 @@ module tb_snirot;
     // Each line holds the decision on x2 as it stands before the edge, the sel it makes, and
     // x1 and x2 after the edge.
     for (int k = -warmup; k < cycles; k++) begin
-      u = offset + amplitude * $sin(2.0 * PI * sine_bin * k / cycles);
+      u = offset + (k >= overload_from && k < overload_to ? overload : amplitude)
+          * $sin(2.0 * PI * sine_bin * k / cycles);
       #1;
       code = $countones(therm);
       if (k >= 0) $fwrite(out, "%0d %02h", code, sel);

@@ -173,14 +173,23 @@ def test_int1_finite_gain_and_settling(ideal, replay_build, tmp_path):
 
 def test_int1_gain_curve_interpolated_and_clamped(ideal, replay_build, tmp_path):
     params = copy.deepcopy(ideal)
-    params["int1"]["gain_curve"] = {"vout_v": [0.0, 0.2], "gain": [1000.0, 100.0]}
+    params["int1"]["gain_curve"] = {"vout_v": [-0.1, 0.0, 0.2, 0.4], "gain": [1000.0, 1000.0, 100.0, 100.0]}
     middle = loop.run_int1_replay(params, tmp_path, replay_build, [0.2], [0x0F])
     beyond = loop.run_int1_replay(params, tmp_path, replay_build, [1.2], [0x0F])
     below = loop.run_int1_replay(params, tmp_path, replay_build, [-0.2], [0x0F])
-    # gain 775 at 0.05 V, 100 beyond 0.2 V and 1000 below 0 V
+    # gain 775 at 0.05 V, 100 from 0.2 V on and 1000 below 0 V
     assert middle[0] == pytest.approx(0.05 / (1 + 1.25 / 775), abs=1e-9)
     assert beyond[0] == pytest.approx(0.3 / (1 + 1.25 / 100), abs=1e-9)
     assert below[0] == pytest.approx(-0.05 / (1 + 1.25 / 1000), abs=1e-9)
+
+
+def test_int1_output_held_within_the_curve(ideal, replay_build, tmp_path):
+    params = copy.deepcopy(ideal)
+    params["int1"]["gain_curve"] = {"vout_v": [-0.1, 0.2], "gain": [1000.0, 1000.0]}
+    up = loop.run_int1_replay(params, tmp_path, replay_build, [1.2] * 3, [0x0F] * 3)
+    down = loop.run_int1_replay(params, tmp_path, replay_build, [-1.2] * 3, [0x0F] * 3)
+    assert list(up) == pytest.approx([0.2, 0.2, 0.2], abs=1e-12)
+    assert list(down) == pytest.approx([-0.1, -0.1, -0.1], abs=1e-12)
 
 
 def test_int1_noise_rms(ideal, replay_build, tmp_path):
