@@ -12,6 +12,7 @@ help:
 	@echo "make check      build, gm/ID tables, d_cosim check and pytest, without the sign-off"
 	@echo "make test       check, then the whole sign-off (the CI test command)"
 	@echo "make modulator  the whole modulator at typical with half-scale input"
+	@echo "make dwa-flow   the DWA through the stock OpenROAD flow into build/flow"
 	@echo "make crossings  each block's shortest bench at the corner crossings (outside CI)"
 	@echo "make pending    the open items of the sign-off"
 

@@ -269,4 +269,5 @@ Verification
 The sign-off command judges every row at tt (1.2 V, 27 C), ss (1.08 V, -20 C, resistors and capacitors wcs) and ff
 (1.32 V, 85 C, bcs), with fixed-seed mismatch samples where matching matters. The README lists each bench, the rows
 it feeds and its run time. Runs that are too long for CI (the corner crossings, long spectra) are make targets
-whose results are recorded in doc/.
+whose results are recorded in doc/. The DWA goes through the stock OpenROAD flow at the slow and fast Liberty
+corners, and its slack, routing and routed netlist are judged in the sign-off (DWA flow).

@@ -6,7 +6,7 @@ DWA_CHECK := $(DWA_BUILD)/check
 
 BUILD_TARGETS += $(DWA_COSIM)
 
-.PHONY: dwa-cosim dwa-cosim-check dwa-rtl
+.PHONY: dwa-cosim dwa-cosim-check dwa-rtl dwa-flow
 
 dwa-cosim: $(DWA_COSIM)
 
@@ -36,3 +36,7 @@ dwa-cosim-check: $(DWA_COSIM)
 
 dwa-rtl:
 	$(PYTHON) tb/run_dwa_rtl.py
+
+# the stock OpenROAD flow from scratch into build/flow, on two cores
+dwa-flow:
+	NUM_CORES=2 flow/dwa_flow.sh $(CURDIR)/build/flow

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""DWA RTL bench: vectors from the Python reference, Icarus testbench and reset test."""
+"""DWA bench on the RTL or a gate netlist: vectors from the Python reference, Icarus testbench and reset test."""
 
+import argparse
 import os
 import random
 import re
@@ -16,6 +17,7 @@ import dwa  # noqa: E402
 
 BUILD = Path("build/dwa_rtl")
 RTL = ["rtl/dwa.sv"]
+CELL_MODELS = ["sg13g2_stdcell.v", "sg13g2_udp.v"]
 KNOWN_CODES = [3, 4, 0, 2, 5, 3]
 SEED = 1000
 RANDOM_CODES = 1000
@@ -77,38 +79,66 @@ def run_tool(command: list[str], log: Path) -> str:
     return output
 
 
-def simulate(top: str, sources: list[str], plusargs: list[str]) -> str:
-    image = BUILD / f"{top}.vvp"
+def simulate(top: str, sources: list[str], plusargs: list[str], build: Path) -> str:
+    image = build / f"{top}.vvp"
     image.unlink(missing_ok=True)
-    run_tool(["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(image), *sources], BUILD / f"{top}.compile.log")
-    return run_tool(["vvp", "-n", str(image), *plusargs], BUILD / f"{top}.log")
+    run_tool(["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(image), *sources], build / f"{top}.compile.log")
+    return run_tool(["vvp", "-n", str(image), *plusargs], build / f"{top}.log")
 
 
-def main() -> int:
-    os.chdir(ROOT)
+def netlist_sources(netlist: Path) -> list[str]:
+    """A gate netlist with the kit's standard-cell models."""
+    if not netlist.is_file():
+        raise BenchError(f"no netlist {netlist}")
+    if "PDK_ROOT" not in os.environ:
+        raise BenchError("PDK_ROOT is not set, so the standard-cell models can't be found")
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+    sources = [str(netlist)]
+    for name in CELL_MODELS:
+        if not (models / name).is_file():
+            raise BenchError(f"no standard-cell model {models / name}")
+        sources.append(str(models / name))
+    return sources
+
+
+def failures(sources: list[str], build: Path) -> int:
+    """Mismatches, unknown outputs and reset errors of both testbenches on one design."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} not found")
-    BUILD.mkdir(parents=True, exist_ok=True)
+    build.mkdir(parents=True, exist_ok=True)
 
     # vectors
     lines = vector_lines(stimulus())
-    vectors = BUILD / "vectors.txt"
+    vectors = build / "vectors.txt"
     vectors.write_text("\n".join(lines) + "\n")
 
     # self-checking bench
-    output = simulate("dwa_tb", ["tb/dwa_tb.sv", *RTL], [f"+vectors={vectors}"])
+    output = simulate("dwa_tb", ["tb/dwa_tb.sv", *sources], [f"+vectors={vectors}"], build)
     bench = parse_figures(output, ["vectors", "mismatches"])
     if bench["vectors"] != len(lines):
         raise BenchError(f"the testbench applied {bench['vectors']} of {len(lines)} vectors")
 
     # reset test
-    output = simulate("dwa_reset_tb", ["tb/dwa_reset_tb.sv", *RTL], [])
+    output = simulate("dwa_reset_tb", ["tb/dwa_reset_tb.sv", *sources], [], build)
     reset = parse_figures(output, ["checks", "unknowns", "reset_errors"])
     if reset["checks"] == 0:
         raise BenchError("the reset test made no check")
 
-    print(f"failures = {bench['mismatches'] + reset['unknowns'] + reset['reset_errors']}")
+    return bench["mismatches"] + reset["unknowns"] + reset["reset_errors"]
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--netlist", type=Path, help="gate netlist to simulate in place of the RTL")
+    parser.add_argument("--build", type=Path, default=BUILD, help="folder for vectors, images and logs")
+    args = parser.parse_args(argv)
+    netlist = args.netlist.resolve() if args.netlist else None
+    build = args.build.resolve()
+
+    os.chdir(ROOT)
+    sources = netlist_sources(netlist) if netlist else RTL
+    print(f"failures = {failures(sources, build)}")
     return 0
 
 

@@ -54,9 +54,25 @@ def test_stimulus_is_seeded_and_mixes_patterns():
 def test_missing_simulator_fails(monkeypatch):
     monkeypatch.setattr(bench.shutil, "which", lambda tool: None)
     with pytest.raises(bench.BenchError, match="not found"):
-        bench.main()
+        bench.main([])
 
 
 def test_crashed_simulation_fails(tmp_path):
     with pytest.raises(bench.BenchError, match="exited with 3"):
         bench.run_tool(["python3", "-c", "print('mismatches = 0'); raise SystemExit(3)"], tmp_path / "crash.log")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="no netlist"):
+        bench.netlist_sources(tmp_path / "6_final.v")
+
+
+def test_missing_cell_models_fail(tmp_path, monkeypatch):
+    netlist = tmp_path / "6_final.v"
+    netlist.write_text("module dwa; endmodule\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(bench.BenchError, match="no standard-cell model"):
+        bench.netlist_sources(netlist)
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(bench.BenchError, match="PDK_ROOT"):
+        bench.netlist_sources(netlist)

@@ -46,7 +46,7 @@ not built. Since that run, OTA2's two boost generators became the written-out bo
 | delay of phi1d and phi2d (clock_delay) | 0.5 to 1 ns | 0.71 to 0.76 ns | 0.85 to 0.90 ns | 0.64 to 0.67 ns | schematic |
 | DWA clock to phi1 margin (dwa_margin) | ≥ 0.4 ns | 0.88 ns | 1.37 ns | 0.63 ns | schematic |
 | SNDR at -3 dBFS (sndr), DAC mismatch error (dac_error), agreement | | not built | | | model |
-| DWA setup and hold slack, routing (dwa_setup, dwa_hold, dwa_route) | | not built | | | flow |
+| DWA setup and hold slack, routing (dwa_setup, dwa_hold, dwa_route) | | not in that run; since built (the document DWA flow, "Results") | | | routed layout |
 
 Integrator 1's configuration also passed DRC and LVS of integrator 1, the bias block and the boosted switch, and
 caught its planted layout fault (a dummy unit left floating) in LVS. The planted circuit fault (OTA1 without its
@@ -84,7 +84,8 @@ PASS is signed off, so this revision is not: the modulator's sign-off ends SIGNO
 | clock | clock, modulator | clock_gap_min, clock_gap_max, clock_delay, dwa_margin, dc_code |
 | bias | startup and every bench that biases an OTA | startup |
 | DWA | dwa_rtl, modulator (through d_cosim) | dwa_rtl, dc_code |
-| real-number model, DWA flow | not built | sndr, dac_error, agreement, dwa_setup, dwa_hold, dwa_route (pending) |
+| DWA, routed | dwa_flow (stock OpenROAD flow, slow and fast Liberty) | dwa_setup, dwa_hold, dwa_route, dwa_gate |
+| real-number model | not built | sndr, dac_error, agreement (pending) |
 
 ## Layout
 
@@ -117,7 +118,8 @@ installed there):
 checks the d_cosim path and runs pytest, without the sign-off. `make modulator` runs the whole modulator on transistors at typical with a DC input of half scale and prints its
 codes and power. `make test`, the test command that CI runs, is `make check` followed by the whole sign-off of
 both configurations, `signoff run signoff/snirot.toml` and `signoff run signoff/integrator1.toml`. `make crossings`
-runs each block's shortest bench at the corner crossings (outside CI). The project needs the `signoff` command, which judges every row of the
+runs each block's shortest bench at the corner crossings (outside CI), and `make dwa-flow` the DWA through the
+stock OpenROAD flow into build/flow. The project needs the `signoff` command, which judges every row of the
 specification at its corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
 that failed is on the pending list, signoff/pending, which CI prints.
 
@@ -142,6 +144,7 @@ make about 85 % of the CPU time. Their sign-off has `minutes = 150`, about twice
 | clock | 3 | 7 seconds | seconds |
 | integrator 1 sign-off (DRC, LVS, extraction, three settle runs, the layout fault) | 1 | 435 s in all (`-j 3`) | 11.5 minutes for its spec check |
 | dwa_rtl | 1 plus 1 for the planted fault | seconds | seconds |
+| dwa_flow (the OpenROAD flow on two cores, both DWA testbenches on the routed netlist) | 1 | 58 s (46 s user, 12 s system) | 48 s idle; `minutes = 3` leaves room on a loaded machine |
 
 The CPU times of one run were taken with `/usr/bin/time` around `signoff sim` on 2026-12-23 on the same machine,
 which carried 8 to 16 other runs then, so they can read up to about 10 % high. The startup figure is from the bench
