@@ -142,7 +142,7 @@ make about 85 % of the CPU time. Their sign-off has `minutes = 150`, about twice
 | clock | 3 | 7 seconds | seconds |
 | integrator 1 sign-off (DRC, LVS, extraction, three settle runs, the layout fault) | 1 | 435 s in all (`-j 3`) | 11.5 minutes for its spec check |
 | dwa_rtl | 1 plus 1 for the planted fault | seconds | seconds |
-| dwa_flow (the OpenROAD flow on two cores, both DWA testbenches on the routed netlist) | 1 | 58 s (46 s user, 12 s system) | 48 s idle; `minutes = 3` leaves room on a loaded machine |
+| dwa_flow (the OpenROAD flow on two cores, both DWA testbenches on the routed netlist) | 1 | 58 s (46 s user, 12 s system) | 48 s idle; `minutes = 20`, because in CI it shares the cores with the whole-circuit runs |
 
 The CPU times of one run were taken with `/usr/bin/time` around `signoff sim` on 2026-12-23 on the same machine,
 which carried 8 to 16 other runs then, so they can read up to about 10 % high. The startup figure is from the bench
