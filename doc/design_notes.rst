@@ -456,3 +456,47 @@ Unknown values read as data
 Older Icarus
    Icarus 12 has no break statement and rejects a constant seed in $urandom. The vector loop is a while on the
    $fscanf result, and the random stream uses $random with a seed variable.
+
+Block simulations for the model
+-------------------------------
+
+The real-number model takes its parameters from short decks that benches/model_params.py runs at each corner and
+mismatch sample, one at a time, on the sign-off's models and netlist (integrator 1 extracted, the rest
+schematic). The gain decks hold each OTA in its integrator at DC: the summing nodes follow the output through an
+ideal unity feedback plus a swept drive, and the CMFB sense node is driven with its switched-capacitor steady
+state, vrefn plus the output common mode less vcm, because a clocked refresh has no DC level. A 1 Hz AC run at
+each of 17 output levels from -0.6 to 0.6 V gives the incremental gain there. The capacitor deck holds every plate
+with a source and drives the summing side of each integrator, so the current into each plate is that unit's
+charge per volt, extracted coupling included. The noise decks hold each integrator in its sampling and its
+integrating phase and integrate the .noise output from 1 kHz to 20 GHz. ngspice has no periodic noise analysis,
+so this is an estimate that counts every frequency as aliased into the sample, flicker noise included. The
+settling error is the settle testbench's own, with its largest time step set to 250 ps instead of the 20 ps
+print step, which cut it from 161 to 35 CPU s at tt and moved error_pct from 0.0094 % to 0.0091 %. The
+thresholds come from the quantizer on one x2 behind 1 kohm and 0.5 pF a side, bisected in seven steps of one
+clock per latch from ±48 mV around each design value.
+
+A run at tt without mismatch (2026-12-23) took 102 CPU s and gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - OTA1 gain at 0, ±0.3, ±0.6 V differential
+     - 6360, 4210, 1330 (76, 72, 62 dB)
+   * - OTA2 gain at 0, ±0.3, ±0.6 V differential
+     - 397, 385, 344 (52, 52, 51 dB)
+   * - Cint1, unit of integrator 1
+     - 4.05 pF, 126.0 to 126.4 fF
+   * - Cint2, Cx2, Cd2
+     - 397, 794, 397 fF
+   * - settling error of integrator 1
+     - 9.1e-5
+   * - noise per sample, input-referred (integrator 2 referred to x1)
+     - 291 uV and 283 uV
+   * - thresholds against design
+     - ±46.4, ±140.6 (-139.9), ±235.6, ±334.4 mV against ±43.75, ±131.25, ±218.75, ±306.25 mV
+
+The thresholds spread outwards by about 4 mV for every latch that decides the other way, which is the kickback
+across the shared x2 noted under Quantizer. The integrating-phase noise of integrator 1 alone refers to 277 uV at
+the input, well above the design target, and has not been split into OTA, switch and flicker parts yet.
