@@ -475,7 +475,7 @@ print step, which cut it from 161 to 35 CPU s at tt and moved error_pct from 0.0
 thresholds come from the quantizer on one x2 behind 1 kohm and 0.5 pF a side, bisected in seven steps of one
 clock per latch from ±48 mV around each design value.
 
-A run at tt without mismatch (2026-12-23) took 102 CPU s and gave:
+Two runs at tt without mismatch (2026-12-23) took 102 and 123 CPU s on a shared machine and gave the same figures:
 
 .. list-table::
    :header-rows: 1
