@@ -86,6 +86,9 @@ def deck_head(title: str, header: str, netlist: str, *extra: str) -> str:
 
 
 SUPPLIES = """
+* A 100 Tohm shunt on every node: with some mismatch samples the operating point was singular at the
+* nulling-resistor node of the extracted OTA1, as in the stability bench.
+.option rshunt=1e14
 vsupply vdd 0 {vdd}
 vpos vrefp 0 {vrefp}
 vneg vrefn 0 {vrefn}
@@ -493,11 +496,11 @@ def measure_thresholds(folder, header, netlist):
 # ---------------------------------------------------------------- settling
 
 def settle_deck(header, netlist):
-    """The settle testbench itself, with the models and cells, one thread and a largest step of 100 ps.
+    """The settle testbench itself, with the models and cells, one thread and a largest step of 250 ps.
 
     The testbench's print step of 20 ps is also ngspice's default largest step, which made the run
-    about 160 CPU s at tt. A 100 ps limit leaves the step to the truncation-error control and gives
-    48 s, with the same waveforms and measures.
+    about 160 CPU s at tt. A 250 ps limit leaves the step to the truncation-error control and gives
+    about 35 s, with error_pct at 0.0091 % against 0.0094 % (tt, 2026-12-23).
     """
     lines = (ROOT / "benches/settle.sp").read_text().splitlines()
     body = []
