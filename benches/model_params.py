@@ -385,7 +385,9 @@ def quantizer_deck(header, netlist, levels):
     """The quantizer on one x2 through 1 kohm and 0.5 pF a side (OTA2's output, as the latch testbench
     has it), clocked like phi1. Each level is set early in the low phase and read after one decision.
 
-    Trapezoidal integration and reltol 1e-3, as in the whole-modulator decks, halve the time points.
+    The deck keeps the sign-off options (Gear, reltol 1e-4), because with trapezoidal integration and
+    reltol 1e-3 one mismatch sample in twenty stopped with 'timestep too small'. The 100 Tohm shunt
+    keeps the ladder's internal resistor nodes from a singular operating point.
     """
     start = PERIOD_S
     points = ["0 0"]
@@ -414,7 +416,7 @@ cn x2n 0 0.5p
 vclk clk0 0 pulse(0 {{vdd}} {PERIOD_S / 2:.6e} 0.3n 0.3n {PERIOD_S / 2 - 0.3e-9:.6e} {PERIOD_S:.6e})
 rclk clk0 clk 100
 
-.option method=trap reltol=1e-3
+.option rshunt=1e14
 
 xq x2p x2n therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 clk vrefp vrefn vcm vdd 0 quantizer
 """

@@ -7,7 +7,7 @@ DATASHEET_RUN ?= make datasheet
 
 datasheet: build
 	rm -rf build/datasheet
-	signoff sim signoff/snirot.toml model --corner tt --out build/datasheet/model
+	signoff sim signoff/snirot.toml model --corner tt --samples 0 --out build/datasheet/model
 	signoff sim signoff/integrator1.toml settle --corner tt --out build/datasheet/settle
 	signoff sim signoff/snirot.toml stability --corner tt --out build/datasheet/stability
 	$(PYTHON) doc/plots.py --model build/datasheet/model/spec/model/tt --settle build/datasheet/settle/spec/settle/tt \

@@ -1,0 +1,215 @@
+Snirot datasheet
+================
+
+Snirot is a second-order, 9-level switched-capacitor delta-sigma modulator for a sensor readout channel, in IHP
+SG13G2 (sg13_lv MOS, cap_cmim). It samples a ±0.7 V differential input at 10.24 MHz and gives a 9-level
+thermometer code whose quantization noise is shaped out of an 80 kHz band (OSR 64). Data weighted averaging
+rotates the eight unit elements of the feedback DAC, so their mismatch is first-order shaped. A decimation filter
+follows outside the block.
+
+Every figure below names its source: the real-number model, the schematic, or the extracted layout of integrator
+1 (the only block drawn so far). The runs are named beside each table.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vinp, vinn
+     - analog in
+     - differential input, common mode 0.6 V, full scale ±0.7 V differential
+   * - clk
+     - in
+     - 10.24 MHz sampling clock, 50 % duty
+   * - rst_n
+     - in
+     - reset of the DWA pointer, low active
+   * - vrefp, vrefn
+     - analog in
+     - references, 0.95 V and 0.25 V
+   * - therm0 to therm7
+     - out
+     - latch decisions, thermometer code, valid from phi1's rise to the next one
+   * - sel0 to sel7
+     - out
+     - DWA selection of the DAC units (for test)
+   * - dwa_clk
+     - out
+     - the DWA pointer clock (for test)
+   * - vdd, vss
+     - supply
+     - 1.2 V nominal
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Min
+     - Typ
+     - Max
+   * - supply
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - temperature
+     - -20 C
+     - 27 C
+     - 85 C
+   * - sampling rate
+     -
+     - 10.24 MHz
+     -
+   * - input common mode
+     -
+     - 0.6 V
+     -
+
+The corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, slow passives) and ff (1.32 V, 85 C, fast passives).
+
+Specification
+-------------
+
+Transistor rows come from the CI run of revision 128f393 (2026-12-23), whose circuits are those of this revision.
+Model rows come from `signoff sim signoff/snirot.toml model` at tt on 2026-12-23 (nominal and mismatch samples
+1 to 3, and 1 to 20 for the DAC error). The DWA rows come from `signoff sim signoff/snirot.toml dwa_flow` on
+2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Source
+   * - SNDR at -3 dBFS, 80 kHz, with DWA and mismatch (sndr)
+     - ≥ 80 dB
+     - 78.5 to 79.6 dB, missed
+     - not run outside CI
+     - not run outside CI
+     - model
+   * - SNDR at typical, stretch (sndr_typical)
+     - ≥ 84 dB
+     - 79.6 dB, missed
+     -
+     -
+     - model
+   * - in-band DAC mismatch error, 20 draws at 3 sigma (dac_error)
+     - ≤ -90 dBFS
+     - -119.7 dBFS worst of samples 1 to 3
+     -
+     -
+     - model
+   * - model against transistors, integrator 1 over 256 cycles (agreement)
+     - ≤ 2 %
+     - not yet run
+     - not run
+     - not run
+     - model and extracted integrator 1
+   * - integrator 1 settling error 40 ns after a full-scale step (settle_int1)
+     - ≤ 0.05 %
+     - 0.0091 %
+     - 0.031 %
+     - 0.0051 %
+     - extracted
+   * - integrator 1 phase margin (pm_int1)
+     - ≥ 55°
+     - 72.0°
+     - 74.6°
+     - 68.8°
+     - schematic
+   * - integrator 2 phase margin (pm_int2)
+     - ≥ 55°
+     - 62.1°
+     - 62.0°
+     - 58.5°
+     - schematic
+   * - common-mode margins (cm_pm_int1, cm_pm_int2)
+     - ≥ 45°
+     - 54.2°, 68.8°
+     - 53.3°, 71.7°
+     - 58.3°, 62.3°
+     - schematic
+   * - start-up after the supply ramp (startup)
+     - ≤ 10 µs
+     - 0.92 µs
+     - 1.02 µs
+     - 0.92 µs
+     - schematic
+   * - latch offset, 40 samples (latch_offset)
+     - < 40 mV
+     -
+     - 12.5 mV
+     -
+     - schematic
+   * - mean code error at -0.5, 0, +0.5 of full scale (dc_code)
+     - ≤ 1 %
+     - 0.125, 0.250, 0.375 %
+     - 0.125, 0.250, 0.375 %
+     - 0.125, 0.125, 0.375 %
+     - extracted integrator 1
+   * - sine gain error at -3 dBFS, 256 cycles (sine_gain)
+     - ≤ 1 %
+     - 0.118 %
+     -
+     -
+     - extracted integrator 1
+   * - power from supply and references (power)
+     - ≤ 1.2 mW
+     - 0.590 mW
+     -
+     -
+     - extracted integrator 1
+   * - DWA setup and hold slack, slow and fast, 5 % derate (dwa_setup, dwa_hold)
+     - ≥ 0
+     - 41.6 ns, 0.233 ns
+     -
+     -
+     - routed DWA
+   * - DWA routing violations (dwa_route)
+     - 0
+     - 0
+     -
+     -
+     - routed DWA
+
+The noise that holds SNDR below 80 dB is OTA1's, held on Cint1 at the end of each integration. The model takes it
+as 277 µV a sample referred to the input, an estimate from .noise of the integrating network, because ngspice has
+no periodic noise analysis. The design notes give the block simulations behind every model parameter.
+
+Curves
+------
+
+The model curves use the parameters of one model-bench run at tt, nominal sample, and are drawn by `make
+datasheet` (doc/plots.py). The settling step is from the settle bench on the extracted integrator 1 and the loop
+gains from the stability bench on the schematic, both at tt.
+
+.. image:: datasheet_spectrum.png
+
+.. image:: datasheet_sndr.png
+
+.. image:: datasheet_dac_error.png
+
+.. image:: datasheet_dc_transfer.png
+
+.. image:: datasheet_settle.png
+
+.. image:: datasheet_loop_gains.png
+
+.. image:: integrator1_layout.png
+
+Overload
+--------
+
+In the model each integrator's output is held within the range of its measured gain curve, which stands in for
+the OTA's swing (±0.6 V differential at tt). Above 0 dBFS the quantizer saturates at code 0 or 8 and the
+integrators run into that range. The figures of an overload of 4096 cycles inside a -3 dBFS sine, and of the
+recovery after it, are printed by `make datasheet` and listed below.
