@@ -511,3 +511,29 @@ Two runs at tt without mismatch (2026-12-23) took 102 and 123 CPU s on a shared 
 The thresholds spread outwards by about 4 mV for every latch that decides the other way, which is the kickback
 across the shared x2 noted under Quantizer. The integrating-phase noise of integrator 1 alone refers to 277 uV at
 the input, well above the design target, and has not been split into OTA, switch and flicker parts yet.
+
+Singular operating points and a stopped threshold deck under mismatch
+   In a run of the model bench over 20 mismatch samples at tt (`signoff sim signoff/snirot.toml model --corner tt`,
+   2026-12-23), six samples stopped in the OTA1 gain deck with a singular matrix at the nulling-resistor node of the
+   extracted OTA1, as the stability bench once did. With a 100 Tohm shunt on every node of the AC decks, two
+   samples still stopped on a singular matrix at a ladder resistor's internal node in the first threshold deck, and
+   one stopped with 'timestep too small' in another, which then ran on trapezoidal integration and reltol 1e-3.
+   The threshold decks now keep the sign-off options (Gear, reltol 1e-4) and the same shunt. Both stopped decks
+   then ran through (10.7 and 11.8 CPU s each, against 7 to 8 before).
+
+SNDR of 79.6 dB at tt (open)
+   The model gives 79.6 dB at tt without mismatch and 78.5 to 79.5 dB over samples 1 to 3 (the run above), against
+   80 dB. With the nominal parameters of that run the model gives 92.3 dB without noise and 91.2 dB without
+   integrator 1's noise alone (benches/model.py --params on edited copies), so integrator 1's noise sets the
+   figure. Integrator 1's noise is 291 uV a sample referred to the input, of which 277 uV is the
+   noise held on Cint1 at the end of phi2 (69 uV across Cint1, referred through Cint1/Cs1 = 4). Integrating the
+   .noise output from 1 MHz rather than 1 kHz changed it by less than 2 %, so it is wideband noise of the
+   two-stage OTA, not flicker noise. Its size follows kT/Cc of the 0.36 pF Miller capacitors rather than kT/C of
+   the 4 pF integrating capacitor. The design target of 12 uV in band for OTA1 assumed the latter. A larger Miller
+   capacitor or more current in the second stage is the fix, and both cost settling time, which already misses at
+   the crossings with ss transistors. Not mended.
+
+Model integrators ran away in overload
+   With an input above full scale the model's integrators had no limit and reached hundreds of volts. Each
+   integrator's output is now held within the range of its measured gain curve (±0.6 V differential), which stands
+   in for the OTA's swing.
