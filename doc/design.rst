@@ -255,6 +255,23 @@ target is listed on the pending list with its figure.
        minutes, both on a machine where the settle bench takes 70 CPU seconds at tt
      - CI has 120 minutes and may have only a few cores
 
+Real-number model
+-----------------
+
+model/snirot_model.sv carries the figures that are too long for transistors: SNDR over 65,536 cycles and the DAC
+error of 20 mismatch draws. It runs the loop equations above on real numbers in Verilator, with rtl/dwa.sv itself
+choosing the units. Integrator 1 takes C (vin - vref) / Cint1 from each of its sixteen units as sel asks, then
+loses x1/A(x1) of each step to OTA1's finite gain and a fraction to incomplete settling. Integrator 2 takes
+(Cx2 x1 - Cd2 v) / Cint2 with OTA2's gain curve. Eight latch thresholds decide on x2. Each integrator's noise is a
+seeded white sequence at its input, and each output is held within the range of its gain curve.
+
+The model bench (benches/model.py) makes its parameters itself at the run's corner and mismatch sample, from
+short decks of the blocks (benches/model_params.py): each OTA's gain against its output in its feedback network,
+the settle testbench's error, .noise of each integrator's two networks, the charge of every unit of the extracted
+integrator 1, and the thresholds of the quantizer with all eight latches on one x2. The noise is an estimate
+from .noise, because ngspice has no periodic noise analysis. The agreement bench drives the model's integrator 1
+with the input and sel sequence recorded from a transistor run and compares x1 over 256 cycles.
+
 Layout
 ------
 
