@@ -78,7 +78,7 @@ Specification
 
 Transistor rows come from the CI run of revision 128f393 (2026-12-23), whose circuits are those of this revision.
 Model rows come from `signoff sim signoff/snirot.toml model` at tt on 2026-12-23 (nominal and mismatch samples
-1 to 3, and 1 to 20 for the DAC error). The DWA rows come from `signoff sim signoff/snirot.toml dwa_flow` on
+1 to 20, the run of 21:31). The DWA rows come from `signoff sim signoff/snirot.toml dwa_flow` on
 2026-12-23.
 
 .. list-table::
@@ -92,7 +92,7 @@ Model rows come from `signoff sim signoff/snirot.toml model` at tt on 2026-12-23
      - Source
    * - SNDR at -3 dBFS, 80 kHz, with DWA and mismatch (sndr)
      - ≥ 80 dB
-     - 78.5 to 79.6 dB, missed
+     - 79.6 dB nominal, 78.4 to 80.0 dB over 20 samples, missed
      - not run outside CI
      - not run outside CI
      - model
@@ -104,7 +104,7 @@ Model rows come from `signoff sim signoff/snirot.toml model` at tt on 2026-12-23
      - model
    * - in-band DAC mismatch error, 20 draws at 3 sigma (dac_error)
      - ≤ -90 dBFS
-     - -119.7 dBFS worst of samples 1 to 3
+     - -115.5 dBFS, worst of 20 samples
      -
      -
      - model

@@ -43,8 +43,8 @@ not built.
 | non-overlap gap of phi1 and phi2 (clock_gap_min, clock_gap_max) | 1 to 3 ns | 1.61 to 1.79 ns | 2.29 to 2.59 ns | 1.29 to 1.41 ns | schematic |
 | delay of phi1d and phi2d (clock_delay) | 0.5 to 1 ns | 0.71 to 0.76 ns | 0.85 to 0.90 ns | 0.64 to 0.67 ns | schematic |
 | DWA clock to phi1 margin (dwa_margin) | ≥ 0.4 ns | 0.88 ns | 1.37 ns | 0.63 ns | schematic |
-| SNDR at -3 dBFS with DWA and mismatch (sndr), not in that run | ≥ 80 dB | 79.6 dB nominal, 78.5 to 79.5 dB over samples 1 to 3 (`signoff sim`, 2026-12-23), missed | | | model |
-| in-band DAC mismatch error at 3 sigma (dac_error), not in that run | ≤ -90 dBFS | -119.7 dBFS worst of samples 1 to 3 (`signoff sim`, 2026-12-23) | | | model |
+| SNDR at -3 dBFS with DWA and mismatch (sndr), not in that run | ≥ 80 dB | 79.6 dB nominal, 78.4 to 80.0 dB (all below 80) over samples 1 to 20 (`signoff sim`, 2026-12-23 21:31), missed | | | model |
+| in-band DAC mismatch error at 3 sigma (dac_error), not in that run | ≤ -90 dBFS | -115.5 dBFS worst of samples 1 to 20 (`signoff sim`, 2026-12-23 21:31) | | | model |
 | model against transistors, integrator 1 (agreement) | ≤ 2 % | not in that run | not run | not run | model and extracted integrator 1 |
 | DWA setup and hold slack, routing (dwa_setup, dwa_hold, dwa_route) | | not in that run; since built (the document DWA flow, "Results") | | | routed layout |
 
@@ -145,7 +145,7 @@ make about 85 % of the CPU time. Their sign-off has `minutes = 150`, about twice
 | clock | 3 | 7 seconds | seconds |
 | integrator 1 sign-off (DRC, LVS, extraction, three settle runs, the layout fault) | 1 | 435 s in all (`-j 3`) | 11.5 minutes for its spec check |
 | dwa_rtl | 1 plus 1 for the planted fault | seconds | seconds |
-| model (block simulations at the run's corner and sample, then 65,536 model cycles) | 27 (nominal and 20 samples at tt, 3 samples at ss and at ff) | about 2.1 minutes (44.5 minutes for 21 runs at tt, `signoff sim`, 2026-12-23) | a few minutes |
+| model (block simulations at the run's corner and sample, then 65,536 model cycles) | 27 (nominal and 20 samples at tt, 3 samples at ss and at ff) | 2.1 to 3.3 minutes (44.5 and 68.4 CPU minutes for 21 runs at tt, eight at a time, `signoff sim`, 2026-12-23, before and after the threshold decks moved to the sign-off options) | a few minutes |
 | dwa_flow (the OpenROAD flow on two cores, both DWA testbenches on the routed netlist) | 1 | 58 s (46 s user, 12 s system) | 48 s idle; `minutes = 20`, because in CI it shares the cores with the whole-circuit runs |
 
 The CPU times of one run were taken with `/usr/bin/time` around `signoff sim` on 2026-12-23 on the same machine,
