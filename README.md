@@ -120,7 +120,9 @@ checks the d_cosim path and runs pytest, without the sign-off. `make modulator` 
 codes and power. `make test`, the test command that CI runs, is `make check` followed by the whole sign-off of
 both configurations, `signoff run signoff/snirot.toml` and `signoff run signoff/integrator1.toml`. `make crossings`
 runs each block's shortest bench at the corner crossings (outside CI), and `make dwa-flow` the DWA through the
-stock OpenROAD flow into build/flow. The project needs the `signoff` command, which judges every row of the
+stock OpenROAD flow into build/flow. `make model` runs the real-number model on its hand-written typical
+parameters, and `make datasheet` redraws the curves of the datasheet (doc/datasheet.rst) from one model run,
+the settle bench and the stability bench at tt. The project needs the `signoff` command, which judges every row of the
 specification at its corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
 that failed is on the pending list, signoff/pending, which CI prints.
 
