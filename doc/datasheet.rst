@@ -212,4 +212,44 @@ Overload
 In the model each integrator's output is held within the range of its measured gain curve, which stands in for
 the OTA's swing (±0.6 V differential at tt). Above 0 dBFS the quantizer saturates at code 0 or 8 and the
 integrators run into that range. The figures of an overload of 4096 cycles inside a -3 dBFS sine, and of the
-recovery after it, are printed by `make datasheet` and listed below.
+recovery after it, are printed by `make datasheet` and listed below (model, nominal parameters at tt, make
+datasheet of 2026-12-23, 21:45 UTC). Recovery counts the cycles after the overload ends until both integrators
+stay within their peaks at -3 dBFS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Overload
+     - Peak x1
+     - Peak x2
+     - Recovery
+   * - none, -3 dBFS
+     - 0.284 V
+     - 0.377 V
+     -
+   * - 0 dBFS
+     - 0.388 V
+     - 0.598 V
+     - 0 cycles
+   * - +1 dBFS
+     - 0.600 V
+     - 0.598 V
+     - 0 cycles
+   * - +3 dBFS
+     - 0.600 V
+     - 0.598 V
+     - 0 cycles
+   * - +6 dBFS
+     - 0.600 V
+     - 0.598 V
+     - 1 cycle
+
+At 0 dBFS the SNDR falls to 62.3 dB, because x2 reaches the end of OTA2's measured range and the loop clips the
+peaks. With its outputs held at their limits the loop does not wind up, so it is back within its normal swing one
+cycle after the input returns to -3 dBFS. The model holds the outputs at the limit of the gain curve, and the
+transistor OTAs lose their gain more gradually, so the transistor loop may take longer. That was not simulated,
+because an overload on transistors takes a whole-circuit run.
+
+The DC transfer error at ten inputs between -0.9 and 0.9 of full scale stays within ±0.011 % of full scale
+(4096 cycles each), and the worst DAC error of the 20 draws of the curve above is -114.3 dBFS with DWA against
+-61.0 dBFS with a plain thermometer selection.
