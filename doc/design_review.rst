@@ -215,3 +215,36 @@ the supply, the order of refresh, join and decision, the non-overlap of the dela
      - minor
      - None yet. Returning it to vrefn would take vss out of the loop.
      - not covered (pending list)
+
+Review of whole-circuit waveforms
+---------------------------------
+
+This review read x1, x2 and the codes of whole-circuit runs of the first cut at ss and ff, every time point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Around the start of phi2, integrator 2's outputs jump by up to 0.5 V for about 2 ns and rise above the
+       supply (1.31 V at 1.08 V, ss, during a -3 dBFS sine; 1.55 V at 1.32 V, ff, near full scale), so the latch
+       inputs and OTA2 see more than 1.1 times the supply.
+     - major
+     - None yet. The jump starts as phi1 falls, when the latches reset and their input devices return charge to
+       x2 (Design notes, "x2 above the supply after each decision"). The modulator bench prints x1_peak_ratio and
+       x2_peak_ratio. The row of at most 1.1 comes with the quantizer's isolation or preamplifier.
+     - modulator bench, printed (pending list)
+   * - W2
+     - In the loop the thresholds sit 1.3 to 1.5 times as far from zero as designed, because x2 falls by about
+       12 % within 5 ns of phi1 rising as the latches decide. The latch bench gives each latch its own source and
+       can't see this.
+     - major
+     - None yet. The model bench finds the thresholds with all eight latches on one x2 behind OTA2's output
+       impedance, at every corner and sample, and the model decides on them (2.6 to 28.1 mV outside their design
+       values at tt). The quantizer is not mended.
+     - model bench (pending list)
