@@ -244,8 +244,8 @@ This review read x1, x2 and the codes of whole-circuit runs of the first cut at 
        12 % within 5 ns of phi1 rising as the latches decide. The latch bench gives each latch its own source and
        can't see this.
      - major
-     - None yet. The model bench finds the thresholds with all eight latches on one x2 behind OTA2's output
-       impedance, at every corner and sample, and the model decides on them (2.6 to 28.1 mV outside their design
+     - None yet. The model bench finds the thresholds with all eight latches on one x2 behind a source
+       that stands in for OTA2, at every corner and sample, and the model decides on them (2.6 to 28.1 mV outside their design
        values at tt). That source is 1 kohm and 0.5 pF a side, not OTA2 itself, and gives far smaller shifts than
        the loop shows, so OTA2's own response to the kick is not in the model yet. The quantizer is not mended.
      - model bench (pending list)
