@@ -4,8 +4,8 @@ Design notes
 Each failure met while building Snirot, with its cause and the fix that is now in the design.
 
 Where the figures come from: the notes under "Integrator 1 layout" and those that say "extracted" come from the
-extracted integrator 1, every other figure from the schematic, and nothing from the real-number model, which is not
-built. A figure marked "CI run" is from the run of `.ci/run` on a clean clone of revision 2a23e9e on 2026-12-23,
+extracted integrator 1, the figures under "Block simulations for the model" that name SNDR, DAC error or the
+model's overload from the real-number model, and every other figure from the schematic. A figure marked "CI run" is from the run of `.ci/run` on a clean clone of revision 2a23e9e on 2026-12-23,
 read from its bench logs. The other figures of failures were read off the bench that the note names (`signoff sim
 signoff/snirot.toml BENCH --corner C`) or off a trial deck of the block, as the block stood while it was built on
 2026-12-22 and 2026-12-23. Those runs and trial decks were not kept. For a failure that is fixed, such a figure
