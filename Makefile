@@ -33,13 +33,15 @@ tables:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run together, and the short one's log follows the long one's. The ten whole-circuit
-# runs outnumber the cores. Starting them together, rather than two of them back to back, shortens the
-# sign-off by about half an hour.
+# Both configurations run together, and the short one's log follows the long one's. Every run of the
+# modulator's sign-off starts at once (about 95 of them), because the sign-off starts runs in the order of the
+# locked rows, which puts the 27 model runs and the 40 latch samples ahead of the nine modulator runs, the
+# longest of all. With 14 threads those started 25 minutes late. The benches' time limits allow for the
+# shared cores.
 signoff:
 	mkdir -p build
 	signoff run -j 2 signoff/integrator1.toml > build/integrator1-signoff.log 2>&1 & drawn=$$!; \
-	signoff run -j 14 $(CONFIG); status=$$?; \
+	signoff run -j 100 $(CONFIG); status=$$?; \
 	wait $$drawn || status=1; \
 	cat build/integrator1-signoff.log; \
 	exit $$status
