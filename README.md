@@ -128,6 +128,17 @@ that failed is on the pending list, signoff/pending, which CI prints.
 
 ## Run times
 
+A second `.ci/run`, on a clean clone of revision c6d8b68 (the model, the DWA flow and the agreement bench's model
+half added, 14 sign-off threads) on 2026-12-23 from 22:00 UTC, ran on a machine on which the extracted settle bench
+takes 202 CPU seconds at tt in the modulator configuration (23:54 UTC, beside nine whole-circuit runs), against 129
+on the machine below, so about 1.5 times slower. There the nine modulator runs took about 70 CPU minutes each and
+did not start until 25 minutes into the sign-off, because the sign-off starts runs in the order of the locked rows
+and the 27 model runs (2 to 3 CPU minutes each) and the 40 latch samples come first. The run took longer than CI's
+120 minutes (figures under "Results" of the closing records are not taken from it). Since then every run starts at
+once (`-j 100`) and the benches' time limits allow for the shared cores. That change was not run in full. At this
+machine's speed the sign-off holds about 870 CPU minutes, so on 8 cores it can't end much before 110 minutes, and
+the CPU budget (run_time) is missed by more than three times.
+
 The whole `.ci/run` named under Results took 88.5 minutes of wall time and 607 minutes of CPU (36,404 s user,
 61 s system, by `/usr/bin/time` around it) on an 8-core machine on which the settle bench takes 70 CPU seconds at tt
 (69.8 s on the schematic, the same machine, 2026-12-23 at 11:57 while it was idle). That is 2.3 times the CPU budget
