@@ -134,7 +134,7 @@ takes 202 CPU seconds at tt in the modulator configuration (23:54 UTC, beside ni
 on the machine below, so about 1.5 times slower. There the nine modulator runs took about 70 CPU minutes each and
 did not start until 25 minutes into the sign-off, because the sign-off starts runs in the order of the locked rows
 and the 27 model runs (2 to 3 CPU minutes each) and the 40 latch samples come first. The run took longer than CI's
-120 minutes (figures under "Results" of the closing records are not taken from it). Since then every run starts at
+120 minutes, and the transistor figures under Results still come from the run of 128f393 below. Since then every run starts at
 once (`-j 100`) and the benches' time limits allow for the shared cores. That change was not run in full. At this
 machine's speed the sign-off holds about 870 CPU minutes, so on 8 cores it can't end much before 110 minutes, and
 the CPU budget (run_time) is missed by more than three times.
