@@ -110,7 +110,7 @@ Model rows come from `signoff sim signoff/snirot.toml model` at tt on 2026-12-23
      - model
    * - model against transistors, integrator 1 over 256 cycles (agreement)
      - ≤ 2 %
-     - not yet run
+     - 9.47 %, missed (CI run of c6d8b68)
      - not run
      - not run
      - model and extracted integrator 1

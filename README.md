@@ -45,7 +45,7 @@ not built.
 | DWA clock to phi1 margin (dwa_margin) | ≥ 0.4 ns | 0.88 ns | 1.37 ns | 0.63 ns | schematic |
 | SNDR at -3 dBFS with DWA and mismatch (sndr), not in that run | ≥ 80 dB | 79.6 dB nominal, 78.4 to 80.0 dB (all below 80) over samples 1 to 20 (`signoff sim`, 2026-12-23 21:31), missed | | | model |
 | in-band DAC mismatch error at 3 sigma (dac_error), not in that run | ≤ -90 dBFS | -115.5 dBFS worst of samples 1 to 20 (`signoff sim`, 2026-12-23 21:31) | | | model |
-| model against transistors, integrator 1 (agreement) | ≤ 2 % | not in that run | not run | not run | model and extracted integrator 1 |
+| model against transistors, integrator 1 (agreement) | ≤ 2 % | 9.47 % in the CI run of c6d8b68, missed | not run | not run | model and extracted integrator 1 |
 | DWA setup and hold slack, routing (dwa_setup, dwa_hold, dwa_route) | | not in that run; since built (the document DWA flow, "Results") | | | routed layout |
 
 Integrator 1's configuration also passed DRC and LVS of integrator 1, the bias block and the boosted switch, and
