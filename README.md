@@ -133,10 +133,12 @@ half added, 14 sign-off threads) on 2026-12-23 from 22:00 UTC, ran on a machine 
 takes 202 CPU seconds at tt in the modulator configuration (23:54 UTC, beside nine whole-circuit runs), against 129
 on the machine below, so about 1.5 times slower. There the nine modulator runs took about 70 CPU minutes each and
 did not start until 25 minutes into the sign-off, because the sign-off starts runs in the order of the locked rows
-and the 27 model runs (2 to 3 CPU minutes each) and the 40 latch samples come first. The run took longer than CI's
-120 minutes, and the transistor figures under Results still come from the run of 128f393 below. Since then every run starts at
+and the 27 model runs (2 to 3 CPU minutes each) and the 40 latch samples come first. It ended with exit 0 (SIGNOFF OPEN for
+signoff/snirot.toml, SIGNOFF PASS for signoff/integrator1.toml) after 123 minutes of wall time, longer than CI's
+120, and 943 CPU minutes (56,395 s user, 205 s system, `/usr/bin/time`). The transistor figures under Results
+still come from the run of 128f393 below. Since then every run starts at
 once (`-j 100`) and the benches' time limits allow for the shared cores. That change was not run in full. At this
-machine's speed the sign-off holds about 870 CPU minutes, so on 8 cores it can't end much before 110 minutes, and
+machine's speed the whole run holds about 940 CPU minutes, so on 8 cores it can't end much before 115 minutes, and
 the CPU budget (run_time) is missed by more than three times.
 
 The whole `.ci/run` named under Results took 88.5 minutes of wall time and 607 minutes of CPU (36,404 s user,
