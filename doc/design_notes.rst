@@ -537,3 +537,29 @@ Model integrators ran away in overload
    With an input above full scale the model's integrators had no limit and reached hundreds of volts. Each
    integrator's output is now held within the range of its measured gain curve (±0.6 V differential), which stands
    in for the OTA's swing.
+
+Sign-off
+--------
+
+Landing CI failed with its cause out of sight
+   A CI run of the revision before the booster clean-up was reverted ended with exit 1 after 4896 s, and the
+   part of its log that CI keeps held only integrator 1's verdict, so the failing item of the modulator's sign-off
+   is not known. The only circuit change since the last green .ci/run (revision 128f393) was OTA2's boost
+   generators written out as bootgate2 at the same sizes, so that change was reverted and the netlists are again
+   those of 128f393. .ci/run now repeats the modulator's sign-off after the pending list, where a short tail shows it.
+
+Sign-off past CI's 120 minutes
+   The .ci/run of revision c6d8b68 (2026-12-23, from 22:00 UTC) took 123 minutes of wall time and 943 CPU minutes.
+   The sign-off starts runs in the order of the locked rows, which puts the 27 model runs and the 40 latch samples
+   ahead of the nine modulator runs, so these started 25 minutes late and ended last, at about 72 CPU minutes each
+   on that machine. The sign-off now starts every run at once (-j 100) with bench time limits for shared cores.
+   That has not been run in full, and the CPU total alone keeps an 8-core machine of that speed near 115 minutes.
+
+Agreement of 9.47 % at tt (open)
+   In the same CI run the model's integrator 1, replayed with the recorded input and sel, differed from the
+   extracted transistors by 9.47 % of full scale RMS after a fitted gain of 1.014, against 2 %, while a 24-cycle
+   trial of the bench (2026-12-23) gave 0.60 %. The cause is not found. Candidates are the instants at which
+   the bench reads the input, sel and x1 over a slow sine, and x1's start-up state, which the bench takes from
+   the cycle before the first judged one. The model half also runs every block simulation of the model bench,
+   thresholds and integrator 2 included, where it needs only integrator 1's, which costs about 1.5 CPU minutes on
+   the longest run of the sign-off.

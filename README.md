@@ -151,8 +151,8 @@ make about 85 % of the CPU time. Their sign-off has `minutes = 150`, about twice
 
 | bench | runs in CI | CPU time of one run at tt | wall time of one run in CI |
 |---|---|---|---|
-| modulator (whole circuit, extracted integrator 1, 256 cycles) | 9 (three inputs at three corners; power shares the tt run) | about 51 minutes (45.7 at 68 of its 76.5 minutes of wall time, read with ps) | 75 to 77 minutes |
-| agreement (whole circuit with a sine, 256 cycles) | 1 (tt; at ss and ff it stops at once) | about 52 minutes (49.3 at 76 of its 80 minutes, ps) | 80 minutes |
+| modulator (whole circuit, extracted integrator 1, 256 cycles) | 9 (three inputs at three corners; power shares the tt run) | about 51 minutes in the run of 128f393 (45.7 at 68 of its 76.5 minutes of wall time, read with ps); about 72 in the run of c6d8b68 on the slower machine (ps, 2026-12-24 00:00) | 75 to 77 minutes; about 96 in the run of c6d8b68, started 25 minutes into its sign-off |
+| agreement (whole circuit with a sine, 256 cycles, then the model half) | 1 (tt; at ss and ff it stops at once) | about 52 minutes (49.3 at 76 of its 80 minutes, ps) before the model half; in the run of c6d8b68 its transistor run had 68 CPU minutes at 91 minutes of wall time (ps), and the model half adds its block simulations (2 to 3 CPU minutes) | 80 minutes; about 105 in the run of c6d8b68 |
 | startup (three copies of bias, OTA1 and OTA2, 6 us) | 3 | 8.6 minutes (schematic, before OTA2's new CMFB) | 17 minutes |
 | settle (extracted integrator 1) | 3 in each configuration | 129 s (modulator configuration), 134 s (integrator 1's) | a few minutes |
 | stability (both integrators, both networks) | 3 plus 3 for the planted fault | 119 s | about 2 minutes for the fault reruns |
