@@ -22,8 +22,9 @@ Every figure below was made by one run of `.ci/run` on a clean clone of revision
 and SIGNOFF PASS for signoff/integrator1.toml (per-corner values from each run's spec/values.csv). Integrator 1 is
 simulated from its extracted layout (capacitance only) in every bench of both configurations, and the other blocks
 from their schematics with estimated wire loads. In integrator 1's own configuration the bias block and the boosted
-switch of the settling testbench are drawn and extracted too. Nothing comes from the real-number model, which is
-not built.
+switch of the settling testbench are drawn and extracted too. The model, DWA-flow and agreement rows were not in that run; each names its own run
+(`signoff sim` on 2026-12-23, or the .ci/run of c6d8b68 under "Run times"), and the model rows come from the
+real-number model with parameters from block simulations.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
