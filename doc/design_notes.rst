@@ -187,6 +187,58 @@ Whole-circuit run time, digitizing options (open)
    ramps in 1 us and the run ends at 6 us, which took it from 25.2 to 8.6 CPU minutes at tt with the same
    ready_us of 1.70 us (the run's own figure).
 
+Whole-circuit run time, XSPICE truncation tolerance
+   ngspice sets trtol, the factor on the truncation error, from 7 to 1 in every deck that holds XSPICE
+   devices (it prints "Reducing trtol to 1 for xspice 'A' devices"), and the modulator holds three: the
+   bridges and the cosimulated DWA. Most time points sit in the first 5 % of each half period, at the clock
+   edges and the latch decisions (433 a cycle, about 190 at the rising and 155 at the falling edge, the rest
+   at the 1 ns step limit, from the time column of a 32-cycle run). 32-cycle runs at tt, vin = 0.5, on
+   2026-12-24 with 3 to 8 other runs on the 8 cores (`ngspice -b` on the deck that `signoff sim` writes,
+   `/usr/bin/time`), CPU seconds:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Options of the deck
+        - CPU s
+        - power_mw
+      * - trap, reltol 1e-3 (the decks' options until then)
+        - 478
+        - 0.58754
+      * - the same with KLU and a 5 ns step limit
+        - 404
+        - 0.58754
+      * - Gear, reltol 1e-3
+        - 640
+        -
+      * - KLU, 5 ns, xtrtol 3
+        - 316
+        - 0.58778
+      * - KLU, 5 ns, xtrtol 5
+        - 222
+        - 0.58794
+      * - KLU, 5 ns, xtrtol 7
+        - 185
+        - 0.58889
+      * - KLU, 5 ns, no DWA and no bridges (sel taken from the latches, a probe of what XSPICE costs, not a circuit)
+        - 209
+        - 0.58540
+
+   xtrtol 7 stopped with 'timestep too small' (steps of 1.25e-21 to 6.25e-21 s, "cause unrecorded") in
+   every 256-cycle run at ff that was tried: at vin -0.5, 0 and 0.5 with a 5 ns step limit (at 2.54, 9.86 and
+   1.47 us), at the same three with the 1 ns limit (8.89, 16.7 and 13.8 us), at 0.5 with 1.9 ns, and at -0.5
+   and 0.5 with 300 ps DAC bridge edges; at tt, vin -0.5, it stopped with 5 ns and finished with 1 ns. The
+   stops fall about 2.1 ns after a clock edge, where the cosimulated DWA's outputs change 2 ns after its
+   inputs, and the kit's rppd model in OTA1's CMFB resistor reports voltages beyond its range during the
+   last steps. Most likely the breakpoints that the cosimulation sets fall within a few rounding steps of an
+   accepted time point, and ngspice's XSPICE path has no lower bound on the step that then follows; this was
+   read from ngspice's transient loop and the d_cosim code model, not proven. A step limit above the 2 ns
+   delay also lets d_cosim cut a step short to a breakpoint of its own, so the limit stays at 1 ns.
+   The whole-circuit decks now use trapezoidal integration, reltol 1e-3, KLU and xtrtol 3 with the 1 ns
+   limit. With those, four 256-cycle runs (ff at vin -0.5, 0 and 0.5, tt at -0.5) ran through, at 3,146 to
+   3,306 CPU seconds each with five to eight other runs on the machine, and gave code_error_pct of 0.125,
+   0.125, 0.375 and 0.125 % (benches/codes.py on their waveforms).
+
 Settling of 0.73 % at ss on the real bias
    The constant-gm bias gives 6.3 uA at ss, so OTA1 ran at 63 % of its design current. The DAC step first drives
    the outputs about 0.59 V the wrong way, the first stage saturates, and the slow slew back through Cc ended in a

@@ -169,5 +169,8 @@ which carried 8 to 16 other runs then, so they can read up to about 10 % high. T
 of this revision before OTA2's CMFB changed, the stability figure after. The schematic modulator run of revision 2a23e9e took 38.4
 CPU minutes at tt, so the extracted integrator 1 costs about a third more. Shortening the start-up bench from 16 to
 6 us saved about 17 CPU minutes a run. Looser digitizing options for the whole-circuit runs that saved about half
-stopped some run with 'timestep too small', and those that finished saved a tenth to a fifth, so none is used (Design notes, "Whole-circuit run time, digitizing options"). A change that
+stopped some run with 'timestep too small', and those that finished saved a tenth to a fifth (Design notes, "Whole-circuit run time, digitizing options").
+Since 2026-12-24 the whole-circuit decks set xtrtol 3 and KLU, which with a 5 ns step limit took a 32-cycle run at
+tt from 478 to 316 CPU seconds (the 1 ns limit that the decks keep was not timed on 32 cycles); xtrtol 7 (185 s) stopped every run at ff (Design notes, "Whole-circuit run time, XSPICE truncation
+tolerance"). The times in the table above were measured before that change. A change that
 adds a whole-circuit run adds about 51 CPU minutes.
