@@ -167,7 +167,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     if corner != "tt":
         sys.exit(f"agreement.py: at {corner or 'this corner'} the whole-circuit run is left out of CI for its run time "
-                 "(two more runs of about 52 CPU minutes each), so nothing is simulated here")
+                 "(two more runs of about 39 CPU minutes each), so nothing is simulated here")
     try:
         simulate(folder, header, netlist)
         gain, amplitude, counts = sine_gain(folder)

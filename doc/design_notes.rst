@@ -239,6 +239,20 @@ Whole-circuit run time, XSPICE truncation tolerance
    3,306 CPU seconds each with five to eight other runs on the machine, and gave code_error_pct of 0.125,
    0.125, 0.375 and 0.125 % (benches/codes.py on their waveforms).
 
+   The saving with the 1 ns limit was measured on 2026-12-24 at 06:00 UTC on an otherwise idle 8-core machine:
+   the deck that `signoff sim` writes for 32 cycles at tt, vin = 0.5, run twice at the same time with `ngspice -b`
+   (two OpenMP threads each, the program's default outside the sign-off), once with trapezoidal integration and
+   reltol 1e-3 alone and once with KLU and xtrtol 3 added. They took 459.7 and 316.3 CPU seconds (233 and 162 s
+   of wall time), a ratio of 0.69, and gave power_mw of 0.58754 and 0.58792. The same deck through `signoff
+   sim` (one thread) took 232 CPU seconds, the extraction of integrator 1 included, on a machine where the
+   settle bench takes 133 CPU seconds at tt.
+
+   xtrtol 5 was tried next, with the 1 ns limit, on the nine 256-cycle modulator runs of the sign-off (three
+   inputs at tt, ss and ff) and the agreement run at tt (2026-12-24 from 06:02 UTC, `signoff sim` on a copy
+   with only the option changed). The runs at ff with vin = -0.5 and 0.5 stopped with 'timestep too small'
+   (steps of 1.25e-21 s) at 1.223 and 1.272 us, about 2 ns after a falling clock edge, as with xtrtol 7. The
+   other eight were stopped by hand at about 6 CPU minutes, so they show nothing either way. xtrtol 3 stays.
+
 Settling of 0.73 % at ss on the real bias
    The constant-gm bias gives 6.3 uA at ss, so OTA1 ran at 63 % of its design current. The DAC step first drives
    the outputs about 0.59 V the wrong way, the first stage saturates, and the slow slew back through Cc ended in a
@@ -606,6 +620,12 @@ Sign-off past CI's 120 minutes
    ahead of the nine modulator runs, so these started 25 minutes late and ended last, at about 72 CPU minutes each
    on that machine. The sign-off now starts every run at once (-j 100) with bench time limits for shared cores.
    That has not been run in full, and the CPU total alone keeps an 8-core machine of that speed near 115 minutes.
+   It was then run in full by the landing CI of 663158b, which did not finish within CI's 7200 s: the modulator's
+   spec check alone took 7118 s. The whole-circuit decks then took xtrtol 3 and KLU (above, "Whole-circuit run
+   time, XSPICE truncation tolerance"), and the .ci/run of 0ec0ab5 took 552 CPU minutes and 85 minutes of wall
+   time on a machine where the settle bench takes 133 CPU s at tt, with three runs of the design notes beside it
+   (README, "Run times"). On a machine 1.5 times slower that is still about 105 of CI's 120 minutes on 8 cores,
+   so the run time stays open.
 
 Agreement of 9.47 % at tt (open)
    In the same CI run the model's integrator 1, replayed with the recorded input and sel, differed from the
@@ -615,3 +635,21 @@ Agreement of 9.47 % at tt (open)
    the cycle before the first judged one. The model half also runs every block simulation of the model bench,
    thresholds and integrator 2 included, where it needs only integrator 1's, which costs about 1.5 CPU minutes on
    the longest run of the sign-off.
+
+   The .ci/run of 0ec0ab5 (2026-12-24) gave 9.46 % after a fitted gain of 1.0136. Its agreement folder (the
+   transistors' int1.txt and the replay's int1_x1.txt, read offline with the bench's own functions) shows the
+   cause. From cycle to cycle the transistors' x1 moves 0.418 mV less than the model's, the same in every cycle:
+   a least-squares fit of that step difference on a constant, the input, the number of units selected and x1
+   leaves 0.045 mV RMS, and the terms other than the constant are negligible (0.00012 of the input, 0.0044 mV per
+   unit, 0.0008 of x1). The replay runs integrator 1 open loop on the recorded sel, so this offset of the
+   transistors' integrator adds up, to -103 mV by cycle 255, where the transistors' own loop cancels it through
+   the codes. With a linear drift taken out of the difference the rest is 4.8 mV RMS, 0.69 % of full scale,
+   within the 2 % of the row. Through Cs1/Cint1 = 1/4 the step offset is about -1.7 mV referred to the input, which is
+   not in the model: it has no offset term for integrator 1. A block simulation does not show all of it. The
+   model bench's settle deck at tt (the .ci/run's own deck, run again with x1 read at the end of each phi2,
+   2026-12-24, 21.6 CPU s) holds integrator 1 for three cycles at full-scale input with no unit selected, where the
+   measured units predict no step at all, and x1 moves -0.150 and -0.154 mV a cycle there, about a third of the
+   loop's offset. The rest comes from something that only the whole circuit has; the clock block's edges,
+   integrator 2's sampling switches and the bench's reference wiring are the candidates, none tried. An offset
+   term taken from the settle deck alone would leave about two thirds of the drift, so none is built yet. The sine
+   gain and SNDR rows do not depend on it.

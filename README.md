@@ -17,14 +17,15 @@ shaped. The clock and the 0.95 V and 0.25 V references come from the bench.
 
 ## Results
 
-Every figure below was made by one run of `.ci/run` on a clean clone of revision 128f393 with an empty HOME, on
-2026-12-23 from 14:02 UTC: its sign-off of both configurations, which ended SIGNOFF OPEN for signoff/snirot.toml
-and SIGNOFF PASS for signoff/integrator1.toml (per-corner values from each run's spec/values.csv). Integrator 1 is
+Every figure below was made by one run of `.ci/run` on a clean clone of revision 0ec0ab5 with an empty HOME, on
+2026-12-24 from 06:14 UTC: its sign-off of both configurations, which ended SIGNOFF OPEN for signoff/snirot.toml
+and SIGNOFF PASS for signoff/integrator1.toml (per-corner values from each run's spec/values.csv), unless a row
+names another run. Integrator 1 is
 simulated from its extracted layout (capacitance only) in every bench of both configurations, and the other blocks
 from their schematics with estimated wire loads. In integrator 1's own configuration the bias block and the boosted
-switch of the settling testbench are drawn and extracted too. The model, DWA-flow and agreement rows were not in that run; each names its own run
-(`signoff sim` on 2026-12-23, or the .ci/run of c6d8b68 under "Run times"), and the model rows come from the
-real-number model with parameters from block simulations.
+switch of the settling testbench are drawn and extracted too. The model rows come from the real-number model with
+parameters from block simulations at each run's corner and sample, and the DWA rows from the RTL and the routed
+DWA of the stock OpenROAD flow.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
@@ -37,17 +38,18 @@ real-number model with parameters from block simulations.
 | integrator 2 common-mode margin (cm_pm_int2) | ≥ 45° | 68.8° | 71.7° | 62.3° | schematic |
 | latch offset, worst of latches 0, 4, 7 over 40 samples (latch_offset) | < 40 mV | | 12.5 mV (sample 13) | | schematic |
 | start-up, worst of three runs (startup) | ≤ 10 µs | 0.92 µs | 1.02 µs | 0.92 µs | schematic |
-| mean code error at -0.5, 0, +0.5 of full scale (dc_code) | ≤ 1 % | 0.125 % (-0.5), 0.250 % (0), 0.375 % (+0.5) | 0.125 %, 0.250 %, 0.375 % | 0.125 %, 0.125 %, 0.375 % | extracted integrator 1 |
+| mean code error at -0.5, 0, +0.5 of full scale (dc_code) | ≤ 1 % | 0.125 % (-0.5), 0.125 % (0), 0.375 % (+0.5) | 0.125 %, 0.250 %, 0.375 % | 0.125 %, 0.125 %, 0.375 % | extracted integrator 1 |
 | power from supply and references at vin = 0 (power) | ≤ 1.2 mW | 0.590 mW | | | extracted integrator 1 |
-| sine gain error at -3 dBFS over 256 cycles (sine_gain) | ≤ 1 % | 0.118 % | | | extracted integrator 1 |
+| sine gain error at -3 dBFS over 256 cycles (sine_gain) | ≤ 1 % | 0.116 % | | | extracted integrator 1 |
 | DWA bench and reset test failures (dwa_rtl) | 0 | 0 | | | RTL in Icarus |
 | non-overlap gap of phi1 and phi2 (clock_gap_min, clock_gap_max) | 1 to 3 ns | 1.61 to 1.79 ns | 2.29 to 2.59 ns | 1.29 to 1.41 ns | schematic |
 | delay of phi1d and phi2d (clock_delay) | 0.5 to 1 ns | 0.71 to 0.76 ns | 0.85 to 0.90 ns | 0.64 to 0.67 ns | schematic |
 | DWA clock to phi1 margin (dwa_margin) | ≥ 0.4 ns | 0.88 ns | 1.37 ns | 0.63 ns | schematic |
-| SNDR at -3 dBFS with DWA and mismatch (sndr), not in that run | ≥ 80 dB | 79.6 dB nominal, 78.4 to 80.0 dB (all below 80) over samples 1 to 20 (`signoff sim`, 2026-12-23 21:31), missed | | | model |
-| in-band DAC mismatch error at 3 sigma (dac_error), not in that run | ≤ -90 dBFS | -115.5 dBFS worst of samples 1 to 20 (`signoff sim`, 2026-12-23 21:31) | | | model |
-| model against transistors, integrator 1 (agreement) | ≤ 2 % | 9.47 % in the CI run of c6d8b68, missed | not run | not run | model and extracted integrator 1 |
-| DWA setup and hold slack, routing (dwa_setup, dwa_hold, dwa_route) | | not in that run; since built (the document DWA flow, "Results") | | | routed layout |
+| SNDR at -3 dBFS with DWA and mismatch (sndr), samples 1 to 3 | ≥ 80 dB | 78.36 to 79.50 dB, missed (79.57 dB without mismatch, the stretch row's run) | 80.00 to 80.81 dB | 76.27 to 77.65 dB, missed | model |
+| in-band DAC mismatch error at 3 sigma (dac_error) | ≤ -90 dBFS | -115.45 dBFS worst of samples 1 to 20 (sample 10) | | | model |
+| model against transistors, integrator 1 (agreement) | ≤ 2 % | 9.46 %, missed (Design notes, "Agreement of 9.47 % at tt") | not run in CI | not run in CI | model and extracted integrator 1 |
+| DWA setup and hold slack at the flow's slow and fast corners, routing (dwa_setup, dwa_hold, dwa_route) | ≥ 0 ns, ≥ 0 ns, 0 | 41.64 ns, 0.233 ns, 0 violations | | | routed layout |
+| DWA bench on the routed netlist (dwa_gate) | 0 | 0 | | | routed netlist in Icarus |
 
 Integrator 1's configuration also passed DRC and LVS of integrator 1, the bias block and the boosted switch, and
 caught its planted layout fault (a dummy unit left floating) in LVS. The planted circuit fault (OTA1 without its
@@ -129,6 +131,20 @@ that failed is on the pending list, signoff/pending, which CI prints.
 
 ## Run times
 
+The `.ci/run` named under Results (revision 0ec0ab5, the whole-circuit decks with xtrtol 3 and KLU) took 85.0
+minutes of wall time and 552 CPU minutes (32,918 s user, 202 s system, `/usr/bin/time` around it) on an 8-core
+machine on which the settle bench takes 133 CPU seconds at tt (`signoff sim`, 05:58 UTC the same day, idle
+machine). Its modulator sign-off spent 4,930 s in the spec check, and the nine modulator runs and the agreement
+run each took 79 to 81 minutes of wall time. Three single-thread whole-circuit runs made for the design notes
+shared the machine: for its first 27 minutes each held a core of its own, and after that two of them ran at the
+lowest priority, so the wall time reads high and the CPU time a little high. The CPU budget (run_time) of 260
+minutes is missed by 2.1 times. On the machine of the c6d8b68 run below (settle bench 202 CPU s, about 1.5 times
+slower) the same CPU time would fill 8 cores for about 105 minutes, close to CI's 120. The landing CI of
+663158b, which still had the earlier options, did not finish within CI's 7200 s; its modulator spec check alone
+took 7118 s. One 256-cycle modulator run at tt, vin = 0.5, took 2,342 CPU s (39 minutes, `signoff sim` beside
+that .ci/run), against the target of 15. A change that adds a whole-circuit run adds about 39 CPU minutes at this
+machine's speed.
+
 A second `.ci/run`, on a clean clone of revision c6d8b68 (the model, the DWA flow and the agreement bench's model
 half added, 14 sign-off threads) on 2026-12-23 from 22:00 UTC, ran on a machine on which the extracted settle bench
 takes 202 CPU seconds at tt in the modulator configuration (23:54 UTC, beside nine whole-circuit runs), against 129
@@ -142,19 +158,19 @@ once (`-j 100`) and the benches' time limits allow for the shared cores. That ch
 machine's speed the whole run holds about 940 CPU minutes, so on 8 cores it can't end much before 115 minutes, and
 the CPU budget (run_time) is missed by more than three times.
 
-The whole `.ci/run` named under Results took 88.5 minutes of wall time and 607 minutes of CPU (36,404 s user,
+The whole `.ci/run` of revision 128f393 took 88.5 minutes of wall time and 607 minutes of CPU (36,404 s user,
 61 s system, by `/usr/bin/time` around it) on an 8-core machine on which the settle bench takes 70 CPU seconds at tt
 (69.8 s on the schematic, the same machine, 2026-12-23 at 11:57 while it was idle). That is 2.3 times the CPU budget
 of 260 minutes, and on 4 cores it would take about 150 minutes, past CI's 120, so the budget is missed and stands
 on the pending list (run_time). For its first 55 minutes the same machine also ran the crossings (three runs at a
 time), which is counted in neither figure but slowed the wall time. The nine modulator runs and the agreement run
-make about 85 % of the CPU time. Their sign-off has `minutes = 150`, about twice their wall time in that run.
+make about 85 % of the CPU time. Their sign-off now has `minutes = 170`, twice their wall time in the run of 0ec0ab5.
 
 | bench | runs in CI | CPU time of one run at tt | wall time of one run in CI |
 |---|---|---|---|
-| modulator (whole circuit, extracted integrator 1, 256 cycles) | 9 (three inputs at three corners; power shares the tt run) | about 51 minutes in the run of 128f393 (45.7 at 68 of its 76.5 minutes of wall time, read with ps); about 72 in the run of c6d8b68 on the slower machine (ps, 2026-12-24 00:00) | 75 to 77 minutes; about 96 in the run of c6d8b68, started 25 minutes into its sign-off |
-| agreement (whole circuit with a sine, 256 cycles, then the model half) | 1 (tt; at ss and ff it stops at once) | about 52 minutes (49.3 at 76 of its 80 minutes, ps) before the model half; in the run of c6d8b68 its transistor run had 68 CPU minutes at 91 minutes of wall time (ps), and the model half adds its block simulations (2 to 3 CPU minutes) | 80 minutes; about 105 in the run of c6d8b68 |
-| startup (three copies of bias, OTA1 and OTA2, 6 us) | 3 | 8.6 minutes (schematic, before OTA2's new CMFB) | 17 minutes |
+| modulator (whole circuit, extracted integrator 1, 256 cycles) | 9 (three inputs at three corners; power shares the tt run) | 39 minutes with xtrtol 3 and KLU (2,342 s at vin = 0.5, `signoff sim` beside the .ci/run of 0ec0ab5, settle bench 133 CPU s on that machine); before that change about 51 minutes in the run of 128f393 (45.7 at 68 of its 76.5 minutes of wall time, read with ps); about 72 in the run of c6d8b68 on the slower machine (ps, 2026-12-24 00:00) | 79 to 81 minutes in the run of 0ec0ab5; 75 to 77 in that of 128f393; about 96 in the run of c6d8b68, started 25 minutes into its sign-off |
+| agreement (whole circuit with a sine, 256 cycles, then the model half) | 1 (tt; at ss and ff it stops at once) | about 52 minutes (49.3 at 76 of its 80 minutes, ps) before the model half; in the run of c6d8b68 its transistor run had 68 CPU minutes at 91 minutes of wall time (ps), and the model half adds its block simulations (2 to 3 CPU minutes) | 81 minutes in the run of 0ec0ab5; 80 in that of 128f393; about 105 in the run of c6d8b68 |
+| startup (three copies of bias, OTA1 and OTA2, 6 us) | 3 | 8.6 minutes (schematic, before OTA2's new CMFB) | 44 minutes in the run of 0ec0ab5 (`minutes = 90`), 17 in that of 128f393 |
 | settle (extracted integrator 1) | 3 in each configuration | 129 s (modulator configuration), 134 s (integrator 1's) | a few minutes |
 | stability (both integrators, both networks) | 3 plus 3 for the planted fault | 119 s | about 2 minutes for the fault reruns |
 | latch (three latches, slow ramps) | 40 samples at ss | 37 seconds a sample (before this revision) | 1 to 1.5 minutes a sample |
@@ -170,7 +186,8 @@ of this revision before OTA2's CMFB changed, the stability figure after. The sch
 CPU minutes at tt, so the extracted integrator 1 costs about a third more. Shortening the start-up bench from 16 to
 6 us saved about 17 CPU minutes a run. Looser digitizing options for the whole-circuit runs that saved about half
 stopped some run with 'timestep too small', and those that finished saved a tenth to a fifth (Design notes, "Whole-circuit run time, digitizing options").
-Since 2026-12-24 the whole-circuit decks set xtrtol 3 and KLU, which with a 5 ns step limit took a 32-cycle run at
-tt from 478 to 316 CPU seconds (the 1 ns limit that the decks keep was not timed on 32 cycles); xtrtol 7 (185 s) stopped every run at ff (Design notes, "Whole-circuit run time, XSPICE truncation
-tolerance"). The times in the table above were measured before that change. A change that
-adds a whole-circuit run adds about 51 CPU minutes.
+Since 2026-12-24 the whole-circuit decks set xtrtol 3 and KLU, which with the 1 ns step limit that they keep took
+a 32-cycle run at tt from 459.7 to 316.3 CPU seconds (two threads each, both at once on an idle machine), a ratio
+of 0.69; xtrtol 5 and 7 stopped runs at ff with 'timestep too small' (Design notes, "Whole-circuit run time,
+XSPICE truncation tolerance"). Apart from the modulator, agreement and startup rows, the times in the table were
+measured before that change.
