@@ -599,6 +599,48 @@ SNDR of 79.6 dB at tt (open)
    capacitor or more current in the second stage is the fix, and both cost settling time, which already misses at
    the crossings with ss transistors. Not mended.
 
+   Three attempts on OTA1 were run on 2026-12-24 (09:00 UTC) on copies of the schematic. The model bench's gain
+   and noise decks and the settle bench name the extracted OTA1's nets (xota_cmfb), so for these runs the names
+   were changed to the schematic's in the copies; the noise deck of integrator 1 ran at tt, the settle bench at ss
+   and the stability bench at tt (`signoff sim --schematic`). The SNDR is the model's at tt (benches/model.py
+   --params) on the parameters of the .ci/run of 0ec0ab5 with integrator 1's noise scaled by the schematic
+   ratio of the integrating-phase noise to the unchanged OTA1's.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - OTA1
+        - noise across Cint1, schematic
+        - model SNDR at tt
+        - settling error at ss, schematic
+        - GBW, pm_int1, cm_pm_int1 at tt
+      * - unchanged (Cc 0.36 pF, 50 uA tail)
+        - 67.0 uV
+        - 79.57 dB
+        - 0.0093 %
+        - 103 MHz, 72.0, 54.2 deg
+      * - 1: Cc 0.72 pF, tail, input pair and first-stage loads doubled (100 uA)
+        - 60.7 uV
+        - 80.37 dB
+        - 3.03 %
+        - 148 MHz, 80.6, 46.9 deg
+      * - 2: Cc 0.54 pF, tail, input pair and loads 1.5 times
+        - 62.4 uV
+        - 80.25 dB
+        - 0.71 %
+        - 121 MHz, 79.1, 50.2 deg
+      * - 3: Cc 0.72 pF alone
+        - 56.5 uV
+        - 80.75 dB
+        - 2.15 %
+        - 71 MHz, 93.6, 76.8 deg
+
+   Doubling Cc took the integrating-phase noise down by 16 % at most, not by the 29 % of kT/Cc, so the noise is
+   not set by Cc alone; each change gained under 1.2 dB at tt, far less than the 3.7 dB that the worst sample at
+   ff lacks, and each broke settling at ss, where the step slews through the larger Cc. None was adopted. The
+   next candidates are the noise of the first-stage loads and cascodes, which the .noise output has not yet been
+   split into, and a larger Cs1 with Cint1, which costs area and settling.
+
 Model integrators ran away in overload
    With an input above full scale the model's integrators had no limit and reached hundreds of volts. Each
    integrator's output is now held within the range of its measured gain curve (±0.6 V differential), which stands
@@ -653,3 +695,10 @@ Agreement of 9.47 % at tt (open)
    integrator 2's sampling switches and the bench's reference wiring are the candidates, none tried. An offset
    term taken from the settle deck alone would leave about two thirds of the drift, so none is built yet. The sine
    gain and SNDR rows do not depend on it.
+
+   The same bench at ss and ff, which CI leaves out, ran outside CI on a copy of the bench that simulates at every
+   corner (`signoff sim signoff/snirot.toml agreement --corner ss,ff`, 2026-12-24 from 07:52 UTC, 35 CPU minutes
+   a run with two other runs on the machine). It gave 9.00 % (fitted gain 1.0206) at ss and 8.93 % (1.0308) at
+   ff, with sine gain errors of 0.090 % and 0.213 %. The step offset is -0.401 mV a cycle at ss and -0.376 mV at
+   ff, and at ff the step also differs by -0.73 mV for each unit selected above four, a DAC gain the model's
+   unit capacitors do not carry. With a linear drift taken out the differences are 0.61 % and 0.94 %.
