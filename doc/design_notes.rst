@@ -253,6 +253,19 @@ Whole-circuit run time, XSPICE truncation tolerance
    (steps of 1.25e-21 s) at 1.223 and 1.272 us, about 2 ns after a falling clock edge, as with xtrtol 7. The
    other eight were stopped by hand at about 6 CPU minutes, so they show nothing either way. xtrtol 3 stays.
 
+   Accuracy of xtrtol 3 against the sign-off options. The modulator bench at tt, vin = 0.5, and the agreement
+   bench at tt ran on 2026-12-24 from 06:02 UTC with the decks' option line taken out, so that the run header's
+   Gear and reltol 1e-4 applied (`signoff sim` on a copy, x1 also written out); they took 8,767 and 8,750 CPU
+   seconds. Against them stand a modulator run with xtrtol 3 made at the same time (2,342 CPU s) and the
+   agreement run of the .ci/run of 0ec0ab5. Codes first differ at cycle 11 and 29, and x1 at the end of each phi2
+   before that differs by 0.093 % and 0.009 % of full scale RMS (limit 0.2 %). Power is 0.58791 against 0.58755 mW
+   (0.06 %, limit 1 %) and the sine gain 0.99884 against 0.99895 (0.011 %, limit 0.02 %). The mean level over the
+   last 200 cycles is 49.625 against 49.750 % of full scale, so dc_code reads 0.375 against 0.25 %: a difference of
+   0.125 %, one level in one of the 200 cycles and the resolution of the figure, against the 0.1 % of the check.
+   That part of the check is missed, and the decks keep xtrtol 3 anyway, because without it the sign-off does not
+   fit CI's time (Sign-off past CI's 120 minutes, below); it stays on the pending list under run_time. The earlier
+   options (trapezoidal, reltol 1e-3) were never compared with these references either.
+
 Settling of 0.73 % at ss on the real bias
    The constant-gm bias gives 6.3 uA at ss, so OTA1 ran at 63 % of its design current. The DAC step first drives
    the outputs about 0.59 V the wrong way, the first stage saturates, and the slow slew back through Cc ended in a

@@ -189,5 +189,7 @@ stopped some run with 'timestep too small', and those that finished saved a tent
 Since 2026-12-24 the whole-circuit decks set xtrtol 3 and KLU, which with the 1 ns step limit that they keep took
 a 32-cycle run at tt from 459.7 to 316.3 CPU seconds (two threads each, both at once on an idle machine), a ratio
 of 0.69; xtrtol 5 and 7 stopped runs at ff with 'timestep too small' (Design notes, "Whole-circuit run time,
-XSPICE truncation tolerance"). Apart from the modulator, agreement and startup rows, the times in the table were
-measured before that change.
+XSPICE truncation tolerance"). Against the sign-off options (Gear, reltol 1e-4), whose 256-cycle modulator and
+agreement runs took 8,767 and 8,750 CPU seconds at tt, xtrtol 3 moved power, sine gain and x1 by less than the
+accuracy check allows, and dc_code by one level in one of 200 cycles, more than it allows (same design note).
+Apart from the modulator, agreement and startup rows, the times in the table were measured before that change.
