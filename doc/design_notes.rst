@@ -254,7 +254,7 @@ Whole-circuit run time, XSPICE truncation tolerance
    other eight were stopped by hand at about 6 CPU minutes, so they show nothing either way. xtrtol 3 stays.
 
    Accuracy of xtrtol 3 against the sign-off options. The modulator bench at tt, vin = 0.5, and the agreement
-   bench at tt ran on 2026-12-24 from 06:02 UTC with the decks' option line taken out, so that the run header's
+   bench at tt (both with the extracted integrator 1) ran on 2026-12-24 from 06:02 UTC with the decks' option line taken out, so that the run header's
    Gear and reltol 1e-4 applied (`signoff sim` on a copy, x1 also written out); they took 8,767 and 8,750 CPU
    seconds. Against them stand a modulator run with xtrtol 3 made at the same time (2,342 CPU s) and the
    agreement run of the .ci/run of 0ec0ab5. Codes first differ at cycle 11 and 29, and x1 at the end of each phi2
@@ -654,6 +654,12 @@ SNDR of 79.6 dB at tt (open)
    next candidates are the noise of the first-stage loads and cascodes, which the .noise output has not yet been
    split into, and a larger Cs1 with Cint1, which costs area and settling.
 
+Model and settle decks run only on the extraction
+   The model bench's gain and noise decks and the settle bench set and probe OTA1's inner nets by the names that
+   the extraction gives them (xota_cmfb, xota_gatep), so with `signoff sim --schematic` the settle bench stops on
+   an .ic line and the gain deck sees no output swing. For the OTA1 attempts above the names were changed to the
+   schematic's (xota.cmfb) in copies. Not mended in the benches, since the sign-off simulates the extraction.
+
 Model integrators ran away in overload
    With an input above full scale the model's integrators had no limit and reached hundreds of volts. Each
    integrator's output is now held within the range of its measured gain curve (±0.6 V differential), which stands
@@ -691,7 +697,7 @@ Agreement of 9.47 % at tt (open)
    thresholds and integrator 2 included, where it needs only integrator 1's, which costs about 1.5 CPU minutes on
    the longest run of the sign-off.
 
-   The .ci/run of 0ec0ab5 (2026-12-24) gave 9.46 % after a fitted gain of 1.0136. Its agreement folder (the
+   The .ci/run of 0ec0ab5 (2026-12-24, extracted integrator 1) gave 9.46 % after a fitted gain of 1.0136. Its agreement folder (the
    transistors' int1.txt and the replay's int1_x1.txt, read offline with the bench's own functions) shows the
    cause. From cycle to cycle the transistors' x1 moves 0.418 mV less than the model's, the same in every cycle:
    a least-squares fit of that step difference on a constant, the input, the number of units selected and x1
@@ -701,7 +707,7 @@ Agreement of 9.47 % at tt (open)
    the codes. With a linear drift taken out of the difference the rest is 4.8 mV RMS, 0.69 % of full scale,
    within the 2 % of the row. Through Cs1/Cint1 = 1/4 the step offset is about -1.7 mV referred to the input, which is
    not in the model: it has no offset term for integrator 1. A block simulation does not show all of it. The
-   model bench's settle deck at tt (the .ci/run's own deck, run again with x1 read at the end of each phi2,
+   model bench's settle deck at tt (the .ci/run's own deck on the extracted integrator 1, run again with x1 read at the end of each phi2,
    2026-12-24, 21.6 CPU s) holds integrator 1 for three cycles at full-scale input with no unit selected, where the
    measured units predict no step at all, and x1 moves -0.150 and -0.154 mV a cycle there, about a third of the
    loop's offset. The rest comes from something that only the whole circuit has; the clock block's edges,
@@ -709,7 +715,7 @@ Agreement of 9.47 % at tt (open)
    term taken from the settle deck alone would leave about two thirds of the drift, so none is built yet. The sine
    gain and SNDR rows do not depend on it.
 
-   The same bench at ss and ff, which CI leaves out, ran outside CI on a copy of the bench that simulates at every
+   The same bench at ss and ff (extracted integrator 1), which CI leaves out, ran outside CI on a copy of the bench that simulates at every
    corner (`signoff sim signoff/snirot.toml agreement --corner ss,ff`, 2026-12-24 from 07:52 UTC, 35 CPU minutes
    a run with two other runs on the machine). It gave 9.00 % (fitted gain 1.0206) at ss and 8.93 % (1.0308) at
    ff, with sine gain errors of 0.090 % and 0.213 %. The step offset is -0.401 mV a cycle at ss and -0.376 mV at

@@ -169,7 +169,7 @@ make about 85 % of the CPU time. Their sign-off now has `minutes = 170`, twice t
 | bench | runs in CI | CPU time of one run at tt | wall time of one run in CI |
 |---|---|---|---|
 | modulator (whole circuit, extracted integrator 1, 256 cycles) | 9 (three inputs at three corners; power shares the tt run) | 39 minutes with xtrtol 3 and KLU (2,342 s at vin = 0.5, `signoff sim` beside the .ci/run of 0ec0ab5, settle bench 133 CPU s on that machine); before that change about 51 minutes in the run of 128f393 (45.7 at 68 of its 76.5 minutes of wall time, read with ps); about 72 in the run of c6d8b68 on the slower machine (ps, 2026-12-24 00:00) | 79 to 81 minutes in the run of 0ec0ab5; 75 to 77 in that of 128f393; about 96 in the run of c6d8b68, started 25 minutes into its sign-off |
-| agreement (whole circuit with a sine, 256 cycles, then the model half) | 1 (tt; at ss and ff it stops at once) | about 52 minutes (49.3 at 76 of its 80 minutes, ps) before the model half; in the run of c6d8b68 its transistor run had 68 CPU minutes at 91 minutes of wall time (ps), and the model half adds its block simulations (2 to 3 CPU minutes) | 81 minutes in the run of 0ec0ab5; 80 in that of 128f393; about 105 in the run of c6d8b68 |
+| agreement (whole circuit with a sine, 256 cycles, then the model half) | 1 (tt; at ss and ff it stops at once) | about 35 minutes with xtrtol 3 and KLU (4,180 CPU s for the two runs at ss and ff made outside CI with `signoff sim` on 2026-12-24, two other runs on the machine); before that change about 52 minutes (49.3 at 76 of its 80 minutes, ps) before the model half; in the run of c6d8b68 its transistor run had 68 CPU minutes at 91 minutes of wall time (ps), and the model half adds its block simulations (2 to 3 CPU minutes) | 81 minutes in the run of 0ec0ab5; 80 in that of 128f393; about 105 in the run of c6d8b68 |
 | startup (three copies of bias, OTA1 and OTA2, 6 us) | 3 | 8.6 minutes (schematic, before OTA2's new CMFB) | 44 minutes in the run of 0ec0ab5 (`minutes = 90`), 17 in that of 128f393 |
 | settle (extracted integrator 1) | 3 in each configuration | 129 s (modulator configuration), 134 s (integrator 1's) | a few minutes |
 | stability (both integrators, both networks) | 3 plus 3 for the planted fault | 119 s | about 2 minutes for the fault reruns |
@@ -177,7 +177,7 @@ make about 85 % of the CPU time. Their sign-off now has `minutes = 170`, twice t
 | clock | 3 | 7 seconds | seconds |
 | integrator 1 sign-off (DRC, LVS, extraction, three settle runs, the layout fault) | 1 | 435 s in all (`-j 3`) | 11.5 minutes for its spec check |
 | dwa_rtl | 1 plus 1 for the planted fault | seconds | seconds |
-| model (block simulations at the run's corner and sample, then 65,536 model cycles) | 27 (nominal and 20 samples at tt, 3 samples at ss and at ff) | 2.1 to 3.3 minutes (44.5 and 68.4 CPU minutes for 21 runs at tt, eight at a time, `signoff sim`, 2026-12-23, before and after the threshold decks moved to the sign-off options) | a few minutes |
+| model (block simulations at the run's corner and sample, then 65,536 model cycles) | 27 (nominal and 20 samples at tt, 3 samples at ss and at ff) | 2.1 to 3.3 minutes (44.5 and 68.4 CPU minutes for 21 runs at tt, eight at a time, `signoff sim`, 2026-12-23, before and after the threshold decks moved to the sign-off options); in the .ci/run of 0ec0ab5 the block decks of all 27 runs and of the agreement run took 76.3 CPU minutes together (their own cpu_seconds.txt records) | a few minutes |
 | dwa_flow (the OpenROAD flow on two cores, both DWA testbenches on the routed netlist) | 1 | 58 s (46 s user, 12 s system) | 48 s idle; `minutes = 20`, because in CI it shares the cores with the whole-circuit runs |
 
 The CPU times of one run were taken with `/usr/bin/time` around `signoff sim` on 2026-12-23 on the same machine,
@@ -192,4 +192,5 @@ of 0.69; xtrtol 5 and 7 stopped runs at ff with 'timestep too small' (Design not
 XSPICE truncation tolerance"). Against the sign-off options (Gear, reltol 1e-4), whose 256-cycle modulator and
 agreement runs took 8,767 and 8,750 CPU seconds at tt, xtrtol 3 moved power, sine gain and x1 by less than the
 accuracy check allows, and dc_code by one level in one of 200 cycles, more than it allows (same design note).
-Apart from the modulator, agreement and startup rows, the times in the table were measured before that change.
+The other CPU times in the table were measured on earlier revisions, as said above, and not again for this
+change, whose decks of those benches are unchanged. The wall times of the run of 0ec0ab5 are its own.
