@@ -3,8 +3,7 @@ Design review
 
 The design was reviewed before any circuit was drawn, by hand calculation and by difference equations of the ideal
 loop. Nothing was simulated in the review itself. Each finding below names the case that broke the design, what was
-changed, and the run that now covers it. "Planned" marks a cover whose bench or part is not built yet; such parts
-stand on the pending list of sign-off.
+changed, and the run that now covers it. A cover whose bench or part is not built yet or misses its row stands on the pending list of sign-off.
 
 First review
 ------------
@@ -29,7 +28,7 @@ First review
        draws at 3 sigma read -55 to -69 dBFS.
      - blocker
      - Each unit's error is taken against the mean of its own side, and the element error is the sum of both sides.
-     - planned: model bench and its unit tests
+     - model bench (dac_error) and its unit tests (tests/test_model_measure.py)
    * - R3
      - GBW 60 MHz at 55 degrees reaches 0.05 % only after 43 to 46 ns, past the 40 ns.
      - blocker
@@ -40,12 +39,12 @@ First review
      - A gain that drops from 72 to 60 dB over the swing limits SNDR to 79 to 81 dB.
      - blocker
      - Gain windows of 72 dB within 0.15 V and 66 dB within 0.2 V per side.
-     - planned: model bench with the measured gain curve
+     - model bench with the gain curves measured at each corner and sample
    * - R5
      - Latch offsets act as distortion on x2, which carries the signal; 8 mV sigma costs up to 7 dB.
      - major
      - Latches are sized for 3 mV sigma. The 40 mV row is unchanged.
-     - latch bench; planned: model bench with each sample's offsets
+     - latch bench; model bench with the thresholds bisected at each corner and sample
    * - R6
      - The end latches work with one pair near weak inversion at 1.08 V, slow and cold, so a centre-only bench
        would miss their offset.
@@ -58,7 +57,7 @@ First review
      - major
      - The model's integrator 1 is driven by the same input and the recorded sel sequence; the gain is fitted after
        the first 8 cycles.
-     - agreement bench (transistor half built; model half planned)
+     - agreement bench (missed at tt, pending)
    * - R8
      - In hold the feedback factors rise (0.75 to 0.92 and 0.24 to 0.86), and a 55 degree design in phi2 drops to
        32 to 46 degrees.
@@ -79,7 +78,7 @@ First review
      - The pointer advanced on the falling edge of phi2 while phi2d still held the DAC switches on.
      - minor
      - The pointer clocks on the falling edge of phi2d.
-     - modulator bench at ff; planned: DWA flow hold slack
+     - modulator bench at ff; DWA flow hold slack (dwa_hold)
    * - R12
      - Fault reruns of whole-circuit rows pushed sign-off past its CPU budget.
      - major
@@ -89,7 +88,7 @@ First review
      - SQNR, current and swing figures were optimistic.
      - minor
      - Figures corrected; gain windows widened to 0.2 V (OTA1) and 0.3 V (OTA2).
-     - planned: model bench; power row on the modulator bench
+     - model bench; power row on the modulator bench
 
 Second review
 -------------
@@ -110,7 +109,7 @@ Second review
      - major
      - The extracted integrator 1 goes back into the whole modulator, held to the dc_code limit at every corner, and
        its extracted unit capacitors feed the model.
-     - planned with the layout (pending)
+     - modulator bench on the extracted integrator 1 (dc_code at every corner)
    * - S2
      - With a 1 ns phi2d delay and a 1 ns gap, phi1 and the DWA clock rise together at ff, and new latch decisions can
        reach the pointer register before its clock edge.
