@@ -25,7 +25,8 @@ SEL = [f"sel{index}" for index in range(8)]
 INPUT_PHASE = 0.48
 SEL_PHASE = 0.75
 X1_PHASE = 0.975
-ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open|undefined parameter", re.I | re.M)
+ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open|undefined parameter|"
+                    r"cannot open shared library|failed to load", re.I | re.M)
 
 
 def deck_text(header, netlist, modulator):

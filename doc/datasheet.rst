@@ -76,7 +76,7 @@ The corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, slow passives) and ff (1.32
 Specification
 -------------
 
-Transistor rows come from the CI run of revision 128f393 (2026-12-23), whose circuits are those of this revision.
+Transistor rows come from the CI run of revision 81f9312 (2026-12-24), whose circuits are those of this revision.
 Model rows come from `signoff sim signoff/snirot.toml model` at tt on 2026-12-23 (nominal and mismatch samples
 1 to 20, the run of 21:31). The DWA rows come from `signoff sim signoff/snirot.toml dwa_flow` on
 2026-12-23.
@@ -110,13 +110,13 @@ Model rows come from `signoff sim signoff/snirot.toml model` at tt on 2026-12-23
      - model
    * - model against transistors, integrator 1 over 256 cycles (agreement)
      - ≤ 2 %
-     - 9.47 %, missed (CI run of c6d8b68)
-     - not run
-     - not run
+     - 0.86 %
+     - 0.74 % (outside CI)
+     - 1.60 % (outside CI)
      - model and extracted integrator 1
    * - integrator 1 settling error 40 ns after a full-scale step (settle_int1)
      - ≤ 0.05 %
-     - 0.0091 %
+     - 0.0084 %
      - 0.031 %
      - 0.0051 %
      - extracted
@@ -152,13 +152,13 @@ Model rows come from `signoff sim signoff/snirot.toml model` at tt on 2026-12-23
      - schematic
    * - mean code error at -0.5, 0, +0.5 of full scale (dc_code)
      - ≤ 1 %
-     - 0.125, 0.250, 0.375 %
-     - 0.125, 0.250, 0.375 %
-     - 0.125, 0.125, 0.375 %
+     - 0.000, 0.000, 0.000 %
+     - no figure at -0.5 (the simulation stopped), 0.000, 0.000 %
+     - 0.000, 0.000, 0.125 %
      - extracted integrator 1
    * - sine gain error at -3 dBFS, 256 cycles (sine_gain)
      - ≤ 1 %
-     - 0.118 %
+     - 0.066 %
      -
      -
      - extracted integrator 1
@@ -184,6 +184,11 @@ Model rows come from `signoff sim signoff/snirot.toml model` at tt on 2026-12-23
 The noise that holds SNDR below 80 dB is OTA1's, held on Cint1 at the end of each integration. The model takes it
 as 277 µV a sample referred to the input, an estimate from .noise of the integrating network, because ngspice has
 no periodic noise analysis. The design notes give the block simulations behind every model parameter.
+
+The mean code error at ss with vin = -0.5 has no figure, because ngspice stopped that run at 3.23 µs while a
+latch resolved from a metastable state (Design notes, "Whole-circuit run stopped at ss, vin = -0.5"). The same run
+with the XSPICE truncation tolerance left at its default ran through and gave 0.000 % (`signoff sim` outside CI,
+2026-12-24, extracted integrator 1).
 
 Curves
 ------

@@ -277,8 +277,11 @@ Layout
 
 The drawn core is integrator 1, as one cell: OTA1 with its CMFB, the boost generators beside their switches, the
 16 units in a common-centroid array with one ring of dummies, Cint1's units, the switches and the unit drivers.
-A short script (layout/) places the kit's device cells and draws the wiring. Its extraction replaces the schematic
-of integrator 1 in every bench of the sign-off, and integrator 1's own configuration judges settling on it.
+A short script (layout/) places the kit's device cells and draws the wiring. Each row of devices has its nets on
+horizontal tracks below it, and the summing nodes, top plates and first-stage nets keep a free track on either
+side. The top plates take the tracks farthest from the switch row, so that no other net's drop crosses them
+while they float between phi1 and phi2. The extraction replaces the schematic of integrator 1 in every bench
+of the sign-off, and integrator 1's own configuration judges settling on it.
 
 Verification
 ------------

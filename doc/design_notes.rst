@@ -232,7 +232,8 @@ Whole-circuit run time, XSPICE truncation tolerance
    inputs, and the kit's rppd model in OTA1's CMFB resistor reports voltages beyond its range during the
    last steps. Most likely the breakpoints that the cosimulation sets fall within a few rounding steps of an
    accepted time point, and ngspice's XSPICE path has no lower bound on the step that then follows; this was
-   read from ngspice's transient loop and the d_cosim code model, not proven. A step limit above the 2 ns
+   read from ngspice's transient loop and the d_cosim code model, not proven. A later stop with xtrtol 3 was traced to a Newton
+   failure at a metastable latch decision instead (Sign-off, "Whole-circuit run stopped at ss, vin = -0.5"). A step limit above the 2 ns
    delay also lets d_cosim cut a step short to a breakpoint of its own, so the limit stays at 1 ns.
    The whole-circuit decks now use trapezoidal integration, reltol 1e-3, KLU and xtrtol 3 with the 1 ns
    limit. With those, four 256-cycle runs (ff at vin -0.5, 0 and 0.5, tt at -0.5) ran through, at 3,146 to
@@ -323,10 +324,63 @@ Extracted settling of 0.105 % at ss
 
 Extracted settling rings after 40 ns (open)
    At the crossings with ss transistors the error at 40 ns is 0.083 to 0.097 %. A waveform of the same deck at ss,
-   85 C, 1.08 V shows a ring of about 35 MHz that is still +-0.06 % after 40 ns, and at the ss corner itself the
-   error is 0.024 % at 40 ns but 0.057 % at 42 to 45 ns (settle deck with its step written out, 2026-12-23). The
-   deck reads one instant, so the ss corner passes near a zero of the ring. The common-mode loop of OTA1, whose
-   margin fell with the larger tail, is the suspect. It is on the pending list.
+   85 C, 1.08 V shows a ring that is still +-0.06 % after 40 ns, and at the ss corner itself the error is 0.024 %
+   at 40 ns but 0.057 % at 42 to 45 ns (settle deck with its step written out, 2026-12-23). The deck reads one
+   instant, so the ss corner passes near a zero of the ring.
+
+   The ring is in OTA1's common mode, not in its differential loop. Copies of the settle decks that `signoff sim`
+   wrote, run with `ngspice -b` and their waveforms written out (extracted integrator 1, sign-off options,
+   2026-12-24), reproduce the sign-off readings (0.0859 % at ss, 85 C, 1.08 V and 0.0169 % at ss) and show the
+   DAC step pulling the output common mode down by 175 mV (ss, 85 C, 1.08 V) and 222 mV (ss) within 11 ns. It
+   overshoots by 63 and 160 mV and is still +-7.7 and +-33 mV from 40 to 80 ns, ringing at about 24 MHz. With the
+   outputs split by the step (about 0.41 and 0.75 V at 40 ns), that common mode turns into +-0.05 % of
+   differential error. The references, vcm and the bias stay within 0.2 mV. An ideal common-mode clamp on x1, a
+   probe and not a circuit, gives 0.0017 and 0.0013 % at 40 ns. The common-mode margin at ss, 85 C, 1.08 V is
+   55.2 degrees on the schematic but 42.7 degrees with the extraction's wiring lumped into OTA1 in a copy of the
+   stability deck. Most of the loss is the 48 fF on mirrortop, the CMFB mirror's diode node, which runs from the
+   bias row to the loads in the middle of the core row; without it the margin is 55.6 degrees.
+
+   Three changes were tried on the extracted netlist, none drawn yet (settle and stability deck copies, 2026-12-24).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - ss 85 C 1.08 V
+        - ss
+        - ss -20 C 1.32 V
+        - ss, bcs passives
+        - tt
+      * - none
+        - 0.0859 %
+        - 0.0169 %
+        - 0.0980 %
+        - 0.0816 %
+        - 0.0086 %
+      * - CMFB amplifier doubled (20 uA tail, pair, cascode and diode twice as wide)
+        - 0.0176 %
+        - 0.0417 %
+        - 0.0081 %
+        - 0.0071 %
+        - 0.0026 %
+      * - CMFB tail, cascode and diode doubled, pair kept
+        - 0.0137 %
+        - 0.0212 %
+        -
+        -
+        -
+      * - mirrortop wiring cut to 8 fF
+        - 0.0244 %
+        - 0.0608 %
+        -
+        -
+        -
+
+   The doubled amplifier raises the common-mode margin at ss, 85 C, 1.08 V to 67.4 degrees on the schematic and
+   59.9 degrees with the lumped wiring, for 10 uA more, but lowers the output common mode by 14 to 24 mV, and at ss
+   the 40 ns reading still sits on the large-signal recovery of the common mode (0.0081 % at 42 ns). Keeping the
+   pair moves the common mode down by 70 mV, which rules it out. The doubled amplifier is the next change to draw
+   and sign off, together with a shorter mirrortop. It stays on the pending list until then.
 
 Settling row judged on the schematic
    A row of the drawn block is judged on the layout only if every cell of its bench is drawn, and the settling
@@ -344,7 +398,7 @@ DRC while drawing
 
 Coupling of the summing nodes and top plates
    `make layout-coupling` extracts integrator 1 and prints the capacitance from each summing node and top plate to
-   the switching nets of the extraction. On the landed layout (2026-12-23) it gave, in fF:
+   the switching nets of the extraction. On the layout of revision be98e96 (2026-12-24) it gave, in fF:
 
    .. list-table::
       :header-rows: 1
@@ -356,9 +410,9 @@ Coupling of the summing nodes and top plates
         - topn
       * - phases
         - 0.44
-        - 0.61
+        - 0.62
         - 0.87
-        - 0.46
+        - 0.68
       * - sel lines, reference-switch gates, driver inner nodes
         - 0
         - 0
@@ -368,7 +422,7 @@ Coupling of the summing nodes and top plates
         - 0
         - 1.83 (gatep)
         - 0.11
-        - 0.39
+        - 0.11
       * - CMFB boosted gates
         - 0
         - 0
@@ -383,11 +437,32 @@ Coupling of the summing nodes and top plates
         - 0
         - 0.01
         - 0
-        - 3.42
+        - 0
 
    Each plate couples 0.9 to 1.3 fF to its own top plate. Nothing is shielded by grounded metal; the separation is
    spacing, and the reference-switch gate lines stay in the bottom row. The 1.83 fF from gatep to sumn is a
-   signal-dependent charge on one side that the layout should lose.
+   signal-dependent charge on one side that the layout should lose. It returns within each cycle, because the
+   summing node never floats, so it moves no charge into Cint1 over a cycle.
+
+Offset of -0.44 mV a cycle from the P booster
+   On the layout before be98e96 the top plate topn coupled 2.47 fF to the bottom plate of the P side's
+   booster (xbootp_bottom) and 0.54 fF to its top node, 3.42 fF to booster nodes in all against none on topp,
+   and 0.39 fF to the boosted gates against 0.11 fF. The topn track ran under the P booster in the switch row, and
+   the booster's drops to its deeper tracks crossed it. The booster's bottom plate falls from the input level to
+   0 V as phi1d falls, while topn floats between phi1 and phi2, so each cycle left about 1.5 fC more on topn than
+   on topp. Through Cint1 that is an offset step of x1 of about -0.4 mV a cycle, -1.7 mV referred to the input.
+   A block deck showed it: integrator 1 with the settle deck's supplies, integrator 2 load and bias, the input at
+   zero through 300 ohm and four units selected, so that the ideal step is zero, run for ten cycles at tt on the
+   netlist that `signoff sim` writes for the agreement bench (2026-12-24, 40 to 110 CPU s a run). x1 stepped by
+   -0.44 mV a cycle after the start-up on the extraction, with ideal phases and with the clock block alike, and by
+   less than 0.001 mV on the schematic. The script now gives topp and topn the deepest lanes of the switch row,
+   below every other track, so that no drop crosses them, and the risers from the array reach them from below.
+   The same deck then gave +0.008 mV a cycle with ideal phases and +0.010 mV with the clock block. DRC and LVS
+   stay clean (`signoff run signoff/integrator1.toml --only drc,lvs`), and the settle bench on the extraction
+   gave 0.0309 % at ss (`signoff sim signoff/integrator1.toml settle --corner ss`), against 0.031 % before.
+   In the first cycle the step is still -1.1 to -1.3 mV, and it falls by about half each cycle, on the extraction
+   only. Most likely this is OTA1's common mode settling from the deck's start at zero, not proven; it is over
+   by the eighth cycle, before the cycles that a bench judges.
 
 Integrator 2
 ------------
@@ -517,6 +592,23 @@ Delayed phases outside 0.5 to 1 ns at the crossings
 Slow receiver on the RC ramp
    A 1x inverter behind the RC switched late on its slow ramp at low supply and cold, and gave 0.71 to 1.30 ns.
    A 16x receiver follows the ramp closely, at about 7 uA more supply current at tt (clock bench, 109 uA).
+
+Crossover current of the delayed-phase receivers
+   The 16x receiver on each RC ramp was expected to draw 1 to 2 mA of through current while the latches
+   regenerate. Measured on a copy of the clock bench deck with a 0 V source in the supply pin of each receiver, a
+   10 ps step limit and two latches on phi1 on a supply of their own (schematic, 2026-12-24, tt, ss, ff and the six
+   crossings), it is smaller and earlier. After phi1 rises, the phi1d receiver draws a peak of 0.19 mA at tt, 0.50
+   mA at ff, -20 C, 1.32 V and 0.68 mA at ff, and only 0.01 mA at ss, where the two thresholds add up to almost the
+   supply. The peak comes 0.0 to 0.49 ns after the edge, is 0.44 to 0.72 ns wide at half height, carries 5 to 450
+   fC and is over within 0.91 ns. The phase drivers draw 2.7 to 7.0 mA at the same edge. The latches first
+   separate by 10 mV 1.0 to 2.3 ns after phi1 with a 30 mV input and 1.9 to 3.9 ns with 1 mV, so the spike falls in
+   their input phase, before regeneration. The phi2d receiver switches 1.0 to 2.2 ns before phi1 rises, while the
+   latches are held in reset. The bench supply is ideal, so coupling through a real supply was not simulated.
+
+   An 8x receiver with a 6 x 6.5 um MIM halves the spike (0.32 mA at ff) and meets every clock row at the nine
+   corners, but leaves 53 ps to the 1 ns delay limit at ss against 94 ps now, and a 4x receiver with a 6.5 x 6.5 um
+   MIM leaves only 38 ps at each end of the window. Neither was adopted, because the spike already ends before
+   the latches regenerate.
 
 Operating point of the clock block at -20 C
    At ss, -20 C the two phase gates and the delayed phases formed a latch while ck and ckb sat near mid-supply
@@ -675,6 +767,46 @@ Landing CI failed with its cause out of sight
    generators written out as bootgate2 at the same sizes, so that change was reverted and the netlists are again
    those of 128f393. .ci/run now repeats the modulator's sign-off after the pending list, where a short tail shows it.
 
+Agreement bench ran on without the DWA library
+   A run of the agreement bench at tt (`signoff sim signoff/snirot.toml agreement --corner tt`, 2026-12-24, 41
+   CPU minutes) on a checkout where `make build` had not run went through with the cosimulated DWA missing:
+   ngspice printed that d_cosim failed to load its library and went on with sel held low, so the codes stuck
+   at 8 and the bench printed a sine gain of 0. The row failed, but for the wrong reason. The bench now treats
+   "cannot open shared library" and "failed to load" in the ngspice log as errors and stops (tests/test_agreement.py).
+
+Whole-circuit run stopped at ss, vin = -0.5 (open)
+   In the .ci/run of cb1355c (2026-12-24, the first with the top-plate mend of the integrator 1 layout) the
+   modulator run at ss with vin = -0.5 stopped at 3.23 us with 'timestep too small' (a step of 1.25e-21 s), so
+   dc_code has no figure there. The other eight runs gave 0.000 % at tt and at ss, and 0.000 to 0.125 % at ff
+   (extracted integrator 1, the other blocks schematic), and the .ci/run of 81f9312 gave the same figures.
+   The same run through `signoff sim` on a clean clone of cb1355c stopped at the same time point (3.22997 us,
+   2026-12-24 from 18:20 UTC, about 6 minutes), so the stop is reproducible. The step is ngspice's minimum step of
+   1e-20 s (1e-11 of the 1 ns step limit) cut by eight, which in its transient loop is the cut after a Newton
+   failure, so the run failed to converge at the minimum step rather than meeting a breakpoint it could not pass.
+   The 6.25e-21 s of the earlier stops with a 5 ns limit fits the same reading.
+
+   The run's deck with every node saved (the same deck, `ngspice -b`, 2026-12-24) shows where. The stop falls
+   7.3 ns after phi1 rose, while latch 1 was still deciding: x2's difference sat so close to its threshold that
+   both regenerating nodes of the StrongARM hung at about 0.585 V for several nanoseconds. Within the last accepted
+   step, of 0.52 ns, that latch resolved and its SR stage flipped (q from 1.08 to 0.46 V in one step), and from
+   that point no step converged. Latches 0 and 2 were deciding at the same time, also slowly, because the
+   StrongARM's long tails give it only a few uA at ss and -20 C. A latch this slow still settles long before the
+   DWA register takes the codes, just ahead of the next phi1, so the fault is in how the run steps across the
+   decision, not in the circuit.
+   The same run on a copy with xtrtol taken out of the deck's options (so that ngspice cuts trtol to 1) ran
+   through and gave code_error_pct of 0.000 % and power_mw of 0.379 (`signoff sim signoff/snirot.toml modulator
+   --corner ss --at vin=-0.5`, 2026-12-24 from 18:17 UTC, 3,498 CPU s against about 2,340 for a run with xtrtol 3,
+   beside two to four other runs). Taking xtrtol out of every whole-circuit run would add about half to their CPU
+   time, which CI's time can't carry (Sign-off past CI's 120 minutes, below), so the decks keep xtrtol 3.
+
+   A second try repeated only a stopped run: the modulator deck's control block checked the last time point
+   after `run` and, short of the end, ran again from the start with xtrtol 1 (a copy, `signoff sim` at ss,
+   vin = -0.5, 2026-12-24 from 19:28 UTC, 4,261 CPU s in all, beside the .ci/run of 81f9312). The second run went
+   through with the same power_mw of 0.379287 as the run without xtrtol, but the sign-off reads the first run's
+   'timestep too small' in the log and gives the run no value, as it should for a log that holds an aborted
+   analysis. The change was not kept, and the row stays on the pending list until a deck runs through at every
+   corner and input.
+
 Sign-off past CI's 120 minutes
    The .ci/run of revision c6d8b68 (2026-12-23, from 22:00 UTC) took 123 minutes of wall time and 943 CPU minutes.
    The sign-off starts runs in the order of the locked rows, which puts the 27 model runs and the 40 latch samples
@@ -688,7 +820,7 @@ Sign-off past CI's 120 minutes
    (README, "Run times"). On a machine 1.5 times slower that is still about 105 of CI's 120 minutes on 8 cores,
    so the run time stays open.
 
-Agreement of 9.47 % at tt (open)
+Agreement of 9.47 % at tt
    In the same CI run the model's integrator 1, replayed with the recorded input and sel, differed from the
    extracted transistors by 9.47 % of full scale RMS after a fitted gain of 1.014, against 2 %, while a 24-cycle
    trial of the bench (2026-12-23) gave 0.60 %. The cause is not found. Candidates are the instants at which
@@ -721,3 +853,16 @@ Agreement of 9.47 % at tt (open)
    ff, with sine gain errors of 0.090 % and 0.213 %. The step offset is -0.401 mV a cycle at ss and -0.376 mV at
    ff, and at ff the step also differs by -0.73 mV for each unit selected above four, a DAC gain the model's
    unit capacitors do not carry. With a linear drift taken out the differences are 0.61 % and 0.94 %.
+
+   The cause was in the layout: the top plate topn picked up charge from the P side's booster while it floated
+   (Integrator 1 layout, "Offset of -0.44 mV a cycle from the P booster"). With the top plates moved to their
+   own tracks (revision be98e96), the bench gave 0.86 % at tt after a fitted gain of 0.9993, with a sine gain
+   error of 0.066 % (`signoff sim signoff/snirot.toml agreement --corner tt`, 2026-12-24 from 15:46 UTC, about
+   41 CPU minutes for the transistor run and 2.3 for the model half's decks, on a machine where the settle bench
+   takes 167 CPU s at tt through `signoff sim`, extraction included). The same bench on a copy that simulates at every corner gave 0.74 % at ss (gain
+   1.0012) and 1.60 % at ff (gain 0.9960), with sine gain errors of 0.077 % and 0.019 %, run at the same time.
+   Fitted as above, the step difference is now +0.028, +0.021 and +0.080 mV a cycle at tt, ss and ff, and its
+   residual 0.043 to 0.045 mV RMS. At ff the transistors' step still differs by -0.71 mV for each unit selected
+   above four, so their unit step is about 1.7 % larger than the model's 42.8 mV; its cause is not found, and
+   adding that term to the replay did not lower the figure (2.1 %, read offline), so it is not the whole story. The model still has no offset term for integrator 1, and with the layout mended it needs none
+   within the row.

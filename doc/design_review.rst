@@ -57,7 +57,7 @@ First review
      - major
      - The model's integrator 1 is driven by the same input and the recorded sel sequence; the gain is fitted after
        the first 8 cycles.
-     - agreement bench (missed at tt, pending)
+     - agreement bench (tt in CI; ss and ff outside CI, pending)
    * - R8
      - In hold the feedback factors rise (0.75 to 0.92 and 0.24 to 0.86), and a 55 degree design in phi2 drops to
        32 to 46 degrees.
@@ -199,15 +199,21 @@ the supply, the order of refresh, join and decision, the non-overlap of the dela
      - The 16x receiver on the slow ramp draws a through-current spike of 1 to 2 mA on the shared supply 0.5 to 1 ns
        after phi1 rises, while the latches may still be regenerating.
      - minor
-     - None yet. The latch bench does not see this spike.
-     - not covered (pending list)
+     - No change. Measured, the spike is 0.01 to 0.68 mA over the corners and crossings and ends within 0.91 ns of
+       phi1's edge, before the latches regenerate (from 1.0 ns after the edge at the earliest) (Design notes,
+       "Crossover current of the delayed-phase receivers").
+     - a copy of the clock bench deck with the receivers' supply split out, at the three corners and six
+       crossings, 2026-12-24 (outside CI); coupling through a real supply not simulated
    * - C3
      - The shared boosted gate of OTA2's join switches follows the output, while the vrefn half's plate is still at
        0.25 V, so at 1.32 V with the output at 0.85 V its gate-drain voltage reaches about 1.8 V against 1.45 V.
        OTA1's CMFB joins the same way.
      - major
-     - None yet. A printed peak Vgs and Vgd of every join switch is needed first.
-     - not covered (pending list)
+     - No change. The stress bench prints every boosted switch, and the joins peak at 1.151 V gate-drain (OTA2's,
+       ss_cold_high, against 1.45 V) and 1.067 V (OTA1's). No gate-drain peak exceeds the gate-source peak of its
+       crossing, so the plate follows the rising gate, and the 1.8 V of the hand calculation does not occur (Corner crossings, "Boosted switch
+       stress").
+     - stress bench at the six crossings, row switch_stress (outside CI)
    * - C4
      - OTA2's 200 fF sense capacitor returns to vss, while the pair compares with vrefn, so a supply bounce
        moves x2's common mode and with it the end comparators' thresholds.

@@ -195,7 +195,9 @@ class Row:
         self.x += width
 
     # net tracks below the devices, packed into lanes by their extent
-    def finish(self, spines):
+    # Nets in `deepest` take the lanes farthest from the devices, below every other track, so that no drop
+    # to another net's track crosses them; risers from the array below reach them without crossing either.
+    def finish(self, spines, deepest=()):
         spans = {}
         for net, x, _, _ in self.pins:
             spans.setdefault(net, []).append(x)
@@ -210,10 +212,13 @@ class Row:
         def clash(lane, low, high, quiet):
             return any(start < high + 0.6 and end > low - 0.6 and (quiet or other_quiet) for start, end, other_quiet in lane)
 
-        for net in sorted(spans, key=lambda n: min(spans[n])):
+        order = sorted(spans, key=lambda n: (n in deepest, min(spans[n])))
+        for net in order:
             low, high = min(spans[net]) - 0.4, max(spans[net]) + 0.4
             quiet = net in QUIET
             index = 0
+            if net in deepest:
+                index = max([number for number, lane in enumerate(lanes) if lane] + [-1]) + 2
             while True:
                 if index + 1 >= len(lanes):
                     lanes += [[], []]
@@ -468,7 +473,8 @@ def main():
     for net, x in riser_points():
         row_b.reach(net, x)
     for row in rows:
-        row.finish({net: x for net, x in spines.items() if net in {p[0] for p in row.pins} or net in row.extra})
+        row.finish({net: x for net, x in spines.items() if net in {p[0] for p in row.pins} or net in row.extra},
+                   deepest=("topp", "topn") if row is row_b else ())
 
     # rows stacked upwards, the array between the units and the switches
     row_a.y = row_a.depth + 1.0

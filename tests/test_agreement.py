@@ -91,3 +91,10 @@ def test_transistor_cycles_fails_on_garbled_file(tmp_path):
         agreement.transistor_cycles(tmp_path)
     with pytest.raises(ValueError, match="no such"):
         agreement.transistor_cycles(tmp_path / "missing")
+
+
+def test_missing_logic_library_is_an_error():
+    log = ("Instance: a.xmod.adwa   Message: d_cosim failed to load simulation binary /x/build/dwa/dwa_cosim.so.\n"
+           "Cannot open shared library /x/build/dwa/dwa_cosim.so: cannot open shared object file\n")
+    assert agreement.ERRORS.search(log)
+    assert not agreement.ERRORS.search("Doing analysis at TEMP = 27.000000\nNo. of Data Rows : 1\n")

@@ -17,10 +17,14 @@ shaped. The clock and the 0.95 V and 0.25 V references come from the bench.
 
 ## Results
 
-Every figure below was made by one run of `.ci/run` on a clean clone of revision 0ec0ab5 with an empty HOME, on
-2026-12-24 from 06:14 UTC: its sign-off of both configurations, which ended SIGNOFF OPEN for signoff/snirot.toml
-and SIGNOFF PASS for signoff/integrator1.toml (per-corner values from each run's spec/values.csv), unless a row
-names another run. Integrator 1 is
+Every figure below was made by one run of `.ci/run` on a clean clone of revision 81f9312 with an empty HOME, on
+2026-12-24 from 19:41 UTC: its sign-off of both configurations, which ended SIGNOFF OPEN for signoff/snirot.toml
+and SIGNOFF PASS for signoff/integrator1.toml (per-corner values from each run's spec/values.csv, the modulator's
+post.log and the agreement bench's log), unless a row names another run. Its circuits and benches are those of
+revision cb1355c, the first after the top-plate mend of the integrator 1 layout, whose `.ci/run` earlier that day
+gave the same figures to the last digit printed. That run ended SIGNOFF FAIL only because dc_code at ss with
+vin = -0.5 had no figure (its run stopped in ngspice, Design notes, "Whole-circuit run stopped at ss, vin = -0.5"),
+which now stands on the pending list. Integrator 1 is
 simulated from its extracted layout (capacitance only) in every bench of both configurations, and the other blocks
 from their schematics with estimated wire loads. In integrator 1's own configuration the bias block and the boosted
 switch of the settling testbench are drawn and extracted too. The model rows come from the real-number model with
@@ -29,8 +33,8 @@ DWA of the stock OpenROAD flow.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| integrator 1 settling error after 40 ns, own configuration (integrator1: settle_int1) | ≤ 0.05 % | 0.0091 % | 0.031 % | 0.0051 % | extracted |
-| the same in the modulator configuration (settle_int1) | ≤ 0.05 % | 0.0094 % | 0.017 % | 0.0050 % | extracted integrator 1 |
+| integrator 1 settling error after 40 ns, own configuration (integrator1: settle_int1) | ≤ 0.05 % | 0.0084 % | 0.031 % | 0.0051 % | extracted |
+| the same in the modulator configuration (settle_int1) | ≤ 0.05 % | 0.0086 % | 0.017 % | 0.0051 % | extracted integrator 1 |
 | peak Vgs / Vgd of a boosted input switch (settle bench) | ≤ 1.1 × supply | 1.004 / 1.004 V | 1.011 / 1.002 V | 0.988 / 1.028 V | extracted integrator 1 |
 | integrator 1 phase margin, worse network (pm_int1) | ≥ 55° | 72.0° | 74.6° | 68.8° | schematic |
 | integrator 2 phase margin, worse network (pm_int2) | ≥ 55° | 62.1° | 62.0° | 58.5° | schematic |
@@ -38,16 +42,16 @@ DWA of the stock OpenROAD flow.
 | integrator 2 common-mode margin (cm_pm_int2) | ≥ 45° | 68.8° | 71.7° | 62.3° | schematic |
 | latch offset, worst of latches 0, 4, 7 over 40 samples (latch_offset) | < 40 mV | | 12.5 mV (sample 13) | | schematic |
 | start-up, worst of three runs (startup) | ≤ 10 µs | 0.92 µs | 1.02 µs | 0.92 µs | schematic |
-| mean code error at -0.5, 0, +0.5 of full scale (dc_code) | ≤ 1 % | 0.125 % (-0.5), 0.125 % (0), 0.375 % (+0.5) | 0.125 %, 0.250 %, 0.375 % | 0.125 %, 0.125 %, 0.375 % | extracted integrator 1 |
+| mean code error at -0.5, 0, +0.5 of full scale (dc_code) | ≤ 1 % | 0.000 % (-0.5), 0.000 % (0), 0.000 % (+0.5) | no figure (the run stopped with 'timestep too small' at 3.23 us), 0.000 %, 0.000 % | 0.000 %, 0.000 %, 0.125 % | extracted integrator 1 |
 | power from supply and references at vin = 0 (power) | ≤ 1.2 mW | 0.590 mW | | | extracted integrator 1 |
-| sine gain error at -3 dBFS over 256 cycles (sine_gain) | ≤ 1 % | 0.116 % | | | extracted integrator 1 |
+| sine gain error at -3 dBFS over 256 cycles (sine_gain) | ≤ 1 % | 0.066 % | | | extracted integrator 1 |
 | DWA bench and reset test failures (dwa_rtl) | 0 | 0 | | | RTL in Icarus |
 | non-overlap gap of phi1 and phi2 (clock_gap_min, clock_gap_max) | 1 to 3 ns | 1.61 to 1.79 ns | 2.29 to 2.59 ns | 1.29 to 1.41 ns | schematic |
 | delay of phi1d and phi2d (clock_delay) | 0.5 to 1 ns | 0.71 to 0.76 ns | 0.85 to 0.90 ns | 0.64 to 0.67 ns | schematic |
 | DWA clock to phi1 margin (dwa_margin) | ≥ 0.4 ns | 0.88 ns | 1.37 ns | 0.63 ns | schematic |
-| SNDR at -3 dBFS with DWA and mismatch (sndr), samples 1 to 3 | ≥ 80 dB | 78.36 to 79.50 dB, missed (79.57 dB without mismatch, the stretch row's run) | 80.00 to 80.81 dB | 76.27 to 77.65 dB, missed | model |
-| in-band DAC mismatch error at 3 sigma (dac_error) | ≤ -90 dBFS | -115.45 dBFS worst of samples 1 to 20 (sample 10) | | | model |
-| model against transistors, integrator 1 (agreement) | ≤ 2 % | 9.46 %, missed (Design notes, "Agreement of 9.47 % at tt") | not run in CI | not run in CI | model and extracted integrator 1 |
+| SNDR at -3 dBFS with DWA and mismatch (sndr), samples 1 to 3 | ≥ 80 dB | 78.46 to 79.42 dB, missed (79.64 dB without mismatch, the stretch row's run) | 80.07 to 81.02 dB | 76.37 to 77.43 dB, missed | model |
+| in-band DAC mismatch error at 3 sigma (dac_error) | ≤ -90 dBFS | -115.50 dBFS worst of samples 1 to 20 (sample 7) | | | model |
+| model against transistors, integrator 1 (agreement) | ≤ 2 % | 0.86 % (9.46 % in the .ci/run of 0ec0ab5, before the top-plate mend, Design notes, "Agreement of 9.47 % at tt") | 0.74 %, outside CI | 1.60 %, outside CI | model and extracted integrator 1 |
 | DWA setup and hold slack at the flow's slow and fast corners, routing (dwa_setup, dwa_hold, dwa_route) | ≥ 0 ns, ≥ 0 ns, 0 | 41.64 ns, 0.233 ns, 0 violations | | | routed layout |
 | DWA bench on the routed netlist (dwa_gate) | 0 | 0 | | | routed netlist in Icarus |
 
@@ -83,7 +87,7 @@ PASS is signed off, so this revision is not: the modulator's sign-off ends SIGNO
 | integrator 1 (drawn) | settle, stability, startup, modulator, agreement | settle_int1 (both configurations), pm_int1, cm_pm_int1, startup, dc_code, power, sine_gain |
 | OTA1 | stability, startup, settle | pm_int1, cm_pm_int1, startup |
 | integrator 2 and OTA2 | stability, startup, modulator, agreement | pm_int2, cm_pm_int2, startup, dc_code |
-| boosted switch | settle (peak Vgs and Vgd of one input switch) | printed, no row |
+| boosted switch | settle (peak Vgs and Vgd of one input switch), stress (every boosted switch, corner crossings only) | switch_stress (corner crossings, outside CI) |
 | latch and ladder | latch, modulator | latch_offset, dc_code |
 | clock | clock, modulator | clock_gap_min, clock_gap_max, clock_delay, dwa_margin, dc_code |
 | bias | startup and every bench that biases an OTA | startup |
@@ -131,7 +135,18 @@ that failed is on the pending list, signoff/pending, which CI prints.
 
 ## Run times
 
-The `.ci/run` named under Results (revision 0ec0ab5, the whole-circuit decks with xtrtol 3 and KLU) took 85.0
+The `.ci/run` of revision 81f9312 named under Results took 98.6 minutes of wall time and 660 CPU minutes
+(39,400 s user, 191 s system, `/usr/bin/time` around it) on an 8-core machine on which the settle bench takes 177
+CPU seconds at tt through `signoff sim`, extraction included (21:23 UTC the same day, one other run on the
+machine). The machine was not idle: for the run's first 40 minutes two design-note studies ran up to five decks
+beside it, and one single-thread whole-circuit run went on throughout, so the wall time reads high and the CPU
+time somewhat high. The `.ci/run` of cb1355c, with the same circuits and benches, took 81.7 minutes and 612 CPU
+minutes (36,538 s user, 179 s system) with fewer runs beside it, on a machine where the settle bench took 167
+CPU seconds at tt, measured the same day beside other runs. That is 2.35 and 2.54 times the CPU budget
+(run_time) of 260 minutes. The ss run at vin = -0.5 stops after about 6 CPU minutes, so it adds little.
+The paragraphs below describe earlier runs.
+
+The `.ci/run` of revision 0ec0ab5 (the whole-circuit decks with xtrtol 3 and KLU) took 85.0
 minutes of wall time and 552 CPU minutes (32,918 s user, 202 s system, `/usr/bin/time` around it) on an 8-core
 machine on which the settle bench takes 133 CPU seconds at tt (`signoff sim`, 05:58 UTC the same day, idle
 machine). Its modulator sign-off spent 4,930 s in the spec check, and the nine modulator runs and the agreement
@@ -168,10 +183,10 @@ make about 85 % of the CPU time. Their sign-off now has `minutes = 170`, twice t
 
 | bench | runs in CI | CPU time of one run at tt | wall time of one run in CI |
 |---|---|---|---|
-| modulator (whole circuit, extracted integrator 1, 256 cycles) | 9 (three inputs at three corners; power shares the tt run) | 39 minutes with xtrtol 3 and KLU (2,342 s at vin = 0.5, `signoff sim` beside the .ci/run of 0ec0ab5, settle bench 133 CPU s on that machine); before that change about 51 minutes in the run of 128f393 (45.7 at 68 of its 76.5 minutes of wall time, read with ps); about 72 in the run of c6d8b68 on the slower machine (ps, 2026-12-24 00:00) | 79 to 81 minutes in the run of 0ec0ab5; 75 to 77 in that of 128f393; about 96 in the run of c6d8b68, started 25 minutes into its sign-off |
-| agreement (whole circuit with a sine, 256 cycles, then the model half) | 1 (tt; at ss and ff it stops at once) | about 35 minutes with xtrtol 3 and KLU (4,180 CPU s for the two runs at ss and ff made outside CI with `signoff sim` on 2026-12-24, two other runs on the machine); before that change about 52 minutes (49.3 at 76 of its 80 minutes, ps) before the model half; in the run of c6d8b68 its transistor run had 68 CPU minutes at 91 minutes of wall time (ps), and the model half adds its block simulations (2 to 3 CPU minutes) | 81 minutes in the run of 0ec0ab5; 80 in that of 128f393; about 105 in the run of c6d8b68 |
+| modulator (whole circuit, extracted integrator 1, 256 cycles) | 9 (three inputs at three corners; power shares the tt run) | 39 minutes with xtrtol 3 and KLU (2,342 s at vin = 0.5, `signoff sim` beside the .ci/run of 0ec0ab5, settle bench 133 CPU s on that machine); in the .ci/run of 81f9312 the eight runs that did not stop had 43.6 to 44.6 CPU minutes at 86 minutes into it, not yet ended (ps, machine shared as said above); before that change about 51 minutes in the run of 128f393 (45.7 at 68 of its 76.5 minutes of wall time, read with ps); about 72 in the run of c6d8b68 on the slower machine (ps, 2026-12-24 00:00) | 79 to 81 minutes in the run of 0ec0ab5; 75 to 77 in that of 128f393; about 96 in the run of c6d8b68, started 25 minutes into its sign-off |
+| agreement (whole circuit with a sine, 256 cycles, then the model half) | 1 (tt; at ss and ff it stops at once) | about 43 minutes on the layout of be98e96 (41 CPU minutes for the transistor run and 2.3 for the model half's decks, `signoff sim` at tt on 2026-12-24 with two other runs on the machine for its first 20 minutes, on a machine where the settle bench took 167 CPU s at tt); before, about 35 minutes with xtrtol 3 and KLU (4,180 CPU s for the two runs at ss and ff made outside CI with `signoff sim` on 2026-12-24, two other runs on the machine); before that change about 52 minutes (49.3 at 76 of its 80 minutes, ps) before the model half; in the run of c6d8b68 its transistor run had 68 CPU minutes at 91 minutes of wall time (ps), and the model half adds its block simulations (2 to 3 CPU minutes) | 81 minutes in the run of 0ec0ab5; 80 in that of 128f393; about 105 in the run of c6d8b68 |
 | startup (three copies of bias, OTA1 and OTA2, 6 us) | 3 | 8.6 minutes (schematic, before OTA2's new CMFB) | 44 minutes in the run of 0ec0ab5 (`minutes = 90`), 17 in that of 128f393 |
-| settle (extracted integrator 1) | 3 in each configuration | 129 s (modulator configuration), 134 s (integrator 1's) | a few minutes |
+| settle (extracted integrator 1) | 3 in each configuration | 177 s (modulator configuration, `signoff sim` at tt beside one other run, 2026-12-24 21:23 UTC, the layout of be98e96); 129 s and 134 s (modulator and integrator 1's configurations, before that layout) | a few minutes |
 | stability (both integrators, both networks) | 3 plus 3 for the planted fault | 119 s | about 2 minutes for the fault reruns |
 | latch (three latches, slow ramps) | 40 samples at ss | 37 seconds a sample (before this revision) | 1 to 1.5 minutes a sample |
 | clock | 3 | 7 seconds | seconds |
