@@ -76,7 +76,8 @@ The corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, slow passives) and ff (1.32
 Specification
 -------------
 
-Transistor rows come from the CI run of revision 81f9312 (2026-12-24), whose circuits are those of this revision.
+Transistor rows come from the `.ci/run` of 2026-12-24 19:41 UTC, of a revision that did not land and whose circuits and benches are those
+of e2b7c1a.
 Model rows come from `signoff sim signoff/snirot.toml model` at tt on 2026-12-23 (nominal and mismatch samples
 1 to 20, the run of 21:31). The DWA rows come from `signoff sim signoff/snirot.toml dwa_flow` on
 2026-12-23.

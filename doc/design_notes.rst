@@ -398,7 +398,7 @@ DRC while drawing
 
 Coupling of the summing nodes and top plates
    `make layout-coupling` extracts integrator 1 and prints the capacitance from each summing node and top plate to
-   the switching nets of the extraction. On the layout of revision be98e96 (2026-12-24) it gave, in fF:
+   the switching nets of the extraction. On the layout of revision e2b7c1a (2026-12-24) it gave, in fF:
 
    .. list-table::
       :header-rows: 1
@@ -445,7 +445,7 @@ Coupling of the summing nodes and top plates
    summing node never floats, so it moves no charge into Cint1 over a cycle.
 
 Offset of -0.44 mV a cycle from the P booster
-   On the layout before be98e96 the top plate topn coupled 2.47 fF to the bottom plate of the P side's
+   On the layout before the top-plate mend the top plate topn coupled 2.47 fF to the bottom plate of the P side's
    booster (xbootp_bottom) and 0.54 fF to its top node, 3.42 fF to booster nodes in all against none on topp,
    and 0.39 fF to the boosted gates against 0.11 fF. The topn track ran under the P booster in the switch row, and
    the booster's drops to its deeper tracks crossed it. The booster's bottom plate falls from the input level to
@@ -775,11 +775,11 @@ Agreement bench ran on without the DWA library
    "cannot open shared library" and "failed to load" in the ngspice log as errors and stops (tests/test_agreement.py).
 
 Whole-circuit run stopped at ss, vin = -0.5 (open)
-   In the .ci/run of cb1355c (2026-12-24, the first with the top-plate mend of the integrator 1 layout) the
+   In a .ci/run of 2026-12-24 (the first with the top-plate mend of the integrator 1 layout, the sources of e2b7c1a) the
    modulator run at ss with vin = -0.5 stopped at 3.23 us with 'timestep too small' (a step of 1.25e-21 s), so
    dc_code has no figure there. The other eight runs gave 0.000 % at tt and at ss, and 0.000 to 0.125 % at ff
-   (extracted integrator 1, the other blocks schematic), and the .ci/run of 81f9312 gave the same figures.
-   The same run through `signoff sim` on a clean clone of cb1355c stopped at the same time point (3.22997 us,
+   (extracted integrator 1, the other blocks schematic), and the .ci/run of 19:41 UTC that day gave the same figures.
+   The same run through `signoff sim` on a clean clone of the same sources stopped at the same time point (3.22997 us,
    2026-12-24 from 18:20 UTC, about 6 minutes), so the stop is reproducible. The step is ngspice's minimum step of
    1e-20 s (1e-11 of the 1 ns step limit) cut by eight, which in its transient loop is the cut after a Newton
    failure, so the run failed to converge at the minimum step rather than meeting a breakpoint it could not pass.
@@ -801,7 +801,7 @@ Whole-circuit run stopped at ss, vin = -0.5 (open)
 
    A second try repeated only a stopped run: the modulator deck's control block checked the last time point
    after `run` and, short of the end, ran again from the start with xtrtol 1 (a copy, `signoff sim` at ss,
-   vin = -0.5, 2026-12-24 from 19:28 UTC, 4,261 CPU s in all, beside the .ci/run of 81f9312). The second run went
+   vin = -0.5, 2026-12-24 from 19:28 UTC, 4,261 CPU s in all, beside the .ci/run of 19:41 UTC). The second run went
    through with the same power_mw of 0.379287 as the run without xtrtol, but the sign-off reads the first run's
    'timestep too small' in the log and gives the run no value, as it should for a log that holds an aborted
    analysis. The change was not kept, and the row stays on the pending list until a deck runs through at every
@@ -856,7 +856,7 @@ Agreement of 9.47 % at tt
 
    The cause was in the layout: the top plate topn picked up charge from the P side's booster while it floated
    (Integrator 1 layout, "Offset of -0.44 mV a cycle from the P booster"). With the top plates moved to their
-   own tracks (revision be98e96), the bench gave 0.86 % at tt after a fitted gain of 0.9993, with a sine gain
+   own tracks (the layout of e2b7c1a), the bench gave 0.86 % at tt after a fitted gain of 0.9993, with a sine gain
    error of 0.066 % (`signoff sim signoff/snirot.toml agreement --corner tt`, 2026-12-24 from 15:46 UTC, about
    41 CPU minutes for the transistor run and 2.3 for the model half's decks, on a machine where the settle bench
    takes 167 CPU s at tt through `signoff sim`, extraction included). The same bench on a copy that simulates at every corner gave 0.74 % at ss (gain

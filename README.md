@@ -17,12 +17,11 @@ shaped. The clock and the 0.95 V and 0.25 V references come from the bench.
 
 ## Results
 
-Every figure below was made by one run of `.ci/run` on a clean clone of revision 81f9312 with an empty HOME, on
-2026-12-24 from 19:41 UTC: its sign-off of both configurations, which ended SIGNOFF OPEN for signoff/snirot.toml
+Every figure below was made by one run of `.ci/run` on a clean clone with an empty HOME, on 2026-12-24 from
+19:41 UTC, of a revision that did not land and whose circuits, benches and sign-off files are those of e2b7c1a: its sign-off of both configurations, which ended SIGNOFF OPEN for signoff/snirot.toml
 and SIGNOFF PASS for signoff/integrator1.toml (per-corner values from each run's spec/values.csv, the modulator's
-post.log and the agreement bench's log), unless a row names another run. Its circuits and benches are those of
-revision cb1355c, the first after the top-plate mend of the integrator 1 layout, whose `.ci/run` earlier that day
-gave the same figures to the last digit printed. That run ended SIGNOFF FAIL only because dc_code at ss with
+post.log and the agreement bench's log), unless a row names another run. An earlier `.ci/run` that day of the same circuits and
+benches, the first after the top-plate mend of the integrator 1 layout, gave the same figures to the last digit printed. That run ended SIGNOFF FAIL only because dc_code at ss with
 vin = -0.5 had no figure (its run stopped in ngspice, Design notes, "Whole-circuit run stopped at ss, vin = -0.5"),
 which now stands on the pending list. Integrator 1 is
 simulated from its extracted layout (capacitance only) in every bench of both configurations, and the other blocks
@@ -135,12 +134,12 @@ that failed is on the pending list, signoff/pending, which CI prints.
 
 ## Run times
 
-The `.ci/run` of revision 81f9312 named under Results took 98.6 minutes of wall time and 660 CPU minutes
+The `.ci/run` of 2026-12-24 19:41 UTC named under Results took 98.6 minutes of wall time and 660 CPU minutes
 (39,400 s user, 191 s system, `/usr/bin/time` around it) on an 8-core machine on which the settle bench takes 177
 CPU seconds at tt through `signoff sim`, extraction included (21:23 UTC the same day, one other run on the
 machine). The machine was not idle: for the run's first 40 minutes two design-note studies ran up to five decks
 beside it, and one single-thread whole-circuit run went on throughout, so the wall time reads high and the CPU
-time somewhat high. The `.ci/run` of cb1355c, with the same circuits and benches, took 81.7 minutes and 612 CPU
+time somewhat high. The earlier `.ci/run` that day, with the same circuits and benches, took 81.7 minutes and 612 CPU
 minutes (36,538 s user, 179 s system) with fewer runs beside it, on a machine where the settle bench took 167
 CPU seconds at tt, measured the same day beside other runs. That is 2.35 and 2.54 times the CPU budget
 (run_time) of 260 minutes. The ss run at vin = -0.5 stops after about 6 CPU minutes, so it adds little.
@@ -183,10 +182,10 @@ make about 85 % of the CPU time. Their sign-off now has `minutes = 170`, twice t
 
 | bench | runs in CI | CPU time of one run at tt | wall time of one run in CI |
 |---|---|---|---|
-| modulator (whole circuit, extracted integrator 1, 256 cycles) | 9 (three inputs at three corners; power shares the tt run) | 39 minutes with xtrtol 3 and KLU (2,342 s at vin = 0.5, `signoff sim` beside the .ci/run of 0ec0ab5, settle bench 133 CPU s on that machine); in the .ci/run of 81f9312 the eight runs that did not stop had 43.6 to 44.6 CPU minutes at 86 minutes into it, not yet ended (ps, machine shared as said above); before that change about 51 minutes in the run of 128f393 (45.7 at 68 of its 76.5 minutes of wall time, read with ps); about 72 in the run of c6d8b68 on the slower machine (ps, 2026-12-24 00:00) | 79 to 81 minutes in the run of 0ec0ab5; 75 to 77 in that of 128f393; about 96 in the run of c6d8b68, started 25 minutes into its sign-off |
-| agreement (whole circuit with a sine, 256 cycles, then the model half) | 1 (tt; at ss and ff it stops at once) | about 43 minutes on the layout of be98e96 (41 CPU minutes for the transistor run and 2.3 for the model half's decks, `signoff sim` at tt on 2026-12-24 with two other runs on the machine for its first 20 minutes, on a machine where the settle bench took 167 CPU s at tt); before, about 35 minutes with xtrtol 3 and KLU (4,180 CPU s for the two runs at ss and ff made outside CI with `signoff sim` on 2026-12-24, two other runs on the machine); before that change about 52 minutes (49.3 at 76 of its 80 minutes, ps) before the model half; in the run of c6d8b68 its transistor run had 68 CPU minutes at 91 minutes of wall time (ps), and the model half adds its block simulations (2 to 3 CPU minutes) | 81 minutes in the run of 0ec0ab5; 80 in that of 128f393; about 105 in the run of c6d8b68 |
+| modulator (whole circuit, extracted integrator 1, 256 cycles) | 9 (three inputs at three corners; power shares the tt run) | 39 minutes with xtrtol 3 and KLU (2,342 s at vin = 0.5, `signoff sim` beside the .ci/run of 0ec0ab5, settle bench 133 CPU s on that machine); in the .ci/run of 2026-12-24 19:41 UTC the eight runs that did not stop had 43.6 to 44.6 CPU minutes at 86 minutes into it, not yet ended (ps, machine shared as said above); before that change about 51 minutes in the run of 128f393 (45.7 at 68 of its 76.5 minutes of wall time, read with ps); about 72 in the run of c6d8b68 on the slower machine (ps, 2026-12-24 00:00) | 79 to 81 minutes in the run of 0ec0ab5; 75 to 77 in that of 128f393; about 96 in the run of c6d8b68, started 25 minutes into its sign-off |
+| agreement (whole circuit with a sine, 256 cycles, then the model half) | 1 (tt; at ss and ff it stops at once) | about 43 minutes on the layout of e2b7c1a (41 CPU minutes for the transistor run and 2.3 for the model half's decks, `signoff sim` at tt on 2026-12-24 with two other runs on the machine for its first 20 minutes, on a machine where the settle bench took 167 CPU s at tt); before, about 35 minutes with xtrtol 3 and KLU (4,180 CPU s for the two runs at ss and ff made outside CI with `signoff sim` on 2026-12-24, two other runs on the machine); before that change about 52 minutes (49.3 at 76 of its 80 minutes, ps) before the model half; in the run of c6d8b68 its transistor run had 68 CPU minutes at 91 minutes of wall time (ps), and the model half adds its block simulations (2 to 3 CPU minutes) | 81 minutes in the run of 0ec0ab5; 80 in that of 128f393; about 105 in the run of c6d8b68 |
 | startup (three copies of bias, OTA1 and OTA2, 6 us) | 3 | 8.6 minutes (schematic, before OTA2's new CMFB) | 44 minutes in the run of 0ec0ab5 (`minutes = 90`), 17 in that of 128f393 |
-| settle (extracted integrator 1) | 3 in each configuration | 177 s (modulator configuration, `signoff sim` at tt beside one other run, 2026-12-24 21:23 UTC, the layout of be98e96); 129 s and 134 s (modulator and integrator 1's configurations, before that layout) | a few minutes |
+| settle (extracted integrator 1) | 3 in each configuration | 177 s (modulator configuration, `signoff sim` at tt beside one other run, 2026-12-24 21:23 UTC, the layout of e2b7c1a); 129 s and 134 s (modulator and integrator 1's configurations, before that layout) | a few minutes |
 | stability (both integrators, both networks) | 3 plus 3 for the planted fault | 119 s | about 2 minutes for the fault reruns |
 | latch (three latches, slow ramps) | 40 samples at ss | 37 seconds a sample (before this revision) | 1 to 1.5 minutes a sample |
 | clock | 3 | 7 seconds | seconds |
