@@ -25,14 +25,16 @@ xloadn loadn mirrortop vss vss sg13_lv_nmos w=2.5u l=1u ng=1
 xlcascp firstp vcasl loadp vss sg13_lv_nmos w=4u l=0.5u ng=1
 xlcascn firstn vcasl loadn vss sg13_lv_nmos w=4u l=0.5u ng=1
 
-* second stage, 80 uA per side: gm/ID about 13 in the drivers, and the NMOS cascode lifts
-* the output resistance to that of the long PMOS source (stage gain near 130 at ss)
+* second stage, 100 uA per side: gm/ID was about 13 in the drivers at 80 uA and is a little lower now, and the NMOS cascode lifts
+* the output resistance to that of the long PMOS source (stage gain near 130 at ss).
+* The sources' current bounds the outputs' rise after the DAC step: at 80 uA the extracted step
+* at ss, -20 C, 1.08 V was still 0.43 % off 4 ns after the slew and read 0.049 % at 40 ns.
 xdrvp casp firstp vss vss sg13_lv_nmos w=12u l=0.5u ng=2
 xdrvn casn firstn vss vss sg13_lv_nmos w=12u l=0.5u ng=2
 xcascp outp vcasn casp vss sg13_lv_nmos w=12u l=0.5u ng=2
 xcascn outn vcasn casn vss sg13_lv_nmos w=12u l=0.5u ng=2
-xsrcp outp ibias vdd vdd sg13_lv_pmos w=64u l=2u ng=8
-xsrcn outn ibias vdd vdd sg13_lv_pmos w=64u l=2u ng=8
+xsrcp outp ibias vdd vdd sg13_lv_pmos w=80u l=2u ng=10
+xsrcn outn ibias vdd vdd sg13_lv_pmos w=80u l=2u ng=10
 
 * Miller compensation, 0.36 pF with about 4.2 kOhm
 * Rz is well above 1/gm2 (1 kOhm), so its left-half-plane zero offsets the output pole
@@ -46,12 +48,15 @@ xccn zeron outn cap_cmim w=15.5u l=15.5u
 * CMFB amplifier
 * The sense node sits at vrefn, so its refresh switches are plain NMOS. The extra inversion is
 * needed because the two stages together do not invert the common mode.
-* 10 uA tail; the pair is short and weak (gm 38 uS a side at ss), which puts the CM crossover near 25 MHz
-xcmtail cmtail ibias vdd vdd sg13_lv_pmos w=8u l=2u ng=1
-xcmsense mirrortop cmfbgate cmtail cmtail sg13_lv_pmos w=2u l=1u ng=1
-xcmref vss vrefn cmtail cmtail sg13_lv_pmos w=2u l=1u ng=1
-xcmcasc mirrortop vcasl mirrorbottom vss sg13_lv_nmos w=1u l=0.5u ng=1
-xcmdiode mirrorbottom mirrortop vss vss sg13_lv_nmos w=0.5u l=1u ng=1
+* 20 uA tail: at 10 uA the pair's gm (38 uS a side at ss) against the drawn mirrortop wiring (about 48 fF)
+* left the CM loop 42.7 deg at ss, 85 C, 1.08 V on the extraction, and the step rang past 40 ns.
+* Doubling every width and the current keeps the mirror level and doubles the pole at mirrortop.
+xcmtail cmtail ibias vdd vdd sg13_lv_pmos w=16u l=2u ng=2
+xcmsense mirrortop cmfbgate cmtail cmtail sg13_lv_pmos w=4u l=1u ng=1
+xcmref vss vrefn cmtail cmtail sg13_lv_pmos w=4u l=1u ng=1
+xcmcasc mirrortop vcasl mirrorbottom vss sg13_lv_nmos w=2u l=0.5u ng=1
+* the diode keeps the loads' 2.5u at the same ratio of their share of the CMFB current
+xcmdiode mirrorbottom mirrortop vss vss sg13_lv_nmos w=1u l=1u ng=1
 
 * CMFB sense capacitors, 100 fF per side
 xsensep outp cmfb cap_cmim w=8.1u l=8.1u

@@ -60,13 +60,14 @@ xcmsink sinkdrain mirrorin vss vss sg13_lv_nmos w=4u l=2u ng=4
 xcmcasc cmgate ibias sinkdrain vss sg13_lv_nmos w=2u l=0.5u ng=1
 xcmload cmgate cmgate vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1
 
-* CMFB sense capacitors, 20 fF a side over 200 fF to ground
+* CMFB sense capacitors, 20 fF a side over 200 fF to vrefn
 * The amplifier needs its high gain from the sense node to the source current to hold its offset
 * to a few mV, and the divider brings the common-mode crossover down to 3 to 12 MHz, below the
-* pole of the heavily loaded cmgate.
+* pole of the heavily loaded cmgate. The 200 fF returns to vrefn, the level the pair compares
+* against, so that a bounce of vss does not move the sense node against its reference.
 xsensep outp cmfb cap_cmim w=3.65u l=3.65u
 xsensen outn cmfb cap_cmim w=3.65u l=3.65u
-xsenseground cmfb vss cap_cmim w=11.5u l=11.5u
+xsensereturn cmfb vrefn cap_cmim w=11.5u l=11.5u
 
 * refresh capacitors, each side split into a half from vrefp and a half from vrefn
 * The halves average to 0.6 V across from vrefn when joined, so the vcm port is left unconnected.

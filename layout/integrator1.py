@@ -296,7 +296,7 @@ def ota_half(row, side, mirrored):
                                             "sumn" if side == "p" else "sump")
     steps = [lambda: row.cap("15.5u", zero, out),
              lambda: row.resistor("1u", "16u", first, zero),
-             lambda: row.mos("pmos", "64u", "2u", 8, out, "ibias", "vdd", body="vdd"),
+             lambda: row.mos("pmos", "80u", "2u", 10, out, "ibias", "vdd", body="vdd"),
              lambda: row.mos("nmos", "12u", "0.5u", 2, out, "vcasn", cascode),
              lambda: row.mos("nmos", "12u", "0.5u", 2, cascode, first, "vss"),
              lambda: row.mos("nmos", "4u", "0.5u", 1, first, "vcasl", load),
@@ -318,11 +318,11 @@ def ota_bias(row):
     row.mos("nmos", "0.2u", "2u", 1, "vcasn", "vcasn", "vss")
     row.mos("pmos", "4u", "2u", 1, "vcasl", "ibias", "vdd", body="vdd")
     row.mos("nmos", "0.5u", "2u", 1, "vcasl", "vcasl", "vss")
-    row.mos("pmos", "8u", "2u", 1, "cmtail", "ibias", "vdd", body="vdd")
-    row.mos("pmos", "2u", "1u", 1, "mirrortop", "cmfbgate", "cmtail", body="cmtail")
-    row.mos("pmos", "2u", "1u", 1, "vss", "vrefn", "cmtail", body="cmtail")
-    row.mos("nmos", "1u", "0.5u", 1, "mirrortop", "vcasl", "mirrorbottom")
-    row.mos("nmos", "0.5u", "1u", 1, "mirrorbottom", "mirrortop", "vss")
+    row.mos("pmos", "16u", "2u", 2, "cmtail", "ibias", "vdd", body="vdd")
+    row.mos("pmos", "4u", "1u", 1, "mirrortop", "cmfbgate", "cmtail", body="cmtail")
+    row.mos("pmos", "4u", "1u", 1, "vss", "vrefn", "cmtail", body="cmtail")
+    row.mos("nmos", "2u", "0.5u", 1, "mirrortop", "vcasl", "mirrorbottom")
+    row.mos("nmos", "1u", "1u", 1, "mirrorbottom", "mirrortop", "vss")
     row.resistor("0.5u", "4u", "cmfb", "cmfbgate")
 
 
