@@ -219,8 +219,8 @@ In the model each integrator's output is held within the range of its measured g
 the OTA's swing (±0.6 V differential at tt). Above 0 dBFS the quantizer saturates at code 0 or 8 and the
 integrators run into that range. The figures of an overload of 4096 cycles inside a -3 dBFS sine, and of the
 recovery after it, are printed by `make datasheet` and listed below (model, nominal parameters at tt, make
-datasheet of 2026-12-23, 21:45 UTC). Recovery counts the cycles after the overload ends until both integrators
-stay within their peaks at -3 dBFS.
+datasheet of 2026-12-24, 23:30 UTC, after OTA1's CMFB and second-stage change). Recovery counts the cycles after
+the overload ends until both integrators stay within 1.02 times their peaks at -3 dBFS.
 
 .. list-table::
    :header-rows: 1
@@ -231,10 +231,10 @@ stay within their peaks at -3 dBFS.
      - Recovery
    * - none, -3 dBFS
      - 0.284 V
-     - 0.377 V
+     - 0.372 V
      -
    * - 0 dBFS
-     - 0.388 V
+     - 0.387 V
      - 0.598 V
      - 0 cycles
    * - +1 dBFS
@@ -244,18 +244,23 @@ stay within their peaks at -3 dBFS.
    * - +3 dBFS
      - 0.600 V
      - 0.598 V
-     - 0 cycles
+     - 33,301 cycles as printed (see below)
    * - +6 dBFS
      - 0.600 V
      - 0.598 V
      - 1 cycle
 
-At 0 dBFS the SNDR falls to 62.3 dB, because x2 reaches the end of OTA2's measured range and the loop clips the
-peaks. With its outputs held at their limits the loop does not wind up, so it is back within its normal swing one
-cycle after the input returns to -3 dBFS. The model holds the outputs at the limit of the gain curve, and the
+After the +3 dBFS overload x2 passed 1.02 times its -3 dBFS peak (0.3793 V) in one cycle only, 33,300 cycles
+after the overload ended, by 0.7 mV (0.3799 V), and x1 in none (the same run repeated with the outputs written
+out, 2026-12-24). That is a lone peak of the sine with the loop's noise, not a slow recovery, but the figure
+counts the last cycle beyond the bound, so it prints 33,301.
+
+At 0 dBFS the SNDR falls to 62.2 dB, because x2 reaches the end of OTA2's measured range and the loop clips the
+peaks. With its outputs held at their limits the loop does not wind up, so it is back within its normal swing
+within a cycle of the input's return to -3 dBFS. The model holds the outputs at the limit of the gain curve, and the
 transistor OTAs lose their gain more gradually, so the transistor loop may take longer. That was not simulated,
 because an overload on transistors takes a whole-circuit run.
 
-The DC transfer error at ten inputs between -0.9 and 0.9 of full scale stays within ±0.011 % of full scale
-(4096 cycles each), and the worst DAC error of the 20 draws of the curve above is -114.3 dBFS with DWA against
+The DC transfer error at ten inputs between -0.9 and 0.9 of full scale stays within ±0.016 % of full scale
+(4096 cycles each), and the worst DAC error of the 20 draws of the curve above is -114.2 dBFS with DWA against
 -61.0 dBFS with a plain thermometer selection.

@@ -242,8 +242,8 @@ target is listed on the pending list with its figure.
      - 32 rsil units, at most 100 uA from the references
      - taps recover from kickback within phi1
    * - current from vdd
-     - OTA1 240 uA, OTA2 100 uA, latches 30 uA, bias 30 uA, clock and drivers 50 uA
-     - 0.54 mW at 1.2 V, 0.61 mW with the ladder, against the 1.2 mW limit
+     - OTA1 290 uA, OTA2 100 uA, latches 30 uA, bias 30 uA, clock and drivers 50 uA
+     - 0.60 mW at 1.2 V, 0.67 mW with the ladder, against the 1.2 mW limit
    * - capacitor area
      - about 17 pF of MIM, 11,300 um² before spacing and dummies
      - cap_cmim at 1.5 fF/um²

@@ -322,7 +322,7 @@ Extracted settling of 0.105 % at ss
    settles to 0.031 % at ss (integrator 1 sign-off, extracted, 2026-12-23). The costs on the schematic are a
    common-mode margin of 53 to 58 degrees (was 61 to 64) and an overshoot that lifts the error at tt to 0.009 %.
 
-Extracted settling rings after 40 ns (open)
+Extracted settling rings after 40 ns
    At the crossings with ss transistors the error at 40 ns is 0.083 to 0.097 %. A waveform of the same deck at ss,
    85 C, 1.08 V shows a ring that is still +-0.06 % after 40 ns, and at the ss corner itself the error is 0.024 %
    at 40 ns but 0.057 % at 42 to 45 ns (settle deck with its step written out, 2026-12-23). The deck reads one
@@ -379,8 +379,45 @@ Extracted settling rings after 40 ns (open)
    The doubled amplifier raises the common-mode margin at ss, 85 C, 1.08 V to 67.4 degrees on the schematic and
    59.9 degrees with the lumped wiring, for 10 uA more, but lowers the output common mode by 14 to 24 mV, and at ss
    the 40 ns reading still sits on the large-signal recovery of the common mode (0.0081 % at 42 ns). Keeping the
-   pair moves the common mode down by 70 mV, which rules it out. The doubled amplifier is the next change to draw
-   and sign off, together with a shorter mirrortop. It stays on the pending list until then.
+   pair moves the common mode down by 70 mV, which rules it out.
+
+   The doubled amplifier is now drawn (cells/ota1.spice, layout/integrator1.py), with mirrortop left on its route.
+   Integrator 1's own sign-off on the new layout (`signoff run signoff/integrator1.toml`, 2026-12-24 22:55 UTC,
+   extracted) gave 0.0037, 0.0490 and 0.0014 % at tt, ss and ff, and the three crossings with ss transistors gave
+   0.0182, 0.0075 and 0.0078 % (`signoff sim crossings/crossings.toml settle`, same hour, extracted integrator 1).
+   The ring is gone from the written-out step at ss (it was +-0.065 % from 42 to 45 ns), but the ss corner now
+   reads 0.049 % because the differential step itself is slow there (next note).
+
+Extracted settling of 0.049 % at ss after the CMFB mend
+   With the ring gone, the written-out step at ss (-20 C, 1.08 V, extracted) slews until about 30 ns after the
+   step, overshoots to 0.43 % at 34 ns and falls with a time constant of about 2.5 ns to 0.049 % at 40 ns. The
+   rise of the outputs after the DAC step is bounded by the second stage's 80 uA PMOS sources. Copies of that
+   settle deck with devices added in parallel in the extracted netlist (`ngspice -b`, 2026-12-24 23:00 UTC) gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change at ss
+        - Error at 40 ns
+      * - none
+        - 0.0490 %
+      * - second-stage sources 1.25 times wider (100 uA a side)
+        - 0.0078 %
+      * - tail 1.2 times wider (60 uA)
+        - 0.0321 %
+      * - both
+        - 0.0005 %
+
+   The second stage now runs at 100 uA a side (80 um sources in ten fingers), for 40 uA more. On the new layout
+   integrator 1's sign-off gave 0.0020, 0.0078 and 0.0008 % at tt, ss and ff (`signoff run
+   signoff/integrator1.toml`, 2026-12-24 23:06 UTC, extracted), and the six crossings 0.00006 to 0.0096 %
+   (`signoff sim crossings/crossings.toml settle`, same hour). The stability bench on the schematic (`signoff sim
+   signoff/snirot.toml stability --corner tt,ss,ff`, 23:07 UTC) gave pm_int1 of 72.0 to 78.9 degrees, cm_pm_int1
+   of 69.0 to 69.2 degrees (it was 53.3 to 58.3), OTA1's GBW of 80.7 MHz at ss (design target 80 MHz) and its DC
+   gain of 62.6 dB at ff (it was 60.4). pm_int2 at ff fell from 58.5 to 56.6 degrees: a run with only OTA2's
+   change of the same day (Integrator 2, "Sense capacitor returned to vrefn") gave 58.5 there, so the drop comes with OTA1's stronger output stage,
+   which drives integrator 2's sampling network. The mends cost OTA1 50 uA in all (10 in the CMFB amplifier, 40 in
+   the second stage).
 
 Settling row judged on the schematic
    A row of the drawn block is judged on the layout only if every cell of its bench is drawn, and the settling
@@ -398,7 +435,8 @@ DRC while drawing
 
 Coupling of the summing nodes and top plates
    `make layout-coupling` extracts integrator 1 and prints the capacitance from each summing node and top plate to
-   the switching nets of the extraction. On the layout of revision e2b7c1a (2026-12-24) it gave, in fF:
+   the switching nets of the extraction. On the layout of revision e2b7c1a (2026-12-24) it gave, in fF, and on the
+   layout with OTA1's wider CMFB amplifier and second stage it gave the same to the last digit (23:20 UTC that day):
 
    .. list-table::
       :header-rows: 1
@@ -530,6 +568,14 @@ Integrator 2 steps about 1.2 % small (open)
    on 2026-12-22 (not kept) each step came out 1.1 to 1.3 % small, with a leak of about 0.9 % a cycle.
    The design target of 46 dB is met and integrator 1 shapes these errors, but a cascoded second stage
    like OTA1's would bring them under 1 %.
+
+Sense capacitor returned to vrefn
+   OTA2's CMFB divides the outputs onto its sense node with 20 fF a side over 200 fF, and the 200 fF returned to
+   vss while the pair compares the sense node with vrefn. A bounce of vss against vrefn therefore moved x2's
+   common mode, and with it the end comparators' thresholds (Design review, C4). The 200 fF now returns to
+   vrefn. In the benches vss and the reference sources share ground, so the change shows only through the
+   reference's load: a stability run at ff with this change alone (`signoff sim signoff/snirot.toml stability`,
+   2026-12-24 23:12 UTC, schematic) gave pm_int2 of 58.5 and cm_pm_int2 of 62.3 degrees, as before.
 
 Quantizer
 ---------

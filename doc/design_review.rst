@@ -218,8 +218,9 @@ the supply, the order of refresh, join and decision, the non-overlap of the dela
      - OTA2's 200 fF sense capacitor returns to vss, while the pair compares with vrefn, so a supply bounce
        moves x2's common mode and with it the end comparators' thresholds.
      - minor
-     - None yet. Returning it to vrefn would take vss out of the loop.
-     - not covered (pending list)
+     - The 200 fF now returns to vrefn (Design notes, "Sense capacitor returned to vrefn"). In the benches vss and
+       the references share ground, so no run shows a bounce; the runs show that the loop kept its margins.
+     - stability bench at tt, ss and ff, rows pm_int2 and cm_pm_int2 (CI), and at the six crossings (outside CI)
 
 Review of whole-circuit waveforms
 ---------------------------------
