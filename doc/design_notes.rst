@@ -820,7 +820,7 @@ Agreement bench ran on without the DWA library
    at 8 and the bench printed a sine gain of 0. The row failed, but for the wrong reason. The bench now treats
    "cannot open shared library" and "failed to load" in the ngspice log as errors and stops (tests/test_agreement.py).
 
-Whole-circuit run stopped at ss, vin = -0.5 (open)
+Whole-circuit run stopped at ss, vin = -0.5
    In a .ci/run of 2026-12-24 (the first with the top-plate mend of the integrator 1 layout, the sources of e2b7c1a) the
    modulator run at ss with vin = -0.5 stopped at 3.23 us with 'timestep too small' (a step of 1.25e-21 s), so
    dc_code has no figure there. The other eight runs gave 0.000 % at tt and at ss, and 0.000 to 0.125 % at ff
@@ -850,8 +850,15 @@ Whole-circuit run stopped at ss, vin = -0.5 (open)
    vin = -0.5, 2026-12-24 from 19:28 UTC, 4,261 CPU s in all, beside the .ci/run of 19:41 UTC). The second run went
    through with the same power_mw of 0.379287 as the run without xtrtol, but the sign-off reads the first run's
    'timestep too small' in the log and gives the run no value, as it should for a log that holds an aborted
-   analysis. The change was not kept, and the row stays on the pending list until a deck runs through at every
-   corner and input.
+   analysis. The change was not kept.
+
+   After OTA1's CMFB amplifier and second stage changed (Integrator 1 layout, "Extracted settling of 0.049 % at
+   ss after the CMFB mend"), the same run with xtrtol 3 went through: code_error_pct 0.000 % and power_mw 0.413
+   (`signoff sim signoff/snirot.toml modulator --corner ss --at vin=-0.5`, 2026-12-24 23:14 to 00:00 UTC, about
+   2,720 CPU s on a core of its own beside six to eight other runs). Nothing was changed to that end: the circuit
+   changed, so the latch decisions fall elsewhere, and a later change can meet a Newton failure at some other
+   decision in the same way. The stop is a weakness of the decks' options, not of the circuit, and it stays
+   possible as long as the decks keep xtrtol 3.
 
 Sign-off past CI's 120 minutes
    The .ci/run of revision c6d8b68 (2026-12-23, from 22:00 UTC) took 123 minutes of wall time and 943 CPU minutes.

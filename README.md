@@ -57,8 +57,8 @@ DWA of the stock OpenROAD flow.
 Integrator 1's configuration also passed DRC and LVS of integrator 1, the bias block and the boosted switch, and
 caught its planted layout fault (a dummy unit left floating) in LVS. The planted circuit fault (OTA1 without its
 nulling resistors) and the DWA fault (no pointer wrap) were caught too. The corner crossings, which CI does not
-run, are in the document Corner crossings. There the settling row misses at the three crossings with ss transistors (0.083 to
-0.097 %), and the rows that are not met or not built stand on signoff/pending with their reasons. Only SIGNOFF
+run, are in the document Corner crossings. There every row is met at all six crossings (`make crossings`,
+2026-12-24 23:14 UTC), and the rows that are not met or not built stand on signoff/pending with their reasons. Only SIGNOFF
 PASS is signed off, so this revision is not: the modulator's sign-off ends SIGNOFF OPEN.
 
 ## Blocks
