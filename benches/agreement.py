@@ -63,8 +63,8 @@ xrs rst_n rs0 vbench 0 sg13g2_buf_1
 xmod vinp vinn clk rst_n vrefp vrefn therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 dwa_clk vdd 0 modulator
 
-* digitizing options as in the modulator bench (Design notes, "Whole-circuit run stopped at tt, vin = 0.5")
-.option method=gear reltol=1e-3 klu xtrtol=3
+* digitizing options as in the modulator bench (Design notes, "Whole-circuit run time, XSPICE truncation tolerance")
+.option method=trap reltol=1e-3 klu xtrtol=3
 .tran 1n {{{CYCLES}*period}} uic
 .control
 set num_threads=1

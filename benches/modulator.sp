@@ -37,15 +37,12 @@ xrs rst_n rs0 vbench 0 sg13g2_buf_1
 xmod vinp vinn clk rst_n vrefp vrefn therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 dwa_clk vdd 0 modulator
 
-* A digitizing run: reltol 1e-3 cuts its CPU time, and the rows that judge settling and stability run with
-* the sign-off options. ngspice cuts trtol from 7 to 1 in a deck with XSPICE devices, which more than doubles
-* the time points at the clock edges; xtrtol=3 takes part of that back, and 7 stopped every run at ff with
-* 'timestep too small'. Gear integration, as in the sign-off options: with trapezoidal integration a run
-* stopped with 'timestep too small' where a slow latch decision flipped its SR stage (tt, vin = 0.5 at 10.26 us;
-* ss, vin = -0.5 at 3.23 us before OTA1's mends), and with Gear both ran past that point. The step limit stays
-* at 1 ns, below the 2 ns delay of the cosimulated DWA. (Design notes, "Whole-circuit run time, XSPICE
-* truncation tolerance" and "Whole-circuit run stopped at tt, vin = 0.5".)
-.option method=gear reltol=1e-3 klu xtrtol=3
+* A digitizing run: trapezoidal integration and reltol 1e-3 halve its CPU time, and the rows that judge
+* settling and stability run with the sign-off options. ngspice cuts trtol from 7 to 1 in a deck with XSPICE
+* devices, which more than doubles the time points at the clock edges; xtrtol=3 takes part of that back, and
+* 7 stopped every run at ff with 'timestep too small'. The step limit stays at 1 ns, below the 2 ns delay of
+* the cosimulated DWA. (Design notes, "Whole-circuit run time, XSPICE truncation tolerance".)
+.option method=trap reltol=1e-3 klu xtrtol=3
 .tran 1n {cycles*period} uic
 .control
 save v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(vsp) v(vsn) v(vdd) v(vrefp_s) v(vrefn_s) i(vsup) i(vrp) i(vrn)

@@ -76,11 +76,12 @@ The corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, slow passives) and ff (1.32
 Specification
 -------------
 
-Transistor rows come from the `.ci/run` of 2026-12-24 19:41 UTC, of a revision that did not land and whose circuits and benches are those
-of e2b7c1a.
-Model rows come from `signoff sim signoff/snirot.toml model` at tt on 2026-12-23 (nominal and mismatch samples
-1 to 20, the run of 21:31). The DWA rows come from `signoff sim signoff/snirot.toml dwa_flow` on
-2026-12-23.
+Every row comes from the `.ci/run` of 1566ca7 (2026-12-25 from 02:32 UTC, a clean clone with an empty HOME), whose
+circuits and benches are those of this revision: the transistor rows from its sign-off's runs at tt, ss and ff, the
+model rows from its 27 model-bench runs (three mismatch samples at each corner for sndr, the nominal parameters for
+sndr_typical, 20 samples at tt for dac_error), and the DWA rows from its dwa_flow bench. The agreement figures at
+ss and ff were made outside CI (`signoff sim` on a copy of the bench that simulates at every corner, 2026-12-24,
+layout of e2b7c1a).
 
 .. list-table::
    :header-rows: 1
@@ -93,57 +94,57 @@ Model rows come from `signoff sim signoff/snirot.toml model` at tt on 2026-12-23
      - Source
    * - SNDR at -3 dBFS, 80 kHz, with DWA and mismatch (sndr)
      - ≥ 80 dB
-     - 79.6 dB nominal, 78.4 to 80.0 dB over 20 samples, missed
-     - not run outside CI
-     - not run outside CI
+     - 78.25 to 79.42 dB over samples 1 to 3, missed
+     - 79.88 to 80.80 dB, missed in sample 2
+     - 76.29 to 77.36 dB, missed
      - model
    * - SNDR at typical, stretch (sndr_typical)
      - ≥ 84 dB
-     - 79.6 dB, missed
+     - 79.49 dB, missed
      -
      -
      - model
    * - in-band DAC mismatch error, 20 draws at 3 sigma (dac_error)
      - ≤ -90 dBFS
-     - -115.5 dBFS, worst of 20 samples
+     - -115.07 dBFS, worst of 20 samples (sample 16)
      -
      -
      - model
    * - model against transistors, integrator 1 over 256 cycles (agreement)
      - ≤ 2 %
-     - 0.86 %
+     - 0.878 %
      - 0.74 % (outside CI)
      - 1.60 % (outside CI)
      - model and extracted integrator 1
    * - integrator 1 settling error 40 ns after a full-scale step (settle_int1)
      - ≤ 0.05 %
-     - 0.0084 %
-     - 0.031 %
-     - 0.0051 %
+     - 0.0018 %
+     - 0.0079 %
+     - 0.0008 %
      - extracted
    * - integrator 1 phase margin (pm_int1)
      - ≥ 55°
+     - 76.0°
+     - 78.9°
      - 72.0°
-     - 74.6°
-     - 68.8°
      - schematic
    * - integrator 2 phase margin (pm_int2)
      - ≥ 55°
-     - 62.1°
+     - 62.7°
      - 62.0°
-     - 58.5°
+     - 56.6°
      - schematic
    * - common-mode margins (cm_pm_int1, cm_pm_int2)
      - ≥ 45°
-     - 54.2°, 68.8°
-     - 53.3°, 71.7°
-     - 58.3°, 62.3°
+     - 69.0°, 68.8°
+     - 69.2°, 71.7°
+     - 69.0°, 62.3°
      - schematic
    * - start-up after the supply ramp (startup)
      - ≤ 10 µs
-     - 0.92 µs
      - 1.02 µs
-     - 0.92 µs
+     - 1.02 µs
+     - 1.02 µs
      - schematic
    * - latch offset, 40 samples (latch_offset)
      - < 40 mV
@@ -153,19 +154,19 @@ Model rows come from `signoff sim signoff/snirot.toml model` at tt on 2026-12-23
      - schematic
    * - mean code error at -0.5, 0, +0.5 of full scale (dc_code)
      - ≤ 1 %
+     - 0.125, 0.000 %, no figure at +0.5 (the simulation stopped), missed
+     - 0.000, 0.125, 0.000 %
      - 0.000, 0.000, 0.000 %
-     - no figure at -0.5 (the simulation stopped), 0.000, 0.000 %
-     - 0.000, 0.000, 0.125 %
      - extracted integrator 1
    * - sine gain error at -3 dBFS, 256 cycles (sine_gain)
      - ≤ 1 %
-     - 0.066 %
+     - 0.062 %
      -
      -
      - extracted integrator 1
    * - power from supply and references (power)
      - ≤ 1.2 mW
-     - 0.590 mW
+     - 0.649 mW
      -
      -
      - extracted integrator 1
@@ -186,10 +187,11 @@ The noise that holds SNDR below 80 dB is OTA1's, held on Cint1 at the end of eac
 as 277 µV a sample referred to the input, an estimate from .noise of the integrating network, because ngspice has
 no periodic noise analysis. The design notes give the block simulations behind every model parameter.
 
-The mean code error at ss with vin = -0.5 has no figure, because ngspice stopped that run at 3.23 µs while a
-latch resolved from a metastable state (Design notes, "Whole-circuit run stopped at ss, vin = -0.5"). The same run
-with the XSPICE truncation tolerance left at its default ran through and gave 0.000 % (`signoff sim` outside CI,
-2026-12-24, extracted integrator 1).
+The mean code error at tt with vin = 0.5 has no figure, because ngspice stopped that run at 10.26 µs with
+'timestep too small' while a latch resolved (Design notes, "Whole-circuit run stopped at tt, vin = 0.5"). Its
+cause is not found, and the row stands on the pending list. In
+the .ci/run of 06f5be4, with Gear integration in the whole-circuit decks, the same run went through and another
+(ff, vin = 0) stopped instead.
 
 Curves
 ------

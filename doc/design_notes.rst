@@ -857,8 +857,48 @@ Whole-circuit run stopped at ss, vin = -0.5
    (`signoff sim signoff/snirot.toml modulator --corner ss --at vin=-0.5`, 2026-12-24 23:14 to 00:00 UTC, about
    2,720 CPU s on a core of its own beside six to eight other runs). Nothing was changed to that end: the circuit
    changed, so the latch decisions fall elsewhere, and a later change can meet a Newton failure at some other
-   decision in the same way. The stop is a weakness of the decks' options, not of the circuit, and it stays
-   possible as long as the decks keep xtrtol 3.
+   decision in the same way. The stop is a weakness of the decks' options, not of the circuit. It came back at
+   tt (below, "Whole-circuit run stopped at tt, vin = 0.5").
+
+Whole-circuit run stopped at tt, vin = 0.5
+   The .ci/run of 1566ca7 (2026-12-25 from 02:32 UTC, a clean clone with an empty HOME) ended SIGNOFF FAIL for
+   the modulator because its run at tt with vin = 0.5 stopped at 10.2592 us with 'timestep too small' (a step of
+   1.25e-21 s, cause unrecorded), so dc_code had no figure there. Its eight other runs went through, among them
+   the ss run at vin = -0.5 that had stopped before OTA1's mends. The stop falls about 5 ns into cycle 105, in
+   the latch decision, as at ss before. The same run through `signoff sim` on a copy stopped at the same time
+   point after 1,050 CPU s (2026-12-25 from 04:02 UTC), so it is reproducible.
+
+   Three options (cshunt at two values) were tried on copies of the decks, each a single `signoff sim` run,
+   with the stopped ss run of the sources of e2b7c1a (3.23 us, about 6 CPU minutes to the stop) as the short
+   case, five to seven runs on the 8-core machine at once (2026-12-25 from 04:02 UTC):
+
+   - itl4=100 (ten times the Newton iterations a time point may take): stopped at the same 3.22997 us, so the
+     failure is not a Newton run that needs a few more iterations.
+   - cshunt=1e-15 (1 fF from every node to ground): passed 3.23 us and stopped later, at 12.41 us (1,194 CPU s),
+     so it only moved the stop. cshunt=1e-16 passed 3.23 us on the old case and was stopped by hand at 1,380 CPU s
+     with no verdict; on the tt case it was stopped by hand at about 690 CPU s, before the point in question.
+   - method=gear (Gear integration, the sign-off's method, with reltol 1e-3, KLU and xtrtol 3 kept): passed both
+     stop points. The old ss case ran past 2,850 CPU s and the tt case past 2,890 CPU s, where both were stopped
+     by hand to free the cores for the .ci/run below, so neither gave figures and the cost of Gear was not
+     measured apart from it; a trapezoidal run reaches 10.26 us at tt in 1,050 CPU s, about 2,560 for the whole
+     run at that rate, so Gear costs at least 13 % more a run.
+
+   Gear was then run in full: a .ci/run on a clean clone of 06f5be4, the decks of 1566ca7 with method=gear in
+   the modulator and agreement decks and nothing else changed (2026-12-25 from 04:51 UTC, the same machine,
+   nothing else running). Its run at tt with vin = 0.5 went through, but the one at ff with vin = 0 stopped at
+   24.03 us with the same 'timestep too small' (a step of 1.25e-21 s, cause unrecorded), so that .ci/run ended
+   SIGNOFF FAIL as well. Its whole-circuit runs also took about a fifth more CPU time than the trapezoidal ones
+   (about 3,300 against 2,650 CPU s at tt on the same loaded machine, read with ps). Gear moves the stop, as
+   cshunt does, and costs time, so the decks went back to trapezoidal integration.
+
+   What stops these runs is not found. Four readings fit what was seen and none is shown: a Newton failure of
+   the analog solution at the flip of the SR stage, which more iterations do not cure; an input of the
+   DWA's adc_bridge (in_low = in_high = vdd/2, no hysteresis) passing its threshold within the step in which a
+   slow latch resolves, so that the event-driven side does not settle; a step cut by a breakpoint of the
+   XSPICE devices; or a node whose charge makes the step's truncation estimate collapse. The next tries are a
+   run with every node saved across the stop at tt, vin = 0.5 (about 17 CPU minutes) to see which of them it is,
+   and the adc_bridge given a hysteresis band, which moves no analog node. Until one of them holds for all ten
+   whole-circuit runs, dc_code stands on the pending list with its figures.
 
 Sign-off past CI's 120 minutes
    The .ci/run of revision c6d8b68 (2026-12-23, from 22:00 UTC) took 123 minutes of wall time and 943 CPU minutes.
