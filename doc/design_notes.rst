@@ -887,9 +887,12 @@ Whole-circuit run stopped at tt, vin = 0.5
    the modulator and agreement decks and nothing else changed (2026-12-25 from 04:51 UTC, the same machine,
    nothing else running). Its run at tt with vin = 0.5 went through, but the one at ff with vin = 0 stopped at
    24.03 us with the same 'timestep too small' (a step of 1.25e-21 s, cause unrecorded), so that .ci/run ended
-   SIGNOFF FAIL as well. Its whole-circuit runs also took about a fifth more CPU time than the trapezoidal ones
-   (about 3,300 against 2,650 CPU s at tt on the same loaded machine, read with ps). Gear moves the stop, as
-   cshunt does, and costs time, so the decks went back to trapezoidal integration.
+   SIGNOFF FAIL as well, after 97.0 minutes and 737.6 CPU minutes (44,076 s user, 182 s system) against 82.5 and
+   619.7 for the trapezoidal .ci/run of 1566ca7. Its modulator runs took 3,146 to 3,324 CPU s against 2,574 to
+   2,723 (read with ps, the same machine, as full), about 22 % more, and its agreement run 3,277 against 2,639 s.
+   The figures moved little: power at tt, vin = 0, 0.6482 against 0.6487 mW, the sine gain error 0.0614 against
+   0.0617 %, agreement 0.875 against 0.878 %, and dc_code by at most one level in 200 cycles (0.125 %) in some
+   runs. Gear moves the stop, as cshunt does, and costs time, so the decks went back to trapezoidal integration.
 
    What stops these runs is not found. Four readings fit what was seen and none is shown: a Newton failure of
    the analog solution at the flip of the SR stage, which more iterations do not cure; an input of the
