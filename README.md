@@ -163,8 +163,8 @@ to a minute low, and the cores were shared by up to about 48 runs, so a run alon
 bench's three runs in the modulator configuration read 190 to 192 s there against 156 s alone.
 
 A `.ci/run` of 06f5be4 (the same sources with Gear integration in the whole-circuit decks, 2026-12-25 from 04:51
-UTC, the same machine, nothing else running) stopped another modulator run and made each whole-circuit run about
-a fifth dearer, so the decks stayed trapezoidal (Design notes, "Whole-circuit run stopped at tt, vin = 0.5").
+UTC, the same machine, nothing else running) took 97.0 minutes of wall time and 737.6 CPU minutes, stopped another
+modulator run and made each whole-circuit run about 22 % dearer, so the decks stayed trapezoidal (Design notes, "Whole-circuit run stopped at tt, vin = 0.5").
 Earlier runs, as ratios to the settle bench on their own machines: the `.ci/run` of 0ec0ab5 (2026-12-24, the
 first with xtrtol 3 and KLU in the whole-circuit decks) took 552 CPU minutes and 85 minutes of wall time where the
 settle bench took 133 CPU s, about 249 settle-bench runs; that of the sources of e2b7c1a (2026-12-24 19:41 UTC,
