@@ -900,8 +900,18 @@ Whole-circuit run stopped at tt, vin = 0.5
    slow latch resolves, so that the event-driven side does not settle; a step cut by a breakpoint of the
    XSPICE devices; or a node whose charge makes the step's truncation estimate collapse. The next tries are a
    run with every node saved across the stop at tt, vin = 0.5 (about 17 CPU minutes) to see which of them it is,
-   and the adc_bridge given a hysteresis band, which moves no analog node. Until one of them holds for all ten
-   whole-circuit runs, dc_code stands on the pending list with its figures.
+   and the adc_bridge given a band between its thresholds, which moves no analog node. Until one of them holds
+   for all ten whole-circuit runs, dc_code stands on the pending list with its figures.
+
+   The band was tried once on both stopped cases, with trapezoidal integration kept: copies with the DWA's
+   adc_bridge at in_low = 0.4 vdd and in_high = 0.6 vdd (an input between the two reads as unknown until it
+   leaves the band; the DWA takes therm only at its clock, long after the latches settle), `signoff sim` of the
+   modulator at tt with vin = 0.5 and at ss with vin = -0.5 on the sources of e2b7c1a (2026-12-25 from 06:25 UTC,
+   the two runs alone on the machine). Both went through: code_error_pct 0.000 % and power_mw 0.6473 at tt in
+   2,110 CPU s, and 0.000 % and 0.3792 mW at ss in 1,988 CPU s, the same power as the earlier ss run without
+   xtrtol (0.379287). That fits the reading of the adc_bridge, but two runs are no proof: Gear and cshunt also
+   passed one stop point and then stopped elsewhere. The band is not in the cell yet; it needs the nine
+   modulator runs and the agreement run of a .ci/run before it goes in.
 
 Sign-off past CI's 120 minutes
    The .ci/run of revision c6d8b68 (2026-12-23, from 22:00 UTC) took 123 minutes of wall time and 943 CPU minutes.
