@@ -866,7 +866,8 @@ Whole-circuit run stopped at tt, vin = 0.5
    1.25e-21 s, cause unrecorded), so dc_code had no figure there. Its eight other runs went through, among them
    the ss run at vin = -0.5 that had stopped before OTA1's mends. The stop falls about 5 ns into cycle 105, in
    the latch decision, as at ss before. The same run through `signoff sim` on a copy stopped at the same time
-   point after 1,050 CPU s (2026-12-25 from 04:02 UTC), so it is reproducible.
+   point after 1,050 CPU s (2026-12-25 from 04:02 UTC), so it is reproducible. Every run in this note simulates
+   the extracted integrator 1 and the other blocks from their schematics.
 
    Three options (cshunt at two values) were tried on copies of the decks, each a single `signoff sim` run,
    with the stopped ss run of the sources of e2b7c1a (3.23 us, about 6 CPU minutes to the stop) as the short
@@ -879,9 +880,8 @@ Whole-circuit run stopped at tt, vin = 0.5
      with no verdict; on the tt case it was stopped by hand at about 690 CPU s, before the point in question.
    - method=gear (Gear integration, the sign-off's method, with reltol 1e-3, KLU and xtrtol 3 kept): passed both
      stop points. The old ss case ran past 2,850 CPU s and the tt case past 2,890 CPU s, where both were stopped
-     by hand to free the cores for the .ci/run below, so neither gave figures and the cost of Gear was not
-     measured apart from it; a trapezoidal run reaches 10.26 us at tt in 1,050 CPU s, about 2,560 for the whole
-     run at that rate, so Gear costs at least 13 % more a run.
+     by hand to free the cores for the .ci/run below, so neither gave figures; that .ci/run measured Gear's
+     cost.
 
    Gear was then run in full: a .ci/run on a clean clone of 06f5be4, the decks of 1566ca7 with method=gear in
    the modulator and agreement decks and nothing else changed (2026-12-25 from 04:51 UTC, the same machine,
@@ -906,8 +906,8 @@ Whole-circuit run stopped at tt, vin = 0.5
    The band was tried once on both stopped cases, with trapezoidal integration kept: copies with the DWA's
    adc_bridge at in_low = 0.4 vdd and in_high = 0.6 vdd (an input between the two reads as unknown until it
    leaves the band; the DWA takes therm only at its clock, long after the latches settle), `signoff sim` of the
-   modulator at tt with vin = 0.5 and at ss with vin = -0.5 on the sources of e2b7c1a (2026-12-25 from 06:25 UTC,
-   the two runs alone on the machine). Both went through: code_error_pct 0.000 % and power_mw 0.6473 at tt in
+   modulator at tt with vin = 0.5 on the sources of 1566ca7 and at ss with vin = -0.5 on those of e2b7c1a
+   (2026-12-25 from 06:25 UTC, the two runs alone on the machine). Both went through: code_error_pct 0.000 % and power_mw 0.6473 at tt in
    2,110 CPU s, and 0.000 % and 0.3792 mW at ss in 1,988 CPU s, the same power as the earlier ss run without
    xtrtol (0.379287). That fits the reading of the adc_bridge, but two runs are no proof: Gear and cshunt also
    passed one stop point and then stopped elsewhere. The band is not in the cell yet; it needs the nine
