@@ -165,10 +165,6 @@ def main():
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError as missing:
         sys.exit(f"agreement.py: {missing} is not set; run it through signoff")
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    if corner != "tt":
-        sys.exit(f"agreement.py: at {corner or 'this corner'} the whole-circuit run is left out of CI for its run time "
-                 "(two more runs of about 39 CPU minutes each), so nothing is simulated here")
     try:
         simulate(folder, header, netlist)
         gain, amplitude, counts = sine_gain(folder)

@@ -1,8 +1,8 @@
 Latch offset: latches 0, 4 and 7 on the ladder, slow ramps through each threshold
 
 .param period=97.65625n
-.param slope=0.5m
-.param cycles=168
+.param slope=1m
+.param cycles=84
 .param span={cycles*slope/2}
 .param ramp_start={2*period}
 .param ramp_stop={ramp_start+cycles*period}
@@ -20,7 +20,7 @@ xladder vrefp vrefn t9 t11 t13 t15 t17 t19 t21 t23 vcm 0 ladder
 vclk clk0 0 pulse(0 {vdd} {period/2} 0.3n 0.3n {period/2-0.3n} {period})
 rclk clk0 clk 100
 
-* Each differential input starts 200 mV below its threshold to clear the SR latch, ramps by 0.5 mV a
+* Each differential input starts 200 mV below its threshold to clear the SR latch, ramps by 1 mV a
 * cycle from 42 mV below to 42 mV above, then steps 200 mV above, so its output rises exactly once.
 vd0 d0 0 pwl(0 {th0-0.2} {ramp_start-1n} {th0-0.2} {ramp_start} {th0-span} {ramp_stop} {th0+span} {ramp_stop+1n} {th0+0.2})
 vd4 d4 0 pwl(0 {th4-0.2} {ramp_start-1n} {th4-0.2} {ramp_start} {th4-span} {ramp_stop} {th4+span} {ramp_stop+1n} {th4+0.2})
@@ -62,7 +62,7 @@ run
 
 * These repeat the parameters above, which the control language can't read.
 let period = 97.65625e-9
-let slope = 0.5e-3
+let slope = 1e-3
 let start = 2*period
 let threshold = (vector(8)*2 - 7)*43.75e-3
 let half = v(vdd)[0]/2

@@ -63,33 +63,34 @@ xfollow a gate bottom vss sg13_lv_nmos w={0.3u*switches} l=1u ng={switches}
 .ends bootgate
 
 * The two sizes drawn in integrator 1, written out because LVS can't evaluate the expressions above.
-* Every size is bootgate's at switches=8 and switches=2, capacitor sides to 5 nm.
+* Every size is bootgate's at switches=8 and switches=2, capacitor sides to 5 nm, in fingers of up
+* to 4 um as drawn.
 .subckt bootgate8 a gate phi phi_b vdd vss
 xcb top bottom cap_cmim w=20.65u l=20.65u
 xsteady bottom vss cap_cmim w=15.555u l=15.555u
-xcharge top gate vdd top sg13_lv_pmos w=4u l=0.13u ng=8
-xbottom bottom phi_b vss vss sg13_lv_nmos w=4u l=0.13u ng=8
-xcascode gate vdd mid vss sg13_lv_nmos w=4u l=0.13u ng=8
-xdown mid phi_b vss vss sg13_lv_nmos w=4u l=0.13u ng=8
-xpass top hold gate top sg13_lv_pmos w=8u l=0.13u ng=8
-xrelease top gate hold top sg13_lv_pmos w=1.2u l=0.13u ng=8
-xtrack hold gate bottom vss sg13_lv_nmos w=4u l=0.13u ng=8
-xkick hold phi bottom vss sg13_lv_nmos w=4u l=0.13u ng=8
+xcharge top gate vdd top sg13_lv_pmos w=4u l=0.13u ng=1
+xbottom bottom phi_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xcascode gate vdd mid vss sg13_lv_nmos w=4u l=0.13u ng=1
+xdown mid phi_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xpass top hold gate top sg13_lv_pmos w=8u l=0.13u ng=2
+xrelease top gate hold top sg13_lv_pmos w=1.2u l=0.13u ng=1
+xtrack hold gate bottom vss sg13_lv_nmos w=4u l=0.13u ng=1
+xkick hold phi bottom vss sg13_lv_nmos w=4u l=0.13u ng=1
 xnudge hold phi_b cap_cmim w=3.395u l=3.395u
-xfollow a gate bottom vss sg13_lv_nmos w=2.4u l=1u ng=8
+xfollow a gate bottom vss sg13_lv_nmos w=2.4u l=1u ng=1
 .ends bootgate8
 
 .subckt bootgate2 a gate phi phi_b vdd vss
 xcb top bottom cap_cmim w=10.325u l=10.325u
 xsteady bottom vss cap_cmim w=7.78u l=7.78u
-xcharge top gate vdd top sg13_lv_pmos w=1u l=0.13u ng=2
-xbottom bottom phi_b vss vss sg13_lv_nmos w=1u l=0.13u ng=2
-xcascode gate vdd mid vss sg13_lv_nmos w=1u l=0.13u ng=2
-xdown mid phi_b vss vss sg13_lv_nmos w=1u l=0.13u ng=2
-xpass top hold gate top sg13_lv_pmos w=2u l=0.13u ng=2
-xrelease top gate hold top sg13_lv_pmos w=0.3u l=0.13u ng=2
-xtrack hold gate bottom vss sg13_lv_nmos w=1u l=0.13u ng=2
-xkick hold phi bottom vss sg13_lv_nmos w=1u l=0.13u ng=2
+xcharge top gate vdd top sg13_lv_pmos w=1u l=0.13u ng=1
+xbottom bottom phi_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xcascode gate vdd mid vss sg13_lv_nmos w=1u l=0.13u ng=1
+xdown mid phi_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpass top hold gate top sg13_lv_pmos w=2u l=0.13u ng=1
+xrelease top gate hold top sg13_lv_pmos w=0.3u l=0.13u ng=1
+xtrack hold gate bottom vss sg13_lv_nmos w=1u l=0.13u ng=1
+xkick hold phi bottom vss sg13_lv_nmos w=1u l=0.13u ng=1
 xnudge hold phi_b cap_cmim w=1.695u l=1.695u
-xfollow a gate bottom vss sg13_lv_nmos w=0.6u l=1u ng=2
+xfollow a gate bottom vss sg13_lv_nmos w=0.6u l=1u ng=1
 .ends bootgate2

@@ -267,6 +267,66 @@ Whole-circuit run time, XSPICE truncation tolerance
    fit CI's time (Sign-off past CI's 120 minutes, below); it stays on the pending list under run_time. The earlier
    options (trapezoidal, reltol 1e-3) were never compared with these references either.
 
+Whole-circuit run time, levers measured on 32 cycles
+   32-cycle runs at tt, vin = 0.5, of the deck that `signoff sim` writes, run with `ngspice -b` on the 8-core
+   machine (2026-12-25 from 08:30 UTC, three to five at once), CPU seconds, with accepted and rejected time points
+   and Newton iterations:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Deck
+        - CPU s
+        - Accepted / rejected
+        - Iterations
+        - power_mw
+      * - as in the .ci/run of 1566ca7
+        - 276.7
+        - 9,703 / 2,864
+        - 50,612
+        - 0.64717
+      * - cap_cmim without its 55 mohm series resistor (a probe, not the kit's model)
+        - 285.0
+        - 9,684 / 2,873
+        - 50,840
+        - 0.64717
+      * - Cint2 and Cx2 as one device a side
+        - 276.1
+        - 9,659 / 2,842
+        - 50,525
+        - 0.64706
+      * - DWA bridge band (0.4 and 0.6 vdd)
+        - 281.0
+        - 9,701 / 2,870
+        - 50,783
+        - 0.64716
+      * - band, boost generators in fingers of up to 4 um
+        - 238.0
+        - 9,685 / 2,846
+        - 50,771
+        - 0.64575
+      * - the same with a 2 ns step limit
+        - 224.6
+        - 8,471 / 2,900
+        - 47,653
+        - 0.64570
+      * - the same with a 3 ns step limit
+        - 221.3
+        - 8,087 / 2,881
+        - 46,561
+        - 0.64566
+
+   Only the generators' fingers were taken (Integrator 1 layout, "Boost generators cost a third of the extracted
+   transistors"). Each cycle has about 300 accepted points: about 100 in the 4 ns after the rising clock edge,
+   about 90 in the 4 ns after the falling one, and one a nanosecond at the step limit in between. A longer step
+   limit saves 6 to 7 % and lets d_cosim cut steps to breakpoints of its own (above), so the limit stays at 1 ns.
+
+   The latch bench ramps each input by 1 mV a cycle over 84 cycles, where it took 0.5 mV over 168. At ss its 40
+   samples gave a worst offset of 12.94 mV (sample 13) and sigmas of 4.40, 4.14 and 4.36 mV on latches 0, 4 and 7,
+   every offset within 0.52 mV of the 0.5 mV bench in the .ci/run of 1566ca7, in 821 CPU s against 1,846
+   (`signoff sim signoff/snirot.toml latch --corner ss -j 5`, 2026-12-25 08:36 UTC). The offset is read half a step
+   low on average, as before, so the resolution is 1 mV against the 40 mV row.
+
 Settling of 0.73 % at ss on the real bias
    The constant-gm bias gives 6.3 uA at ss, so OTA1 ran at 63 % of its design current. The DAC step first drives
    the outputs about 0.59 V the wrong way, the first stage saturates, and the slow slew back through Cc ended in a
@@ -501,6 +561,23 @@ Offset of -0.44 mV a cycle from the P booster
    In the first cycle the step is still -1.1 to -1.3 mV, and it falls by about half each cycle, on the extraction
    only. Most likely this is OTA1's common mode settling from the deck's start at zero, not proven; it is over
    by the eighth cycle, before the cycles that a bench judges.
+
+Boost generators cost a third of the extracted transistors
+   The boost generators were drawn one finger a switch (eight 0.5 um fingers for eight switches), and the
+   extraction gives every finger a transistor of its own, so the extracted integrator 1 held 398 transistors
+   against 217 distinct devices, and each of them is evaluated at every Newton iteration of a whole-circuit run.
+   A probe netlist with the parallel fingers merged (m= on one of each set, which leaves the circuit as it was:
+   power 0.647234 against 0.64716 mW) took a 32-cycle modulator run at tt, vin = 0.5, from 276.7 to 228.4 CPU s
+   (`ngspice -b` on the deck that `signoff sim` writes, five runs at once on the 8-core machine, 2026-12-25 08:30
+   UTC). The generators are now drawn in fingers of up to 4 um (one finger for 4 um, two for the 8 um PMOS), and
+   bootgate8 and bootgate2 say the same, so the extraction holds 256 transistors. LVS and DRC stay clean
+   (`signoff run signoff/integrator1.toml --only drc,lvs`), the settle bench on the extraction gives 0.00777 % at ss
+   against 0.00783 % in the .ci/run of 1566ca7 (`signoff sim signoff/integrator1.toml settle --corner ss`), the
+   boosted gate lines carry 12 to 15 fF less wiring (67.3 and 79.3 fF), and the top plates' and summing nodes'
+   coupling to the generators is unchanged. The same 32-cycle run, with the DWA bridge band in both decks (Sign-off,
+   "Whole-circuit run stopped at tt, vin = 0.5"),
+   took 238.0 against 281.0 CPU s, 15 % less, with power 0.64575 against 0.64716 mW (three and five runs at once,
+   2026-12-25 08:30 and 08:42 UTC).
 
 Integrator 2
 ------------

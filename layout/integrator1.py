@@ -260,16 +260,22 @@ def bootgate(row, switches, name, a, gate, phi, phi_b):
     row.cap(f"{round(7.3 * root / 0.005) * 0.005:.3f}u", top, bottom)
     row.cap(f"{round(5.5 * root / 0.005) * 0.005:.3f}u", bottom, "vss")
     row.cap(f"{round(1.2 * root / 0.005) * 0.005:.3f}u", hold, phi_b)
-    width = lambda per: f"{per * switches:.2f}u"
-    row.mos("pmos", width(0.5), "0.13u", switches, top, gate, "vdd", body=top)
-    row.mos("pmos", width(1.0), "0.13u", switches, top, hold, gate, body=top)
-    row.mos("pmos", width(0.15), "0.13u", switches, top, gate, hold, body=top)
-    row.mos("nmos", width(0.5), "0.13u", switches, bottom, phi_b, "vss")
-    row.mos("nmos", width(0.5), "0.13u", switches, gate, "vdd", mid)
-    row.mos("nmos", width(0.5), "0.13u", switches, mid, phi_b, "vss")
-    row.mos("nmos", width(0.5), "0.13u", switches, hold, gate, bottom)
-    row.mos("nmos", width(0.5), "0.13u", switches, hold, phi, bottom)
-    row.mos("nmos", width(0.3), "1u", switches, a, gate, bottom)
+
+    # Fingers of up to 4 um, not one a switch: the extraction gives each finger its own transistor,
+    # and every one of them costs device evaluations in the whole-circuit runs.
+    def mos(kind, per, length, drain, gate_net, source, body=None):
+        total = per * switches
+        row.mos(kind, f"{total:.2f}u", length, math.ceil(total / 4 - 1e-9), drain, gate_net, source, body=body)
+
+    mos("pmos", 0.5, "0.13u", top, gate, "vdd", body=top)
+    mos("pmos", 1.0, "0.13u", top, hold, gate, body=top)
+    mos("pmos", 0.15, "0.13u", top, gate, hold, body=top)
+    mos("nmos", 0.5, "0.13u", bottom, phi_b, "vss")
+    mos("nmos", 0.5, "0.13u", gate, "vdd", mid)
+    mos("nmos", 0.5, "0.13u", mid, phi_b, "vss")
+    mos("nmos", 0.5, "0.13u", hold, gate, bottom)
+    mos("nmos", 0.5, "0.13u", hold, phi, bottom)
+    mos("nmos", 0.3, "1u", a, gate, bottom)
 
 
 def unit(row, index):
