@@ -324,8 +324,8 @@ Whole-circuit run time, levers measured on 32 cycles
    The latch bench ramps each input by 1 mV a cycle over 84 cycles, where it took 0.5 mV over 168. At ss its 40
    samples gave a worst offset of 12.94 mV (sample 13) and sigmas of 4.40, 4.14 and 4.36 mV on latches 0, 4 and 7,
    every offset within 0.52 mV of the 0.5 mV bench in the .ci/run of 1566ca7, in 821 CPU s against 1,846
-   (`signoff sim signoff/snirot.toml latch --corner ss -j 5`, 2026-12-25 08:36 UTC). The offset is read half a step
-   low on average, as before, so the resolution is 1 mV against the 40 mV row.
+   (`signoff sim signoff/snirot.toml latch --corner ss -j 5`, 2026-12-25 08:36 UTC). The bench still takes half a
+   step off each trip point, so an offset is known to within 0.5 mV, against the 40 mV row.
 
 Settling of 0.73 % at ss on the real bias
    The constant-gm bias gives 6.3 uA at ss, so OTA1 ran at 63 % of its design current. The DAC step first drives
