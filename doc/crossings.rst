@@ -54,6 +54,9 @@ carried three other runs. Integrator 1 was simulated from its extracted layout (
 block from its schematic. The circuits were those of revision 951e9a3, with OTA1's CMFB amplifier at twice the
 width and current, its second stage at 100 uA a side and OTA2's sense capacitor returned to vrefn. The run ended
 SIGNOFF PARTIAL (only the spec check runs) with all 13 rows met at every crossing.
+Since then the boost generators of integrator 1 are drawn in fingers of up to 4 um instead of one a switch, the
+latch bench ramps by 1 mV a cycle instead of 0.5 mV, and the DWA's adc_bridge has a band between its
+thresholds. The crossings were not run again after those changes.
 
 The run before it (2026-12-23, 13:20 to 14:55 UTC, before those changes) missed settle_int1 at the three crossings
 with ss transistors, 0.086 % at ss_hot_low, 0.097 % at ss_cold_high and 0.083 % at ss_fast_passives ("The settling

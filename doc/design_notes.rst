@@ -987,8 +987,27 @@ Whole-circuit run stopped at tt, vin = 0.5
    (2026-12-25 from 06:25 UTC, the two runs alone on the machine). Both went through: code_error_pct 0.000 % and power_mw 0.6473 at tt in
    2,110 CPU s, and 0.000 % and 0.3792 mW at ss in 1,988 CPU s, the same power as the earlier ss run without
    xtrtol (0.379287). That fits the reading of the adc_bridge, but two runs are no proof: Gear and cshunt also
-   passed one stop point and then stopped elsewhere. The band is not in the cell yet; it needs the nine
-   modulator runs and the agreement run of a .ci/run before it goes in.
+   passed one stop point and then stopped elsewhere.
+
+   The band is now in the cell, together with the boost generators' new fingers (Integrator 1 layout, "Boost
+   generators cost a third of the extracted transistors"). With both, the runs at tt and ff with vin = 0.5 went
+   through (`signoff sim` on a copy, 2026-12-25 from 08:47 UTC, eight runs on the 8-core machine): code_error_pct
+   0.125 and 0 %, power 0.6458 and 1.0382 mW, 2,087 and 2,130 CPU s. xtrtol 7 was tried again on top of the band.
+   The runs at tt with vin = 0.5 and at ff with vin = -0.5 stopped at 11.67 and 14.60 us with the same 'timestep
+   too small' (1.25e-21 s), so the band does not make the looser tolerance safe. A rerun of the tt case with every
+   node saved from 11.64 us (`ngspice -b`, 797 CPU s) stopped at the same 11.6725 us and shows where the stop
+   falls: 2.6 ns after the falling clock edge, 0.6 ns after phi2 rose, with phi2d still low. The accepted steps
+   before it were 37 to 155 ps and growing, and the next is 1.25e-21 s, with no shrinking sequence between. Every
+   input of the bridges and of d_cosim stands still there (dwa_clk, therm and sel at their rails), so this stop
+   at least is not at an XSPICE event, against the reading of the adc_bridge above. The nodes that move fastest
+   are the phi2d delay node, the CMFB plates of both OTAs and OTA2's CMFB booster, all switched by phi2. The kit's
+   r3_cmc resistors report voltages beyond their vmax during the failing iterations, which shows that Newton
+   diverged there rather than why. Read from ngspice's transient loop and the d_cosim and dac_bridge code models
+   (not run): the dac_bridge sets only permanent breakpoints, which the loop drops when they fall within its
+   minimum break of the last point, and d_cosim shortens a step only when its output comes more than its delay
+   after the last accepted point, which the 1 ns step limit rules out. A step backed up to a temporary breakpoint
+   has no such lower bound. The .ci/run of this revision holds the nine modulator runs and three agreement runs
+   with the band and xtrtol 3 (README, "Results").
 
 Sign-off past CI's 120 minutes
    The .ci/run of revision c6d8b68 (2026-12-23, from 22:00 UTC) took 123 minutes of wall time and 943 CPU minutes.
