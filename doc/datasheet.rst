@@ -76,12 +76,10 @@ The corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, slow passives) and ff (1.32
 Specification
 -------------
 
-Every row comes from the `.ci/run` of 1566ca7 (2026-12-25 from 02:32 UTC, a clean clone with an empty HOME), whose
+Every row comes from the `.ci/run` of da06fce (2026-12-25 from 09:29 UTC, a clean clone with an empty HOME), whose
 circuits and benches are those of this revision: the transistor rows from its sign-off's runs at tt, ss and ff, the
 model rows from its 27 model-bench runs (three mismatch samples at each corner for sndr, the nominal parameters for
-sndr_typical, 20 samples at tt for dac_error), and the DWA rows from its dwa_flow bench. The agreement figures at
-ss and ff were made outside CI (`signoff sim` on a copy of the bench that simulates at every corner, 2026-12-24,
-layout of e2b7c1a).
+sndr_typical, 20 samples at tt for dac_error), and the DWA rows from its dwa_flow bench.
 
 .. list-table::
    :header-rows: 1
@@ -94,32 +92,32 @@ layout of e2b7c1a).
      - Source
    * - SNDR at -3 dBFS, 80 kHz, with DWA and mismatch (sndr)
      - ≥ 80 dB
-     - 78.25 to 79.42 dB over samples 1 to 3, missed
-     - 79.88 to 80.80 dB, missed in sample 2
-     - 76.29 to 77.36 dB, missed
+     - 78.32 to 79.30 dB over samples 1 to 3, missed
+     - 80.06 to 80.73 dB
+     - 76.25 to 77.29 dB, missed
      - model
    * - SNDR at typical, stretch (sndr_typical)
      - ≥ 84 dB
-     - 79.49 dB, missed
+     - 79.46 dB, missed
      -
      -
      - model
    * - in-band DAC mismatch error, 20 draws at 3 sigma (dac_error)
      - ≤ -90 dBFS
-     - -115.07 dBFS, worst of 20 samples (sample 16)
+     - -116.34 dBFS, worst of 20 samples (sample 6)
      -
      -
      - model
    * - model against transistors, integrator 1 over 256 cycles (agreement)
      - ≤ 2 %
-     - 0.878 %
-     - 0.74 % (outside CI)
-     - 1.60 % (outside CI)
+     - 0.872 %
+     - 0.720 %
+     - 1.654 %
      - model and extracted integrator 1
    * - integrator 1 settling error 40 ns after a full-scale step (settle_int1)
      - ≤ 0.05 %
      - 0.0018 %
-     - 0.0079 %
+     - 0.0078 %
      - 0.0008 %
      - extracted
    * - integrator 1 phase margin (pm_int1)
@@ -149,24 +147,24 @@ layout of e2b7c1a).
    * - latch offset, 40 samples (latch_offset)
      - < 40 mV
      -
-     - 12.5 mV
+     - 12.9 mV
      -
      - schematic
    * - mean code error at -0.5, 0, +0.5 of full scale (dc_code)
      - ≤ 1 %
-     - 0.125, 0.000 %, no figure at +0.5 (the simulation stopped), missed
-     - 0.000, 0.125, 0.000 %
+     - 0.125, 0.125, 0.125 %
      - 0.000, 0.000, 0.000 %
+     - 0.000, 0.125, 0.000 %
      - extracted integrator 1
    * - sine gain error at -3 dBFS, 256 cycles (sine_gain)
      - ≤ 1 %
-     - 0.062 %
+     - 0.068 %
      -
      -
      - extracted integrator 1
    * - power from supply and references (power)
      - ≤ 1.2 mW
-     - 0.649 mW
+     - 0.647 mW
      -
      -
      - extracted integrator 1
@@ -187,18 +185,21 @@ The noise that holds SNDR below 80 dB is OTA1's, held on Cint1 at the end of eac
 as 277 µV a sample referred to the input, an estimate from .noise of the integrating network, because ngspice has
 no periodic noise analysis. The design notes give the block simulations behind every model parameter.
 
-The mean code error at tt with vin = 0.5 has no figure, because ngspice stopped that run at 10.26 µs with
-'timestep too small' while a latch resolved (Design notes, "Whole-circuit run stopped at tt, vin = 0.5"). Its
-cause is not found, and the row stands on the pending list. In
-the .ci/run of 06f5be4, with Gear integration in the whole-circuit decks, the same run went through and another
-(ff, vin = 0) stopped instead.
+The whole-circuit runs read the DWA's inputs through bridges with a band between 0.4 and 0.6 of the supply. With a
+single threshold at mid-supply some of those runs stopped in ngspice with 'timestep too small' (Design notes,
+"Whole-circuit run stopped at tt, vin = 0.5"); with the band all nine modulator runs and the three agreement runs
+of the `.ci/run` above went through. The stops' cause is not proven, so a later change of circuit or options can
+still meet one.
 
 Curves
 ------
 
 The model curves use the parameters of one model-bench run at tt, nominal sample, and are drawn by `make
 datasheet` (doc/plots.py). The settling step is from the settle bench on the extracted integrator 1 and the loop
-gains from the stability bench on the schematic, both at tt.
+gains from the stability bench on the schematic, both at tt. Each plot names the run that made it. They were drawn
+by the `make datasheet` of 2026-12-24, 23:30 UTC, before the boost generators of integrator 1 were drawn in wider
+fingers, and were not redrawn after it; the settle bench at tt gives 0.00196 % on both layouts (Results in the
+README), and the layout picture is of this revision.
 
 .. image:: datasheet_spectrum.png
 

@@ -1006,8 +1006,12 @@ Whole-circuit run stopped at tt, vin = 0.5
    (not run): the dac_bridge sets only permanent breakpoints, which the loop drops when they fall within its
    minimum break of the last point, and d_cosim shortens a step only when its output comes more than its delay
    after the last accepted point, which the 1 ns step limit rules out. A step backed up to a temporary breakpoint
-   has no such lower bound. The .ci/run of this revision holds the nine modulator runs and three agreement runs
-   with the band and xtrtol 3 (README, "Results").
+   has no such lower bound.
+
+   In the .ci/run of da06fce (2026-12-25 from 09:29 UTC, band and xtrtol 3) all nine modulator runs and the three
+   agreement runs went through, dc_code read 0.125 % or less at every corner, and the row left the pending list.
+   The cause of the stops is still not shown, so a later change of circuit or options can meet one again, and
+   such a run is the first thing to read when a whole-circuit figure goes missing.
 
 Sign-off past CI's 120 minutes
    The .ci/run of revision c6d8b68 (2026-12-23, from 22:00 UTC) took 123 minutes of wall time and 943 CPU minutes.
@@ -1068,3 +1072,5 @@ Agreement of 9.47 % at tt
    above four, so their unit step is about 1.7 % larger than the model's 42.8 mV; its cause is not found, and
    adding that term to the replay did not lower the figure (2.1 %, read offline), so it is not the whole story. The model still has no offset term for integrator 1, and with the layout mended it needs none
    within the row.
+   CI now runs the bench at every corner. The .ci/run of da06fce (2026-12-25 from 09:29 UTC) gave 0.872, 0.720 and
+   1.654 % at tt, ss and ff, each transistor run about 2,600 CPU s with the machine full.

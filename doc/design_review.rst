@@ -57,7 +57,7 @@ First review
      - major
      - The model's integrator 1 is driven by the same input and the recorded sel sequence; the gain is fitted after
        the first 8 cycles.
-     - agreement bench (tt in CI; ss and ff outside CI, pending)
+     - agreement bench at tt, ss and ff (CI)
    * - R8
      - In hold the feedback factors rise (0.75 to 0.92 and 0.24 to 0.86), and a 55 degree design in phi2 drops to
        32 to 46 degrees.

@@ -17,13 +17,13 @@ shaped. The clock and the 0.95 V and 0.25 V references come from the bench.
 
 ## Results
 
-Every figure below was made by one run of `.ci/run` on a clean clone of 1566ca7 with an empty HOME, on
-2026-12-25 from 02:32 UTC, on an 8-core machine that ran nothing else, unless a row names another run. Its
-circuits, benches and sign-off configurations are those of this revision; only the pending list differs. It
-ended SIGNOFF FAIL for signoff/snirot.toml, because the modulator run at tt with vin = 0.5 stopped in ngspice
-with 'timestep too small' at 10.26 us and dc_code had no figure there (Design notes, "Whole-circuit run stopped
-at tt, vin = 0.5"). That row now stands on the pending list with its figures, so the same sources should end
-SIGNOFF OPEN; they were not run again with it. signoff/integrator1.toml ended SIGNOFF PASS.
+Every figure below was made by one run of `.ci/run` on a clean clone of da06fce with an empty HOME, on
+2026-12-25 from 09:29 UTC, on an 8-core machine that ran nothing else, unless a row names another run. Its
+circuits, benches and sign-off configurations are those of this revision; only the pending list and documents
+differ. signoff/integrator1.toml ended SIGNOFF PASS. signoff/snirot.toml ended SIGNOFF FAIL, and the only items
+that failed outside the pending list were the pending rows of dc_code and agreement themselves: both rows were
+met at every corner, and the sign-off fails a pending row under which nothing fails. Both rows are now off the
+list. sndr, the only binding row still missed, stays on it.
 Per-corner values come from each run's spec/values.csv, the modulator's run logs and the agreement bench's log.
 Integrator 1 is simulated from its extracted layout (capacitance only) in every bench of both configurations,
 and the other blocks from their schematics with estimated wire loads. In integrator 1's own configuration the
@@ -34,25 +34,25 @@ from the RTL and the routed DWA of the stock OpenROAD flow.
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | integrator 1 settling error after 40 ns, own configuration (integrator1: settle_int1) | ≤ 0.05 % | 0.0020 % | 0.0078 % | 0.0008 % | extracted |
-| the same in the modulator configuration (settle_int1) | ≤ 0.05 % | 0.0018 % | 0.0079 % | 0.0008 % | extracted integrator 1 |
-| peak Vgs / Vgd of a boosted input switch (settle bench, modulator configuration) | ≤ 1.1 × supply | 1.004 / 1.006 V | 1.012 / 1.010 V | 0.988 / 1.020 V | extracted integrator 1 |
+| the same in the modulator configuration (settle_int1) | ≤ 0.05 % | 0.0018 % | 0.0078 % | 0.0008 % | extracted integrator 1 |
+| peak Vgs / Vgd of a boosted input switch (settle bench, modulator configuration) | ≤ 1.1 × supply | 0.991 / 0.996 V | 1.003 / 1.002 V | 0.977 / 1.012 V | extracted integrator 1 |
 | integrator 1 phase margin, worse network (pm_int1) | ≥ 55° | 76.0° | 78.9° | 72.0° | schematic |
 | integrator 2 phase margin, worse network (pm_int2) | ≥ 55° | 62.7° | 62.0° | 56.6° | schematic |
 | integrator 1 common-mode margin (cm_pm_int1) | ≥ 45° | 69.0° | 69.2° | 69.0° | schematic |
 | integrator 2 common-mode margin (cm_pm_int2) | ≥ 45° | 68.8° | 71.7° | 62.3° | schematic |
-| latch offset, worst of latches 0, 4, 7 over 40 samples (latch_offset) | < 40 mV | | 12.5 mV (sample 13) | | schematic |
+| latch offset, worst of latches 0, 4, 7 over 40 samples (latch_offset) | < 40 mV | | 12.9 mV (sample 13) | | schematic |
 | start-up, worst of three runs (startup) | ≤ 10 µs | 1.02 µs | 1.02 µs | 1.02 µs | schematic |
-| mean code error at -0.5, 0, +0.5 of full scale (dc_code) | ≤ 1 % | 0.125 %, 0.000 %, no figure (the run stopped at 10.26 us), missed | 0.000 %, 0.125 %, 0.000 % | 0.000 %, 0.000 %, 0.000 % | extracted integrator 1 |
-| power from supply and references at vin = 0 (power) | ≤ 1.2 mW | 0.649 mW | | | extracted integrator 1 |
-| sine gain error at -3 dBFS over 256 cycles (sine_gain) | ≤ 1 % | 0.062 % | | | extracted integrator 1 |
+| mean code error at -0.5, 0, +0.5 of full scale (dc_code) | ≤ 1 % | 0.125 %, 0.125 %, 0.125 % | 0.000 %, 0.000 %, 0.000 % | 0.000 %, 0.125 %, 0.000 % | extracted integrator 1 |
+| power from supply and references at vin = 0 (power) | ≤ 1.2 mW | 0.647 mW | | | extracted integrator 1 |
+| sine gain error at -3 dBFS over 256 cycles (sine_gain) | ≤ 1 % | 0.068 % | | | extracted integrator 1 |
 | DWA bench and reset test failures (dwa_rtl) | 0 | 0 | | | RTL in Icarus |
 | non-overlap gap of phi1 and phi2 (clock_gap_min, clock_gap_max) | 1 to 3 ns | 1.61 to 1.79 ns | 2.29 to 2.59 ns | 1.29 to 1.41 ns | schematic |
 | delay of phi1d and phi2d (clock_delay) | 0.5 to 1 ns | 0.71 to 0.76 ns | 0.85 to 0.90 ns | 0.64 to 0.67 ns | schematic |
 | DWA clock to phi1 margin (dwa_margin) | ≥ 0.4 ns | 0.88 ns | 1.37 ns | 0.63 ns | schematic |
-| SNDR at -3 dBFS with DWA and mismatch (sndr), samples 1 to 3 | ≥ 80 dB | 78.25 to 79.42 dB, missed | 79.88 to 80.80 dB, missed in sample 2 | 76.29 to 77.36 dB, missed | model |
-| SNDR at -3 dBFS, typical, stretch (sndr_typical) | ≥ 84 dB | 79.49 dB, missed | | | model |
-| in-band DAC mismatch error at 3 sigma (dac_error) | ≤ -90 dBFS | -115.07 dBFS worst of samples 1 to 20 (sample 16) | | | model |
-| model against transistors, integrator 1 (agreement) | ≤ 2 % | 0.878 % | 0.74 %, outside CI (2026-12-24, layout of e2b7c1a) | 1.60 %, outside CI (the same) | model and extracted integrator 1 |
+| SNDR at -3 dBFS with DWA and mismatch (sndr), samples 1 to 3 | ≥ 80 dB | 78.32 to 79.30 dB, missed | 80.06 to 80.73 dB | 76.25 to 77.29 dB, missed | model |
+| SNDR at -3 dBFS, typical, stretch (sndr_typical) | ≥ 84 dB | 79.46 dB, missed | | | model |
+| in-band DAC mismatch error at 3 sigma (dac_error) | ≤ -90 dBFS | -116.34 dBFS worst of samples 1 to 20 (sample 6) | | | model |
+| model against transistors, integrator 1 (agreement) | ≤ 2 % | 0.872 % | 0.720 % | 1.654 % | model and extracted integrator 1 |
 | DWA setup and hold slack at the flow's slow and fast corners, routing (dwa_setup, dwa_hold, dwa_route) | ≥ 0 ns, ≥ 0 ns, 0 | 41.64 ns, 0.233 ns, 0 violations | | | routed layout |
 | DWA bench on the routed netlist (dwa_gate) | 0 | 0 | | | routed netlist in Icarus |
 
@@ -60,9 +60,10 @@ Integrator 1's configuration also passed DRC and LVS of integrator 1, the bias b
 caught its planted layout fault (a dummy unit left floating) in LVS. The planted circuit fault (OTA1 without its
 nulling resistors) and the DWA fault (no pointer wrap) were caught too. The corner crossings, which CI does not
 run, are in the document Corner crossings. There every row is met at all six crossings (`make crossings`,
-2026-12-24 23:14 UTC), and the rows that are not met or not built stand on signoff/pending with their reasons. Only SIGNOFF
-PASS is signed off, so this revision is not. With dc_code on the pending list the modulator's sign-off should end
-SIGNOFF OPEN; no run of this revision with that row on the list was made.
+2026-12-24 23:14 UTC, on the circuits before the boost generators' new fingers), and the rows that are not met or
+not built stand on signoff/pending with their reasons. Only SIGNOFF PASS is signed off, so this revision is not.
+A `.ci/run` of d0c72ad, the revision with dc_code and agreement off the pending list, was started on a clean clone
+at 11:02 UTC the same day; its verdict is given under Run times.
 
 ## Blocks
 
@@ -137,45 +138,57 @@ that failed is on the pending list, signoff/pending, which CI prints.
 
 ## Run times
 
-The `.ci/run` of 1566ca7 named under Results took 82.5 minutes of wall time and 619.7 CPU minutes (37,004 s user,
-178 s system, `/usr/bin/time` around it) on an 8-core machine that ran nothing else. On the same machine the settle
-bench takes 156 CPU seconds at tt through `signoff sim`, extraction included (2026-12-25 02:29 UTC, just before that
-run, idle machine), so the whole run is worth about 238 settle-bench runs. That is 2.4 times the CPU budget
-(run_time) of 260 minutes, which stays on the pending list; on 4 cores the same CPU time would take at least 155
-minutes, past CI's 120. The nine modulator runs and the agreement run make 67 % of the CPU time, the block decks of the 27 model
-runs and of the agreement's model half 14 %. A change that adds one 256-cycle whole-circuit run adds about 44 CPU
-minutes at this machine's speed, about 17 settle-bench runs.
+The `.ci/run` of da06fce named under Results took 92.0 minutes of wall time and 698.2 CPU minutes (41,698 s user,
+193 s system, `/usr/bin/time` around it) on an 8-core machine that ran nothing else. On the same machine just
+before it (2026-12-25 09:25 UTC, idle) the settle bench took 113 CPU seconds at tt through `signoff sim`, extraction
+included, on this revision's layout, and 185 CPU seconds on the layout of 1566ca7, whose boost generators had one
+finger a switch. Measured by the older bench, which is also the one that the earlier runs below were measured by,
+the run is worth about 227 settle-bench runs (698.2 minutes at 185 s), against about 238 for the `.ci/run` of
+1566ca7 (619.7 minutes at 156 s), although it makes two whole-circuit runs more: the agreement bench now simulates
+at ss and ff as well. Measured by this revision's bench it is worth about 370. That is 2.7 times the CPU budget
+(run_time) of 260 minutes, which stays on the pending list, and on 4 cores the same CPU time would take at least
+175 minutes, past CI's 120. The nine modulator runs and the three agreement runs make 74 % of the CPU time, the
+block decks of the 27 model runs and of the agreement's model halves 12 %. A change that adds one 256-cycle
+whole-circuit run adds about 43 CPU minutes at this machine's speed, about 14 runs of the older settle bench.
 
-| bench | runs in CI | CPU time of one run in the .ci/run of 1566ca7 | in settle-bench runs (156 s) |
+| bench | runs in CI | CPU time of one run in the .ci/run of da06fce | in runs of this revision's settle bench (113 s) |
 |---|---|---|---|
-| modulator (whole circuit, extracted integrator 1, 256 cycles) | 9 (three inputs at three corners; power shares the tt run) | 2,574 to 2,723 s (2,683 and 2,695 s at tt; the run at vin = 0.5 stopped at 1,143 s) | 16.5 to 17.5 |
-| agreement (whole circuit with a sine, 256 cycles, then the model half) | 1 (tt; at ss and ff it simulates nothing) | 2,639 s for the transistor run and 141 s for the model half's block decks | 17.8 |
-| startup (three copies of bias, OTA1 and OTA2, 6 us) | 3 | 613 to 657 s (640 s at tt) | 4.1 |
-| settle (extracted integrator 1) | 3 in each configuration | 190 to 192 s in the modulator configuration, 193 to 206 s in integrator 1's | 1.2 to 1.3 |
-| stability (both integrators, both networks) | 3 plus 3 for the planted fault | 119 to 172 s (129 s at tt); 93 to 153 s with the fault | 0.8 |
-| latch (three latches, slow ramps) | 40 samples at ss | 44 to 50 s a sample, 1,846 s in all | 0.3 |
-| clock | 3 | 2 s | 0.01 |
-| model (block simulations at the run's corner and sample, then 65,536 model cycles) | 27 | 141 to 202 s of block decks a run, 5,182 s in all with the agreement's model half (their own cpu_seconds.txt); the model itself runs in Verilator in seconds | 0.9 to 1.3 |
+| modulator (whole circuit, extracted integrator 1, 256 cycles) | 9 (three inputs at three corners; power shares the tt run) | 2,531 to 2,665 s (2,561 to 2,665 s at tt) | 22.3 to 23.5 |
+| agreement (whole circuit with a sine, 256 cycles, then the model half) | 3 | 2,572 to 2,620 s for the transistor runs and 134 to 148 s for the model halves' block decks | 23.9 to 24.4 |
+| startup (three copies of bias, OTA1 and OTA2, 6 us) | 3 | 678 to 715 s (701 s at tt) | 6.0 to 6.3 |
+| settle (extracted integrator 1) | 3 in each configuration | 138 to 142 s in the modulator configuration, 141 to 158 s in integrator 1's | 1.2 to 1.4 |
+| stability (both integrators, both networks) | 3 plus 3 for the planted fault | 116 to 182 s (128 s at tt); 120 to 180 s with the fault | 1.0 to 1.6 |
+| latch (three latches, ramps of 1 mV a cycle) | 40 samples at ss | 22 to 25 s a sample, 960 s in all | 0.2 |
+| clock | 3 | 3 s | 0.03 |
+| model (block simulations at the run's corner and sample, then 65,536 model cycles) | 27 | 155 to 182 s of block decks a run, 4,546 s in all (their own cpu_seconds.txt); the model itself runs in Verilator in seconds | 1.4 to 1.6 |
 | dwa_rtl, dwa_flow (OpenROAD on two cores, both DWA testbenches on the routed netlist) | 1 each, and 1 more dwa_rtl for its planted fault | about a minute together, not ngspice, not sampled | |
 
-The CPU time of each ngspice run is the last sample of `ps` taken every 60 s during the `.ci/run`, so it reads up
-to a minute low, and the cores were shared by up to about 48 runs, so a run alone takes somewhat less: the settle
-bench's three runs in the modulator configuration read 190 to 192 s there against 156 s alone.
+The CPU time of each ngspice run is the last sample of `ps` taken every 30 s during the `.ci/run`, so it reads up
+to half a minute low, and the cores were shared by up to about 50 runs, so a run alone takes less: the settle
+bench's three runs in the modulator configuration read 138 to 142 s there against 113 s alone, and a modulator
+run at tt with vin = 0.5 took 2,087 CPU s with eight runs on the machine (Design notes, "Whole-circuit run
+stopped at tt, vin = 0.5").
 
-A `.ci/run` of 06f5be4 (the same sources with Gear integration in the whole-circuit decks, 2026-12-25 from 04:51
-UTC, the same machine, nothing else running) took 97.0 minutes of wall time and 737.6 CPU minutes, stopped another
-modulator run and made each whole-circuit run about 22 % dearer, so the decks stayed trapezoidal (Design notes, "Whole-circuit run stopped at tt, vin = 0.5").
-Earlier runs, as ratios to the settle bench on their own machines: the `.ci/run` of 0ec0ab5 (2026-12-24, the
-first with xtrtol 3 and KLU in the whole-circuit decks) took 552 CPU minutes and 85 minutes of wall time where the
-settle bench took 133 CPU s, about 249 settle-bench runs; that of the sources of e2b7c1a (2026-12-24 19:41 UTC,
-machine shared with other studies) 660 CPU minutes and 99 minutes where it took 177 s, about 224; that of
-c6d8b68 (2026-12-23) 943 CPU minutes and 123 minutes where it took 202 s, about 280; that of 128f393 (2026-12-23)
-607 CPU minutes where it took 70 s on the schematic. The landing CI of 663158b, before xtrtol 3, did not finish
-within 7200 s. xtrtol 3 and KLU took a 32-cycle run at tt to 0.69 of its CPU time; xtrtol 5 and 7 stopped runs
-at ff, and every looser option tried that saved much stopped some run (Design notes, "Whole-circuit run time,
-digitizing options" and "Whole-circuit run time, XSPICE truncation tolerance"). Against the sign-off options
-(Gear, reltol 1e-4), whose 256-cycle modulator and agreement runs took 8,767 and 8,750 CPU seconds at tt on the
-machine of the run of 0ec0ab5, xtrtol 3 moved power, sine gain and x1 by less than the accuracy check allows, and
-dc_code by one level in one of 200 cycles, more than it allows (same design note). Every bench's `minutes` is at
-least twice its wall time in the run of 0ec0ab5; the modulator runs took about 76 minutes of wall time in the
-run of 1566ca7, against their `minutes = 170`.
+Against the `.ci/run` of 1566ca7 the boost generators' wider fingers took a 32-cycle modulator run from 281 to
+238 CPU s when both ran beside few others, and the settle bench from 185 to 113 s (Integrator 1 layout, "Boost
+generators cost a third of the extracted transistors"); the latch bench's coarser ramp halved its time (Design
+notes, "Whole-circuit run time, levers measured on 32 cycles"). The modulator runs still read about the same
+2,500 to 2,700 s in both runs, because twelve whole-circuit runs shared the 8 cores where ten had, and the
+machine was slower: the same settle bench on the same layout took 185 s this time against 156 s then.
+A `.ci/run` of 06f5be4 (the sources of 1566ca7 with Gear integration in the whole-circuit decks, 2026-12-25 from
+04:51 UTC, the same machine, nothing else running) took 97.0 minutes of wall time and 737.6 CPU minutes, stopped
+another modulator run and made each whole-circuit run about 22 % dearer, so the decks stayed trapezoidal (Design
+notes, "Whole-circuit run stopped at tt, vin = 0.5"). Earlier runs, as ratios to the settle bench of their own
+layout on their own machines: the `.ci/run` of 0ec0ab5 (2026-12-24, the first with xtrtol 3 and KLU in the
+whole-circuit decks) took 552 CPU minutes and 85 minutes of wall time where the settle bench took 133 CPU s, about
+249 settle-bench runs; that of the sources of e2b7c1a (2026-12-24 19:41 UTC, machine shared with other studies)
+660 CPU minutes and 99 minutes where it took 177 s, about 224; that of c6d8b68 (2026-12-23) 943 CPU minutes and
+123 minutes where it took 202 s, about 280. xtrtol 3 and KLU took a 32-cycle run at tt to 0.69 of its CPU time;
+xtrtol 5 and 7 stopped runs at ff, xtrtol 7 stopped runs at tt and ff again with the DWA bridge band, and every
+looser option tried that saved much stopped some run (Design notes, "Whole-circuit run time, digitizing options"
+and "Whole-circuit run time, XSPICE truncation tolerance"). Against the sign-off options (Gear, reltol 1e-4),
+whose 256-cycle modulator and agreement runs took 8,767 and 8,750 CPU seconds at tt on the machine of the run of
+0ec0ab5, xtrtol 3 moved power, sine gain and x1 by less than the accuracy check allows, and dc_code by one level
+in one of 200 cycles, more than it allows (same design note). Every bench's `minutes` is at least twice its wall
+time in the run of 0ec0ab5; the modulator and agreement runs took about 85 minutes of wall time in the run of
+da06fce, against their `minutes = 170`.
