@@ -150,6 +150,9 @@ at ss and ff as well. Measured by this revision's bench it is worth about 370. T
 175 minutes, past CI's 120. The nine modulator runs and the three agreement runs make 74 % of the CPU time, the
 block decks of the 27 model runs and of the agreement's model halves 12 %. A change that adds one 256-cycle
 whole-circuit run adds about 43 CPU minutes at this machine's speed, about 14 runs of the older settle bench.
+Everything but the twelve whole-circuit runs took about 180 CPU minutes, so the 260-minute budget leaves those
+runs about 80 minutes, under 7 minutes each; even at the 15-minute target for one run, the whole would take about
+360 minutes with the rest as it is.
 
 | bench | runs in CI | CPU time of one run in the .ci/run of da06fce | in runs of this revision's settle bench (113 s) |
 |---|---|---|---|
