@@ -62,8 +62,12 @@ nulling resistors) and the DWA fault (no pointer wrap) were caught too. The corn
 run, are in the document Corner crossings. There every row is met at all six crossings (`make crossings`,
 2026-12-24 23:14 UTC, on the circuits before the boost generators' new fingers), and the rows that are not met or
 not built stand on signoff/pending with their reasons. Only SIGNOFF PASS is signed off, so this revision is not.
-A `.ci/run` of d0c72ad, the revision with dc_code and agreement off the pending list, was started on a clean clone
-at 11:02 UTC the same day; its verdict is given under Run times.
+A `.ci/run` of d0c72ad, the revision with dc_code and agreement off the pending list and no other change to what
+CI runs, on a clean clone with an empty HOME (2026-12-25 from 11:02 UTC, the same machine, nothing else running),
+exited 0 with SIGNOFF OPEN for signoff/snirot.toml (only sndr open) and SIGNOFF PASS for signoff/integrator1.toml,
+and every figure of both configurations' values.csv equal to those of the run of da06fce. It took 92.4 minutes of
+wall time and 695.9 CPU minutes (41,547 s user, 205 s system). Later revisions change only documents and the
+texts of pending rows.
 
 ## Blocks
 
