@@ -1001,8 +1001,8 @@ Whole-circuit run stopped at tt, vin = 0.5
    input of the bridges and of d_cosim stands still there (dwa_clk, therm and sel at their rails), so this stop
    at least is not at an XSPICE event, against the reading of the adc_bridge above. The nodes that move fastest
    are the phi2d delay node, the CMFB plates of both OTAs and OTA2's CMFB booster, all switched by phi2. The kit's
-   r3_cmc resistors report voltages beyond their vmax during the failing iterations, which shows that Newton
-   diverged there rather than why. Read from ngspice's transient loop and the d_cosim and dac_bridge code models
+   r3_cmc resistors print 988 warnings of voltages beyond their vmax in the stopped runs and none in those that
+   went through, which shows that Newton diverged at the stop rather than why. Read from ngspice's transient loop and the d_cosim and dac_bridge code models
    (not run): the dac_bridge sets only permanent breakpoints, which the loop drops when they fall within its
    minimum break of the last point, and d_cosim shortens a step only when its output comes more than its delay
    after the last accepted point, which the 1 ns step limit rules out. A step backed up to a temporary breakpoint
