@@ -34,8 +34,8 @@ xdwa_out6 sel6 dwa_s6 vdd vss sg13g2_buf_2
 xdwa_out7 sel7 dwa_s7 vdd vss sg13g2_buf_2
 * Between its two thresholds the bridge reads unknown, which the Verilator model ignores, so each logic
 * input keeps its level until the node passes 0.6 or 0.4 of vdd, as behind a Schmitt trigger. With a
-* single threshold at vdd/2 some runs stopped with 'timestep too small' just after a latch decision
-* (Design notes, "Whole-circuit run stopped at tt, vin = 0.5").
+* single threshold at vdd/2 two runs stopped with 'timestep too small' that go through with the band;
+* the cause of the stops is not shown (Design notes, "Whole-circuit run stopped at tt, vin = 0.5").
 .model dwa_adc adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p
 * the path stays in double quotes, because ngspice lowers the case of the deck outside them
 .model dwa_logic d_cosim simulation="$ROOT/build/dwa/dwa_cosim.so" delay=2n

@@ -268,8 +268,8 @@ Whole-circuit run time, XSPICE truncation tolerance
    options (trapezoidal, reltol 1e-3) were never compared with these references either.
 
 Whole-circuit run time, levers measured on 32 cycles
-   32-cycle runs at tt, vin = 0.5, of the deck that `signoff sim` writes, run with `ngspice -b` on the 8-core
-   machine (2026-12-25 from 08:30 UTC, three to five at once), CPU seconds, with accepted and rejected time points
+   32-cycle runs at tt, vin = 0.5, of the deck that `signoff sim` writes (extracted integrator 1, the other blocks
+   from their schematics), run with `ngspice -b` on the 8-core machine (2026-12-25 from 08:30 UTC, three to five at once), CPU seconds, with accepted and rejected time points
    and Newton iterations:
 
    .. list-table::
@@ -321,8 +321,8 @@ Whole-circuit run time, levers measured on 32 cycles
    about 90 in the 4 ns after the falling one, and one a nanosecond at the step limit in between. A longer step
    limit saves 6 to 7 % and lets d_cosim cut steps to breakpoints of its own (above), so the limit stays at 1 ns.
 
-   The latch bench ramps each input by 1 mV a cycle over 84 cycles, where it took 0.5 mV over 168. At ss its 40
-   samples gave a worst offset of 12.94 mV (sample 13) and sigmas of 4.40, 4.14 and 4.36 mV on latches 0, 4 and 7,
+   The latch bench (schematic) ramps each input by 1 mV a cycle over 84 cycles, where it took 0.5 mV over 168. At
+   ss its 40 samples gave a worst offset of 12.94 mV (sample 13) and sigmas of 4.40, 4.14 and 4.36 mV on latches 0, 4 and 7,
    every offset within 0.52 mV of the 0.5 mV bench in the .ci/run of 1566ca7, in 821 CPU s against 1,846
    (`signoff sim signoff/snirot.toml latch --corner ss -j 5`, 2026-12-25 08:36 UTC). The bench still takes half a
    step off each trip point, so an offset is known to within 0.5 mV, against the 40 mV row.
@@ -1026,6 +1026,12 @@ Sign-off past CI's 120 minutes
    (README, "Run times"). On a machine 1.5 times slower that is still about 105 of CI's 120 minutes on 8 cores,
    so the run time stays open.
 
+Met rows left on the pending list failed the sign-off
+   The .ci/run of da06fce (2026-12-25 from 09:29 UTC) met dc_code and agreement at every corner, and its sign-off
+   still ended SIGNOFF FAIL, because both rows stood on the pending list and the sign-off fails a pending row under
+   which nothing fails. The rows were taken off the list, and the .ci/run of d0c72ad, with no other change to what
+   CI runs, exited 0 with SIGNOFF OPEN and the same figures (README, "Results").
+
 Agreement of 9.47 % at tt
    In the same CI run the model's integrator 1, replayed with the recorded input and sel, differed from the
    extracted transistors by 9.47 % of full scale RMS after a fitted gain of 1.014, against 2 %, while a 24-cycle
@@ -1072,5 +1078,5 @@ Agreement of 9.47 % at tt
    above four, so their unit step is about 1.7 % larger than the model's 42.8 mV; its cause is not found, and
    adding that term to the replay did not lower the figure (2.1 %, read offline), so it is not the whole story. The model still has no offset term for integrator 1, and with the layout mended it needs none
    within the row.
-   CI now runs the bench at every corner. The .ci/run of da06fce (2026-12-25 from 09:29 UTC) gave 0.872, 0.720 and
+   CI now runs the bench at every corner, on the extracted integrator 1. The .ci/run of da06fce (2026-12-25 from 09:29 UTC) gave 0.872, 0.720 and
    1.654 % at tt, ss and ff, each transistor run about 2,600 CPU s with the machine full.

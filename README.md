@@ -66,8 +66,8 @@ A `.ci/run` of d0c72ad, the revision with dc_code and agreement off the pending 
 CI runs, on a clean clone with an empty HOME (2026-12-25 from 11:02 UTC, the same machine, nothing else running),
 exited 0 with SIGNOFF OPEN for signoff/snirot.toml (only sndr open) and SIGNOFF PASS for signoff/integrator1.toml,
 and every figure of both configurations' values.csv equal to those of the run of da06fce. It took 92.4 minutes of
-wall time and 695.9 CPU minutes (41,547 s user, 205 s system). Later revisions change only documents and the
-texts of pending rows.
+wall time and 695.9 CPU minutes (41,547 s user, 205 s system). Later revisions change only documents, the
+texts of pending rows and one comment in cells/modulator.spice.
 
 ## Blocks
 
@@ -180,8 +180,8 @@ Against the `.ci/run` of 1566ca7 the boost generators' wider fingers took a 32-c
 238 CPU s when both ran beside few others, and the settle bench from 185 to 113 s (Integrator 1 layout, "Boost
 generators cost a third of the extracted transistors"); the latch bench's coarser ramp halved its time (Design
 notes, "Whole-circuit run time, levers measured on 32 cycles"). The modulator runs still read about the same
-2,500 to 2,700 s in both runs, because twelve whole-circuit runs shared the 8 cores where ten had, and the
-machine was slower: the same settle bench on the same layout took 185 s this time against 156 s then.
+2,500 to 2,700 s in both runs, most likely because twelve whole-circuit runs shared the 8 cores where ten had,
+and because the machine was slower: the same settle bench on the same layout took 185 s this time against 156 s then.
 A `.ci/run` of 06f5be4 (the sources of 1566ca7 with Gear integration in the whole-circuit decks, 2026-12-25 from
 04:51 UTC, the same machine, nothing else running) took 97.0 minutes of wall time and 737.6 CPU minutes, stopped
 another modulator run and made each whole-circuit run about 22 % dearer, so the decks stayed trapezoidal (Design
