@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Agreement bench: the whole transistor modulator with a -3 dBFS sine for 256 cycles, and the model's integrator 1
 driven with the same input and the sel sequence recorded from the transistors."""
+import json
 import math
 import os
 import re
@@ -126,26 +127,33 @@ def transistor_cycles(folder):
 
 
 def rms_difference_pct(transistor, model, skip=SKIP, full_scale=codes.FULL_SCALE):
-    """RMS of transistor - g (model + offset) over the cycles after skip, in % of full scale.
+    """RMS of transistor - (model + offset) over the cycles from skip on, in % of full scale, and the offset.
 
-    The model starts from zero while the transistors start up, and an open-loop integrator keeps that
-    difference, so the model is moved to the transistors' state at the cycle before the first one judged.
-    g is then the least-squares gain over the judged cycles.
+    Model line n is x1 after cycle n's phi2, compared with the transistors' x1 read at X1_PHASE of the same cycle,
+    so no time shift is applied. The model starts from zero while the transistors start up, and an open-loop
+    integrator keeps that difference, so the model is moved by one constant offset to the transistors' state at
+    the cycle before the first one judged. No gain is fitted, because a fitted gain would hide an error of
+    Cs1/Cint1 or of OTA1's gain.
     """
+    transistor, model = _cycle_values(transistor, "transistor"), _cycle_values(model, "model")
     if len(transistor) != len(model):
         raise ValueError(f"{len(transistor)} transistor cycles against {len(model)} of the model")
     if not 0 < skip < len(transistor) - 1:
         raise ValueError(f"cannot skip {skip} of {len(transistor)} cycles")
     offset = transistor[skip - 1] - model[skip - 1]
-    judged = list(range(skip, len(transistor)))
-    moved = [model[n] + offset for n in judged]
-    power = sum(value * value for value in moved)
-    if power == 0:
-        raise ValueError("the model's integrator 1 output is zero throughout")
-    gain = sum(transistor[n] * value for n, value in zip(judged, moved)) / power
-    residual = [transistor[n] - gain * value for n, value in zip(judged, moved)]
+    residual = [transistor[n] - model[n] - offset for n in range(skip, len(transistor))]
     rms = math.sqrt(sum(value * value for value in residual) / len(residual))
-    return 100 * rms / full_scale, gain
+    return 100 * rms / full_scale, offset
+
+
+def _cycle_values(values, name):
+    try:
+        values = [float(value) for value in values]
+    except (TypeError, ValueError):
+        raise ValueError(f"the {name} x1 holds a value that is not a number") from None
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f"the {name} x1 holds a value that is not finite")
+    return values
 
 
 def model_half(folder, inputs, masks, transistor_x1):
@@ -153,9 +161,11 @@ def model_half(folder, inputs, masks, transistor_x1):
     import loop
     import model_params
 
-    params = loop.check_params(model_params.measure(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    measured = model_params.measure_replay(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    params = loop.check_replay_params(measured)
+    (folder / "replay_params.json").write_text(json.dumps(params, indent=1) + "\n")
     executable = loop.build(folder, "replay")
-    model_x1 = loop.run_int1_replay(params, folder, executable, inputs, masks, noise=False)
+    model_x1 = loop.run_int1_replay(params, folder, executable, inputs, masks)
     return rms_difference_pct(transistor_x1, list(model_x1))
 
 
@@ -176,10 +186,12 @@ def main():
     print(f"gain_error_pct = {100 * abs(gain - 1):.4f}")
     print("codes: " + "".join(str(count) for count in counts))
     try:
-        rms_pct, model_gain = model_half(folder, inputs, masks, transistor_x1)
+        rms_pct, offset = model_half(folder, inputs, masks, transistor_x1)
     except Exception as error:  # the model half's own errors are reported, never passed
         sys.exit(f"agreement.py: model half: {type(error).__name__}: {error}")
-    print(f"int1_model_gain = {model_gain:.5f}")
+    print(f"int1 comparison: cycles {SKIP} to {CYCLES - 1}, no time shift, no fitted gain, "
+          f"model offset to the transistors' x1 of cycle {SKIP - 1}")
+    print(f"int1_offset_mv = {1e3 * offset:.4f}")
     print(f"int1_rms_pct = {rms_pct:.4f}")
 
 

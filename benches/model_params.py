@@ -564,6 +564,35 @@ def measure(folder: Path, header: str, netlist: str) -> dict:
             "thresholds_v": thresholds}
 
 
+def corner_references():
+    try:
+        vrefp, vrefn = float(os.environ["SIGNOFF_VREFP"]), float(os.environ["SIGNOFF_VREFN"])
+        corner = os.environ["SIGNOFF_CORNER"]
+    except KeyError as missing:
+        raise MeasureError(f"{missing} is not set") from None
+    return corner, round(vrefp - vrefn, 9)
+
+
+def measure_replay(folder: Path, header: str, netlist: str) -> dict:
+    """Integrator 1's gain curve, capacitors and settling error, which is all that its replay uses."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    corner, vref = corner_references()
+
+    curve = gain_curve(parse_gain_points(run_deck(folder, "gain1", gain_deck(header, netlist, 1))))
+
+    text, names = capacitor_deck(header, netlist)
+    caps = capacitors(parse_values(run_deck(folder, "capacitors", text), names))
+
+    settle = parse_values(run_deck(folder, "settle", settle_deck(header, netlist)), ["error_pct", "step_v"])
+    if abs(settle["step_v"]) < 0.1:
+        raise MeasureError(f"settle step of {settle['step_v']} V is no full-scale step")
+
+    return {"corner": corner, "vref_v": vref,
+            "int1": {"cint_f": caps["cint1"], "gain_curve": curve, "settle_error": settle["error_pct"] / 100},
+            "units_f": {"p": caps["units_p"], "n": caps["units_n"]}}
+
+
 def main():
     parser = argparse.ArgumentParser(description="block simulations for the real-number model")
     parser.add_argument("--out", type=Path, required=True, help="JSON file for the parameters")

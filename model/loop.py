@@ -145,6 +145,53 @@ def sv_text(params, noise=True):
     return "\n".join(lines) + "\n"
 
 
+def check_replay_params(params):
+    """The part of a parameter table that the replay of integrator 1 uses, checked; other keys are left out.
+
+    A table from the replay's own block simulations holds only this part, and a full table holds more.
+    """
+    if not isinstance(params, dict):
+        raise ModelError(f"parameters must be a table, got {type(params).__name__}")
+    missing = [name for name in ("corner", "vref_v", "int1", "units_f") if name not in params]
+    if missing:
+        raise ModelError(f"replay parameters lack {', '.join(missing)}")
+    int1, units = params["int1"], params["units_f"]
+    if not isinstance(int1, dict) or not isinstance(units, dict):
+        raise ModelError("int1 and units_f must be tables")
+    missing = [f"int1.{name}" for name in ("cint_f", "gain_curve", "settle_error") if name not in int1]
+    missing += [f"units_f.{side}" for side in ("p", "n") if side not in units]
+    if missing:
+        raise ModelError(f"replay parameters lack {', '.join(missing)}")
+    if not isinstance(params["corner"], str) or not params["corner"]:
+        raise ModelError(f"corner must be a name, got {params['corner']!r}")
+    return {
+        "corner": params["corner"],
+        "vref_v": _number(params["vref_v"], "vref_v", 0, low_open=True),
+        "int1": {
+            "cint_f": _number(int1["cint_f"], "int1.cint_f", 0, low_open=True),
+            "gain_curve": _curve(int1["gain_curve"], "int1.gain_curve"),
+            "settle_error": _number(int1["settle_error"], "int1.settle_error", 0, 1),
+        },
+        "units_f": {side: _numbers(units[side], f"units_f.{side}", 8, 0, low_open=True) for side in ("p", "n")},
+    }
+
+
+def replay_text(params, noise_v=0.0):
+    """The parameter file that model/tb_int1_replay.sv reads: references, units and integrator 1 alone."""
+    vref = params["vref_v"]
+    int1 = params["int1"]
+    lines = [f"vrefp {VCM_V + vref / 2:.12g}", f"vrefn {VCM_V - vref / 2:.12g}", f"vcm {VCM_V:.12g}"]
+    lines += [f"unit_p {value:.12g}" for value in params["units_f"]["p"]]
+    lines += [f"unit_n {value:.12g}" for value in params["units_f"]["n"]]
+    lines += [f"int1_cint {int1['cint_f']:.12g}", f"int1_settle_error {int1['settle_error']:.12g}",
+              f"int1_noise {noise_v:.12g}"]
+    curve = int1["gain_curve"]
+    lines.append(f"int1_points {len(curve['vout_v'])}")
+    lines += [f"int1_curve {vout:.12g} {gain:.12g}" for vout, gain in zip(curve["vout_v"], curve["gain"])]
+    lines.append("end")
+    return "\n".join(lines) + "\n"
+
+
 # build and run
 
 def _run(command, log, cwd=None):
@@ -237,14 +284,22 @@ def read_record(path, cycles):
 
 
 def run_int1_replay(params, folder, executable, inputs_v, sel, seed=1, noise=False):
-    """x1 of the model's integrator 1 at the end of each cycle, driven by the given input and sel."""
+    """x1 of the model's integrator 1 at the end of each cycle, driven by the given input and sel.
+
+    The replay is noiseless unless noise is asked for, which needs int1.noise_v in the table.
+    """
     folder = Path(folder)
     if len(inputs_v) != len(sel) or len(sel) == 0:
         raise ModelError(f"{len(inputs_v)} inputs against {len(sel)} sel values")
     if any(not 0 <= int(mask) <= 0xFF for mask in sel):
         raise ModelError("a sel value does not fit in eight bits")
+    noise_v = 0.0
+    if noise:
+        if "noise_v" not in params.get("int1", {}):
+            raise ModelError("a replay with noise needs int1.noise_v")
+        noise_v = _number(params["int1"]["noise_v"], "int1.noise_v", 0)
     params_file = folder / "int1_params.txt"
-    params_file.write_text(sv_text(params, noise))
+    params_file.write_text(replay_text(check_replay_params(params), noise_v))
     stimulus = folder / "int1_stimulus.txt"
     stimulus.write_text("".join(f"{value:.12g} {int(mask):02x}\n" for value, mask in zip(inputs_v, sel)))
     out = folder / "int1_x1.txt"

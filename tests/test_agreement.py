@@ -18,47 +18,59 @@ def model_sequence(count=64):
 
 def test_equal_outputs_agree():
     model = model_sequence()
-    rms, gain = agreement.rms_difference_pct(list(model), model)
+    rms, offset = agreement.rms_difference_pct(list(model), model)
     assert rms == pytest.approx(0, abs=1e-12)
-    assert gain == pytest.approx(1)
+    assert offset == pytest.approx(0, abs=1e-15)
 
 
-def test_gain_is_fitted_and_offset_removed():
-    model = model_sequence()
-    model[agreement.SKIP - 1] = 0.0
-    rms, gain = agreement.rms_difference_pct([2 * value for value in model], model)
-    assert gain == pytest.approx(2)
-    assert rms == pytest.approx(0, abs=1e-9)
-
+def test_start_up_offset_removed():
     # a start-up difference is held by the open-loop integrator and is not an error of the model
-    rms, gain = agreement.rms_difference_pct([value + 0.05 for value in model], model)
-    assert gain == pytest.approx(1)
+    model = model_sequence()
+    rms, offset = agreement.rms_difference_pct([value + 0.05 for value in model], model)
+    assert offset == pytest.approx(0.05)
     assert rms == pytest.approx(0, abs=1e-9)
+
+
+def rms_from_state(model, skip=agreement.SKIP):
+    judged = [model[n] - model[skip - 1] for n in range(skip, len(model))]
+    return 100 * math.sqrt(sum(value * value for value in judged) / len(judged)) / codes.FULL_SCALE
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5, 1.1, 0.9])
+def test_gain_error_is_not_fitted(factor):
+    model = model_sequence()
+    rms, _ = agreement.rms_difference_pct([factor * value for value in model], model)
+    assert rms == pytest.approx(abs(factor - 1) * rms_from_state(model), rel=1e-9)
+    assert rms > 0.09 * rms_from_state(model)
 
 
 def test_known_residual():
     model = model_sequence()
     # an alternating error of 7 mV on the judged cycles, none on the cycle that sets the offset
     transistor = [value + (0.007 if n % 2 else -0.007) * (n >= agreement.SKIP) for n, value in enumerate(model)]
-    rms, gain = agreement.rms_difference_pct(transistor, model)
-    assert rms == pytest.approx(100 * 0.007 / 0.7, rel=0.05)
-    assert rms != pytest.approx(2 * 100 * 0.007 / 0.7, rel=0.05)
+    rms, _ = agreement.rms_difference_pct(transistor, model)
+    assert rms == pytest.approx(100 * 0.007 / 0.7, rel=1e-9)
 
 
 def test_residual_is_symmetric_in_sign():
     model = model_sequence()
     up = [value + 0.01 * (n >= agreement.SKIP) * (-1) ** n for n, value in enumerate(model)]
     down = [value - 0.01 * (n >= agreement.SKIP) * (-1) ** n for n, value in enumerate(model)]
-    assert agreement.rms_difference_pct(up, model)[0] == pytest.approx(agreement.rms_difference_pct(down, model)[0], rel=0.05)
+    assert agreement.rms_difference_pct(up, model)[0] == pytest.approx(agreement.rms_difference_pct(down, model)[0])
+    assert agreement.rms_difference_pct(model, up)[0] == pytest.approx(agreement.rms_difference_pct(up, model)[0])
 
 
 def test_bad_inputs_fail():
-    with pytest.raises(ValueError, match="against"):
+    with pytest.raises(ValueError, match="20 transistor cycles against 19"):
         agreement.rms_difference_pct([0.1] * 20, [0.1] * 19)
-    with pytest.raises(ValueError, match="zero"):
-        agreement.rms_difference_pct([0.0] * 20, [0.0] * 20)
+    with pytest.raises(ValueError, match="19 transistor cycles against 20"):
+        agreement.rms_difference_pct([0.1] * 19, [0.1] * 20)
     with pytest.raises(ValueError, match="skip"):
         agreement.rms_difference_pct([0.1] * 5, [0.1] * 5, skip=8)
+    with pytest.raises(ValueError, match="model x1 holds a value that is not finite"):
+        agreement.rms_difference_pct([0.1] * 20, [0.1] * 19 + [math.nan])
+    with pytest.raises(ValueError, match="transistor x1 holds a value that is not a number"):
+        agreement.rms_difference_pct([0.1] * 19 + ["x"], [0.1] * 20)
 
 
 def write_record(path, x1_of, sel_of, input_of, supply=1.2):
@@ -98,3 +110,71 @@ def test_missing_logic_library_is_an_error():
            "Cannot open shared library /x/build/dwa/dwa_cosim.so: cannot open shared object file\n")
     assert agreement.ERRORS.search(log)
     assert not agreement.ERRORS.search("Doing analysis at TEMP = 27.000000\nNo. of Data Rows : 1\n")
+
+
+# replay parameters
+
+def fake_decks(monkeypatch, run):
+    import model_params
+
+    def run_deck(folder, name, text):
+        run.append(name)
+        if name.startswith("gain"):
+            return "".join(f"gain_point {level} {6000 - 2000 * abs(level)}\n" for level in model_params.GAIN_LEVELS_V)
+        if name == "capacitors":
+            names = capacitor_deck_names()
+            return "".join(f"{name} = {4.05e-12 if name.startswith('cint1') else 126e-15}\n" for name in names)
+        if name == "settle":
+            return "error_pct = 0.0091\nstep_v = -0.347\n"
+        raise AssertionError(f"the replay ran the {name} deck")
+
+    monkeypatch.setattr(model_params, "run_deck", run_deck)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VREFP", "0.95")
+    monkeypatch.setenv("SIGNOFF_VREFN", "0.25")
+    return model_params
+
+
+def capacitor_deck_names():
+    import model_params
+
+    return model_params.capacitor_deck("h.spice", "n.spice")[1]
+
+
+def test_replay_measures_integrator_1_alone(tmp_path, monkeypatch):
+    import loop
+
+    run = []
+    model_params = fake_decks(monkeypatch, run)
+    params = loop.check_replay_params(model_params.measure_replay(tmp_path, "h.spice", "n.spice"))
+    assert run == ["gain1", "capacitors", "settle"]
+    assert set(params) == {"corner", "vref_v", "int1", "units_f"}
+    assert set(params["int1"]) == {"cint_f", "gain_curve", "settle_error"}
+    assert params["int1"]["settle_error"] == pytest.approx(9.1e-5)
+    assert params["vref_v"] == pytest.approx(0.7)
+    with pytest.raises(loop.ModelError, match="check_params|lacks"):
+        loop.check_params(params)
+
+
+@pytest.mark.parametrize("remove, message", [("int1", "lack int1"), ("settle_error", "int1.settle_error"),
+                                             ("n", "units_f.n")])
+def test_replay_parameters_missing_fail(remove, message):
+    import loop
+
+    params = {"corner": "tt", "vref_v": 0.7,
+              "int1": {"cint_f": 4e-12, "settle_error": 1e-4, "gain_curve": {"vout_v": [-0.6, 0.6], "gain": [1e3, 1e3]}},
+              "units_f": {"p": [125e-15] * 8, "n": [125e-15] * 8}}
+    for table in (params, params["int1"], params["units_f"]):
+        table.pop(remove, None)
+    with pytest.raises(loop.ModelError, match=message):
+        loop.check_replay_params(params)
+
+
+def test_replay_parameters_garbled_fail():
+    import loop
+
+    params = {"corner": "tt", "vref_v": 0.7,
+              "int1": {"cint_f": "4p", "settle_error": 1e-4, "gain_curve": {"vout_v": [-0.6, 0.6], "gain": [1e3, 1e3]}},
+              "units_f": {"p": [125e-15] * 8, "n": [125e-15] * 8}}
+    with pytest.raises(loop.ModelError, match="int1.cint_f"):
+        loop.check_replay_params(params)
