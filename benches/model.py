@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Model bench: block simulations give the parameters, the real-number model gives SNDR and the DAC error.
 
-Under signoff it runs once per corner and sample, in $SIGNOFF_DIR. With --params it reads a parameter file
-instead and simulates no block.
+Under signoff it runs once per corner and sample, in $SIGNOFF_DIR. With --params and --units it reads a
+parameter file and a units file instead and simulates no block.
 """
 import argparse
 import json
@@ -15,6 +15,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import numpy as np  # noqa: E402
+
 import loop  # noqa: E402
 import measure  # noqa: E402
 
@@ -22,7 +24,7 @@ DEFAULT_SEED = 1
 
 
 def block_parameters(folder):
-    """Parameters from the block simulations at this corner and sample."""
+    """Parameters from the block simulations at this corner and sample, and the units with and without mismatch."""
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError as missing:
@@ -33,9 +35,30 @@ def block_parameters(folder):
         raise loop.ModelError(f"the block simulations cannot be loaded ({error})") from None
     params = model_params.measure(folder, header, netlist)
     try:
-        return loop.check_params(params)
+        params = loop.check_params(params)
     except loop.ModelError as error:
         raise loop.ModelError(f"the block simulations gave unusable parameters: {error}") from None
+    units = model_params.measure_units(folder, header, netlist)
+    for side in ("p", "n"):
+        if not np.allclose(units["sample_f"][side], params["units_f"][side], rtol=1e-6, atol=0):
+            raise loop.ModelError(f"the units deck's {side.upper()} side at the sample differs from the capacitor deck's")
+    return params, units
+
+
+def load_units(path):
+    """Units file: the sixteen units at the sample (sample_f) and without mismatch (nominal_f), each with p and n."""
+    path = Path(path)
+    try:
+        units = json.loads(path.read_text())
+    except OSError as error:
+        raise loop.ModelError(f"cannot read the units file {path}: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise loop.ModelError(f"{path} is not JSON: {error}") from None
+    for part in ("sample_f", "nominal_f"):
+        if not isinstance(units, dict) or not isinstance(units.get(part), dict) or \
+                any(side not in units[part] for side in ("p", "n")):
+            raise loop.ModelError(f"{path} needs {part} with p and n")
+    return units
 
 
 def seed_from_environment():
@@ -60,6 +83,7 @@ def simulate(params, folder, seed, cycles=measure.CYCLES):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--params", type=Path, help="parameter file (JSON); no block is simulated")
+    parser.add_argument("--units", type=Path, help="units file (JSON) for the DAC error, needed with --params")
     parser.add_argument("--folder", type=Path, help="run folder (default $SIGNOFF_DIR, or build/model)")
     args = parser.parse_args(argv)
 
@@ -75,19 +99,24 @@ def main(argv=None):
         folder = folder.resolve()
         folder.mkdir(parents=True, exist_ok=True)
 
-        params = loop.load_params(args.params) if args.params else block_parameters(folder)
+        if args.params:
+            if not args.units:
+                raise loop.ModelError("--params needs --units, the units with and without mismatch")
+            params, units = loop.load_params(args.params), load_units(args.units)
+        else:
+            params, units = block_parameters(folder)
         (folder / "params.json").write_text(json.dumps(params, indent=2) + "\n")
+        (folder / "units.json").write_text(json.dumps(units, indent=2) + "\n")
         seed = seed_from_environment()
         record = simulate(params, folder, seed)
 
-        # The DAC error is last because a draw of equal units has none to scale.
         output = measure.levels(record.codes)
         print(f"sndr_db = {measure.sndr_db(output):.2f}")
         print(f"sine_gain = {measure.sine_fit(output)[0] / 10 ** (measure.AMPLITUDE_DBFS / 20):.5f}")
         print(f"x1_peak_v = {measure.peak(record.x1):.4f}")
         print(f"x2_peak_v = {measure.peak(record.x2):.4f}")
-        units = params["units_f"]
-        error = measure.dac_error_dbfs(record.sel, units["p"], units["n"], params["unit_sigma"])
+        sample, nominal = units["sample_f"], units["nominal_f"]
+        error = measure.dac_error_dbfs(record.sel, sample["p"], sample["n"], nominal["p"], nominal["n"])
         if not math.isfinite(error):
             raise measure.MeasureError(f"the DAC error came out as {error}")
         print(f"dac_error_dbfs = {error:.2f}")

@@ -593,6 +593,38 @@ def measure_replay(folder: Path, header: str, netlist: str) -> dict:
             "units_f": {"p": caps["units_p"], "n": caps["units_n"]}}
 
 
+# ---------------------------------------------------------------- units with and without mismatch
+
+def units_deck(header, netlist):
+    """The capacitor deck, run at the sample and then again with the kit's cap_cmim mismatch switched off.
+
+    ngspice keeps the sample's draw across alterparam and reset, so the second pass differs from the first
+    only in the mismatch of every cap_cmim, and gives the same extraction's units without it.
+    """
+    text, names = capacitor_deck(header, netlist)
+    head, control = text.split("\n.control\nset num_threads=1\n")
+    if not control.endswith(".endc\n.end\n"):
+        raise MeasureError("the capacitor deck does not end its control block as expected")
+    body = control[:-len(".endc\n.end\n")]
+    nominal = re.sub(r"^echo (\w+) =", r"echo nominal_\1 =", body, flags=re.M)
+    text = (head + "\n.control\nset num_threads=1\n" + body + "alterparam cap_cmim mm_ok = 0\nreset\n"
+            + nominal + ".endc\n.end\n")
+    return text, names + [f"nominal_{name}" for name in names]
+
+
+def measure_units(folder: Path, header: str, netlist: str) -> dict:
+    """The sixteen units of integrator 1 at the run's mismatch sample and without mismatch."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text, names = units_deck(header, netlist)
+    values = parse_values(run_deck(folder, "units", text), names)
+    sample = capacitors({name: value for name, value in values.items() if not name.startswith("nominal_")})
+    nominal = capacitors({name[len("nominal_"):]: value for name, value in values.items()
+                          if name.startswith("nominal_")})
+    return {"sample_f": {"p": sample["units_p"], "n": sample["units_n"]},
+            "nominal_f": {"p": nominal["units_p"], "n": nominal["units_n"]}}
+
+
 def main():
     parser = argparse.ArgumentParser(description="block simulations for the real-number model")
     parser.add_argument("--out", type=Path, required=True, help="JSON file for the parameters")

@@ -75,14 +75,15 @@ def dac_error_plot(params, record, out, source):
     """Twenty fixed-seed unit draws at the parameters' sigma, with the loop's DWA selection and with a plain thermometer."""
     sigma = params["unit_sigma"]
     nominal = np.mean(params["units_f"]["p"] + params["units_f"]["n"])
+    equal = [nominal] * measure.ELEMENTS
     plain = measure.thermometer(record.codes)
     with_dwa, without_dwa = [], []
     for seed in range(1, DRAWS + 1):
         draw = np.random.default_rng(seed)
         units_p = nominal * (1 + sigma * draw.standard_normal(measure.ELEMENTS))
         units_n = nominal * (1 + sigma * draw.standard_normal(measure.ELEMENTS))
-        with_dwa.append(measure.dac_error_dbfs(record.sel, units_p, units_n, sigma))
-        without_dwa.append(measure.dac_error_dbfs(plain, units_p, units_n, sigma))
+        with_dwa.append(measure.dac_error_dbfs(record.sel, units_p, units_n, equal, equal))
+        without_dwa.append(measure.dac_error_dbfs(plain, units_p, units_n, equal, equal))
     figure, axes = plt.subplots(figsize=SIZE)
     draws = np.arange(1, DRAWS + 1)
     axes.bar(draws - 0.2, without_dwa, width=0.4, label="thermometer, no DWA")

@@ -122,21 +122,23 @@ def unit_errors(units_p, units_n):
     return sides[0], sides[1]
 
 
-def scaled_element_errors(units_p, units_n, sigma, scale=3.0):
-    """Errors of the eight elements, with the drawn unit errors scaled to scale x sigma.
+def element_errors(units_p, units_n, nominal_p, nominal_n, scale=3.0):
+    """Errors of the eight elements with the sample's random unit errors taken scale times.
 
-    The sixteen unit errors keep the pattern of the draw, and all are multiplied by one factor
-    so that their RMS is scale x sigma. A selected element puts its P unit on vrefp and its N unit
-    on vrefn, so its error is the sum of the two.
+    The random error of a unit is its capacitance at the sample over the same unit without mismatch, less one.
+    Each unit becomes its nominal value times (1 + scale x that error), so the extraction's own pattern stays
+    as it is and the draw is never renormalised. A selected element puts its P unit on vrefp and its N unit on
+    vrefn, so its error is the sum of the two.
     """
-    error_p, error_n = unit_errors(units_p, units_n)
-    if not math.isfinite(sigma) or sigma <= 0:
-        raise MeasureError(f"the unit sigma must be positive, got {sigma}")
-    spread = math.sqrt(np.mean(np.concatenate([error_p, error_n]) ** 2))
-    if spread == 0:
-        raise MeasureError("the units are all equal, so the draw has no pattern to scale")
-    factor = scale * sigma / spread
-    return factor * (error_p + error_n)
+    scaled = []
+    for name, units, nominal in (("P", units_p, nominal_p), ("N", units_n, nominal_n)):
+        units, nominal = np.asarray(units, dtype=float), np.asarray(nominal, dtype=float)
+        for values, kind in ((units, "sample"), (nominal, "nominal")):
+            if values.shape != (ELEMENTS,) or not np.all(np.isfinite(values)) or np.any(values <= 0):
+                raise MeasureError(f"the {name} side needs {ELEMENTS} positive {kind} capacitances")
+        scaled.append(nominal * (1 + scale * (units / nominal - 1)))
+    error_p, error_n = unit_errors(*scaled)
+    return error_p + error_n
 
 
 def selection_bits(sel):
@@ -162,8 +164,9 @@ def thermometer(codes):
     return (1 << codes) - 1
 
 
-def dac_error_dbfs(sel, units_p, units_n, sigma, signal_bin=SIGNAL_BIN):
-    return inband_dbfs(dac_error_sequence(sel, scaled_element_errors(units_p, units_n, sigma)), signal_bin)
+def dac_error_dbfs(sel, units_p, units_n, nominal_p, nominal_n, signal_bin=SIGNAL_BIN):
+    errors = element_errors(units_p, units_n, nominal_p, nominal_n)
+    return inband_dbfs(dac_error_sequence(sel, errors), signal_bin)
 
 
 def textbook_sqnr_db(levels_count=9, order=2, osr=OSR, amplitude_dbfs=AMPLITUDE_DBFS):

@@ -86,9 +86,9 @@ def test_dc_input_gives_its_mean_level(ideal, loop_build, tmp_path, offset):
 
 
 def test_dwa_improves_mismatched_dac_by_30_db(ideal_record, typical):
-    units, sigma = typical["units_f"], typical["unit_sigma"]
-    with_dwa = measure.dac_error_dbfs(ideal_record.sel, units["p"], units["n"], sigma)
-    fixed = measure.dac_error_dbfs(measure.thermometer(ideal_record.codes), units["p"], units["n"], sigma)
+    units, nominal = typical["units_f"], [125e-15] * 8
+    with_dwa = measure.dac_error_dbfs(ideal_record.sel, units["p"], units["n"], nominal, nominal)
+    fixed = measure.dac_error_dbfs(measure.thermometer(ideal_record.codes), units["p"], units["n"], nominal, nominal)
     assert fixed - with_dwa > 30
     assert with_dwa < -90
 
@@ -249,11 +249,22 @@ def test_bench_prints_figures(loop_build, tmp_path, monkeypatch, capsys):
     bench = bench_module()
     monkeypatch.setattr(bench.loop, "build", lambda folder, bench_name="loop": loop_build)
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
-    assert bench.main(["--params", str(CASES / "model_params_typical.json"), "--folder", str(tmp_path)]) == 0
+    assert bench.main(["--params", str(CASES / "model_params_typical.json"), "--units",
+                       str(CASES / "model_units_typical.json"), "--folder", str(tmp_path)]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert 78 < float(figures["sndr_db"]) < 88
     assert -125 < float(figures["dac_error_dbfs"]) < -105
     assert json.loads((tmp_path / "params.json").read_text())["corner"] == "tt"
+
+
+def test_bench_needs_units_with_params(tmp_path):
+    bench = bench_module()
+    with pytest.raises(SystemExit, match="--units"):
+        bench.main(["--params", str(CASES / "model_params_typical.json"), "--folder", str(tmp_path)])
+    (tmp_path / "units.json").write_text('{"sample_f": {"p": [], "n": []}}')
+    with pytest.raises(SystemExit, match="nominal_f"):
+        bench.main(["--params", str(CASES / "model_params_typical.json"), "--units", str(tmp_path / "units.json"),
+                    "--folder", str(tmp_path)])
 
 
 def test_bench_fails_without_block_parameters(tmp_path, monkeypatch):

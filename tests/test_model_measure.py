@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import dwa  # noqa: E402
 import measure  # noqa: E402
@@ -124,34 +125,74 @@ def test_unit_errors_against_own_side_mean():
     assert np.allclose(error_n, 0)
 
 
-def test_element_error_adds_both_sides():
-    drawn = np.array([1, -1, 2, -2, 0, 0, 3, -3]) * 1e-3
-    same = measure.scaled_element_errors(UNIT * (1 + drawn), UNIT * (1 + drawn), 0.001)
-    opposite = measure.scaled_element_errors(UNIT * (1 + drawn), UNIT * (1 - drawn), 0.001)
-    # RMS of the sixteen scaled unit errors is 3 sigma, and equal errors add
-    assert np.sqrt(np.mean((same / 2) ** 2)) == pytest.approx(0.003)
-    assert same == pytest.approx(2 * 0.003 * drawn / np.sqrt(np.mean(drawn ** 2)))
-    assert opposite == pytest.approx(np.zeros(8), abs=1e-15)
+DRAWN = np.array([1, -1, 2, -2, 0, 0, 3, -3]) * 1e-3
+EQUAL = [UNIT] * 8
+
+
+def test_random_part_taken_three_times_and_sides_added():
+    same = measure.element_errors(UNIT * (1 + DRAWN), UNIT * (1 + DRAWN), EQUAL, EQUAL)
+    opposite = measure.element_errors(UNIT * (1 + DRAWN), UNIT * (1 - DRAWN), EQUAL, EQUAL)
+    assert same == pytest.approx(6 * DRAWN, abs=1e-12)
+    assert opposite == pytest.approx(np.zeros(8), abs=1e-12)
+
+
+def test_extraction_pattern_kept_as_it_is():
+    pattern = np.array([2, 2, -1, -1, -1, -1, 0, 0]) * 1e-3
+    nominal = UNIT * (1 + pattern)
+    alone = measure.element_errors(nominal, EQUAL, nominal, EQUAL)
+    assert alone == pytest.approx(pattern, abs=1e-12)
+
+    # the random part is relative to the nominal unit, so it scales with it
+    both = measure.element_errors(nominal * (1 + DRAWN), EQUAL, nominal, EQUAL)
+    expected = nominal * (1 + 3 * DRAWN)
+    assert both == pytest.approx(expected / expected.mean() - 1, abs=1e-12)
+
+
+def square_sel(length=LENGTH, period=512):
+    """Element 0 in the first half of every period and element 1 in the second."""
+    return np.where(np.arange(length) % period < period // 2, 0x01, 0x02)
+
+
+def square_inband_dbfs(amplitude, length=LENGTH, period=512):
+    """A square wave of ±amplitude has harmonics k of amplitude 2 (2 amplitude / period) / sin(pi k / period)
+    at odd multiples of length / period. Bins 8 and 24 are in the band of 32 bins and away from bin 17."""
+    power = sum(2 * ((2 * amplitude / period) / math.sin(math.pi * k / period)) ** 2 for k in (1, 3))
+    return 10 * math.log10(power / 0.5)
+
+
+def test_known_draw_gives_its_dbfs_and_twice_the_draw_6_db_more():
+    draw = np.array([1e-3, -1e-3, 0, 0, 0, 0, 0, 0])
+    once = measure.dac_error_dbfs(square_sel(), UNIT * (1 + draw), EQUAL, EQUAL, EQUAL, SIGNAL)
+    twice = measure.dac_error_dbfs(square_sel(), UNIT * (1 + 2 * draw), EQUAL, EQUAL, EQUAL, SIGNAL)
+    # element 0 is 3e-3 high and element 1 3e-3 low, so the DAC is 3e-3 / 8 off, either way
+    assert once == pytest.approx(square_inband_dbfs(3e-3 / 8), abs=0.01)
+    assert once == pytest.approx(-65.96, abs=0.01)
+    assert twice - once == pytest.approx(20 * math.log10(2), abs=0.01)
+
+
+def test_sample_and_nominal_not_swapped():
+    draw = np.array([1e-3, -1e-3, 0, 0, 0, 0, 0, 0])
+    right = measure.dac_error_dbfs(square_sel(), UNIT * (1 + draw), EQUAL, EQUAL, EQUAL, SIGNAL)
+    swapped = measure.dac_error_dbfs(square_sel(), EQUAL, EQUAL, UNIT * (1 + draw), EQUAL, SIGNAL)
+    assert abs(right - swapped) > 3
 
 
 def _dac_check(element_errors):
     """Known answers: N errors opposite to P cancel, and one element in error shows on its own bit."""
-    drawn = np.array([1, -1, 2, -2, 0, 0, 3, -3]) * 1e-3
-    cancel = element_errors(UNIT * (1 + drawn), UNIT * (1 - drawn), 0.001)
+    cancel = element_errors(UNIT * (1 + DRAWN), UNIT * (1 - DRAWN), EQUAL, EQUAL)
     single = np.array([0.0, 0, 0, 4e-3, 0, 0, 0, 0])
     single -= single.mean()
-    errors = element_errors(UNIT * (1 + single), UNIT * np.ones(8), 0.001)
+    errors = element_errors(UNIT * (1 + single), EQUAL, EQUAL, EQUAL)
     sequence = measure.dac_error_sequence(np.array([1 << 3, 1 << 4]), errors)
     return np.allclose(cancel, 0, atol=1e-12) and sequence[0] > 0 > sequence[1]
 
 
 def test_dac_check_catches_sides_subtracted():
-    def slipped(units_p, units_n, sigma):
+    def slipped(units_p, units_n, nominal_p, nominal_n):
         error_p, error_n = measure.unit_errors(units_p, units_n)
-        spread = math.sqrt(np.mean(np.concatenate([error_p, error_n]) ** 2))
-        return 3 * sigma / spread * (error_p - error_n)
+        return 3 * (error_p - error_n)
 
-    assert _dac_check(measure.scaled_element_errors)
+    assert _dac_check(measure.element_errors)
     assert not _dac_check(slipped)
 
 
@@ -174,21 +215,27 @@ def test_dwa_shapes_the_dac_error():
     fixed = measure.thermometer(np.array(codes))
     drawn = np.random.default_rng(5).standard_normal(16) * 1e-3
     units_p, units_n = UNIT * (1 + drawn[:8]), UNIT * (1 + drawn[8:])
-    with_dwa = measure.dac_error_dbfs(rotated, units_p, units_n, 0.0011, sine_bin)
-    without = measure.dac_error_dbfs(fixed, units_p, units_n, 0.0011, sine_bin)
+    with_dwa = measure.dac_error_dbfs(rotated, units_p, units_n, EQUAL, EQUAL, sine_bin)
+    without = measure.dac_error_dbfs(fixed, units_p, units_n, EQUAL, EQUAL, sine_bin)
     assert without - with_dwa > 30
 
 
-@pytest.mark.parametrize("units_p, units_n, sigma, message", [
-    ([UNIT] * 7, [UNIT] * 8, 0.001, "P side"),
-    ([UNIT] * 8, [UNIT] * 7 + [0.0], 0.001, "N side"),
-    ([UNIT] * 8, [UNIT] * 7 + [math.nan], 0.001, "N side"),
-    ([UNIT] * 8, [UNIT] * 8, 0.001, "all equal"),
-    ([UNIT] * 7 + [UNIT * 1.001], [UNIT] * 8, 0.0, "sigma"),
+@pytest.mark.parametrize("units_p, units_n, nominal_p, nominal_n, message", [
+    ([UNIT] * 7, EQUAL, EQUAL, EQUAL, "P side needs 8 positive sample"),
+    (EQUAL, [UNIT] * 7 + [0.0], EQUAL, EQUAL, "N side needs 8 positive sample"),
+    (EQUAL, [UNIT] * 7 + [math.nan], EQUAL, EQUAL, "N side needs 8 positive sample"),
+    (EQUAL, EQUAL, [UNIT] * 9, EQUAL, "P side needs 8 positive nominal"),
+    (EQUAL, EQUAL, EQUAL, [UNIT] * 7 + [-UNIT], "N side needs 8 positive nominal"),
+    (EQUAL, EQUAL, EQUAL, ["125f"] * 8, "could not convert|nominal"),
 ])
-def test_bad_dac_inputs_fail(units_p, units_n, sigma, message):
-    with pytest.raises(measure.MeasureError, match=message):
-        measure.scaled_element_errors(units_p, units_n, sigma)
+def test_bad_dac_inputs_fail(units_p, units_n, nominal_p, nominal_n, message):
+    with pytest.raises((measure.MeasureError, ValueError), match=message):
+        measure.element_errors(units_p, units_n, nominal_p, nominal_n)
+
+
+def test_equal_units_have_no_dac_error_to_judge():
+    with pytest.raises(measure.MeasureError, match="zero"):
+        measure.dac_error_dbfs(square_sel(), EQUAL, EQUAL, EQUAL, EQUAL, SIGNAL)
 
 
 def test_bad_sel_fails():
@@ -196,3 +243,48 @@ def test_bad_sel_fails():
         measure.dac_error_sequence(np.array([0x100]), np.zeros(8))
     with pytest.raises(measure.MeasureError, match="whole numbers"):
         measure.dac_error_sequence(np.array([1.5]), np.zeros(8))
+
+
+# units at the sample and without mismatch
+
+def test_units_deck_repeats_the_capacitor_runs_without_mismatch():
+    import model_params
+
+    text, names = model_params.units_deck("h.spice", "n.spice")
+    plain, plain_names = model_params.capacitor_deck("h.spice", "n.spice")
+    sample, nominal = text.split("alterparam cap_cmim mm_ok = 0\nreset\n")
+    assert names == plain_names + [f"nominal_{name}" for name in plain_names]
+    assert all(f"echo {name} = " in sample and f"echo nominal_{name} = " in nominal for name in plain_names)
+    assert "nominal_" not in sample and text.count("ac lin") == 2 * plain.count("ac lin")
+
+
+def units_log(names, sample, nominal):
+    return "".join(f"{name} = {(nominal if name.startswith('nominal_') else sample)(name):.9e}\n" for name in names)
+
+
+def test_units_at_sample_and_nominal_known_answer(tmp_path, monkeypatch):
+    import model_params
+
+    _, names = model_params.units_deck("h.spice", "n.spice")
+
+    def size(name):
+        return 4e-12 if "cint1" in name else 0.4e-12 if ("cint2" in name or "cd2" in name) else 126e-15
+
+    def sample(name):
+        return size(name) * (1.002 if name == "unit_p3" else 1.0)
+
+    log = units_log(names, sample, size)
+    monkeypatch.setattr(model_params, "run_deck", lambda folder, name, text: log)
+    units = model_params.measure_units(tmp_path, "h.spice", "n.spice")
+    assert units["sample_f"]["p"][3] == pytest.approx(126e-15 * 1.002)
+    assert units["nominal_f"]["p"][3] == pytest.approx(126e-15)
+    assert units["sample_f"]["n"] == pytest.approx([126e-15] * 8)
+
+    errors = measure.element_errors(units["sample_f"]["p"], units["sample_f"]["n"],
+                                    units["nominal_f"]["p"], units["nominal_f"]["n"])
+    assert errors[3] == pytest.approx(1.006 / (1 + 0.006 / 8) - 1)
+
+    broken = log.replace("nominal_unit_n5 =", "nominal_unit_n5 : ")
+    monkeypatch.setattr(model_params, "run_deck", lambda folder, name, text: broken)
+    with pytest.raises(model_params.MeasureError, match="nominal_unit_n5"):
+        model_params.measure_units(tmp_path, "h.spice", "n.spice")
