@@ -111,6 +111,7 @@ def main(argv=None):
         record = simulate(params, folder, seed)
 
         output = measure.levels(record.codes)
+        print(f"noise_seed = {seed}")
         print(f"sndr_db = {measure.sndr_db(output):.2f}")
         print(f"sine_gain = {measure.sine_fit(output)[0] / 10 ** (measure.AMPLITUDE_DBFS / 20):.5f}")
         print(f"x1_peak_v = {measure.peak(record.x1):.4f}")

@@ -252,6 +252,7 @@ def test_bench_prints_figures(loop_build, tmp_path, monkeypatch, capsys):
     assert bench.main(["--params", str(CASES / "model_params_typical.json"), "--units",
                        str(CASES / "model_units_typical.json"), "--folder", str(tmp_path)]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert figures["noise_seed"] == "1"
     assert 78 < float(figures["sndr_db"]) < 88
     assert -125 < float(figures["dac_error_dbfs"]) < -105
     assert json.loads((tmp_path / "params.json").read_text())["corner"] == "tt"
