@@ -178,3 +178,74 @@ def test_replay_parameters_garbled_fail():
               "units_f": {"p": [125e-15] * 8, "n": [125e-15] * 8}}
     with pytest.raises(loop.ModelError, match="int1.cint_f"):
         loop.check_replay_params(params)
+
+
+# a recorded transistor run replayed
+
+RECORD = ROOT / "tests/cases/agreement_tt.txt"
+RECORD_PARAMS = ROOT / "tests/cases/agreement_tt_params.json"
+RECORDED_RMS_PCT = 0.8725
+
+
+def read_record(path):
+    inputs, masks, x1 = [], [], []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if line.startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            if len(fields) != 3:
+                raise ValueError
+            inputs.append(float(fields[0]))
+            masks.append(int(fields[1], 16))
+            x1.append(float(fields[2]))
+        except ValueError:
+            raise ValueError(f"{path}: line {number} is not '<input V> <sel hex> <x1 V>'") from None
+    if len(x1) != agreement.CYCLES:
+        raise ValueError(f"{path} holds {len(x1)} cycles, not {agreement.CYCLES}")
+    return inputs, masks, x1
+
+
+@pytest.fixture(scope="module")
+def replay_build(tmp_path_factory):
+    import loop
+
+    return loop.build(tmp_path_factory.mktemp("replay_build"), "replay")
+
+
+def replayed_rms(replay_build, folder, a1_factor=1.0):
+    import json
+
+    import loop
+
+    inputs, masks, x1 = read_record(RECORD)
+    params = loop.check_replay_params(json.loads(RECORD_PARAMS.read_text()))
+    params["int1"]["cint_f"] /= a1_factor
+    model = loop.run_int1_replay(params, folder, replay_build, inputs, masks)
+    return agreement.rms_difference_pct(x1, list(model))[0]
+
+
+def test_recorded_run_agrees_with_nominal_model(replay_build, tmp_path):
+    rms = replayed_rms(replay_build, tmp_path)
+    print(f"int1_rms_pct = {rms:.4f} on the recorded tt run")
+    assert rms == pytest.approx(RECORDED_RMS_PCT, abs=0.002)
+    assert rms <= 2
+
+
+@pytest.mark.parametrize("a1_factor", [1.1, 0.9])
+def test_recorded_run_rejects_a1_off_by_10_pct(replay_build, tmp_path, a1_factor):
+    rms = replayed_rms(replay_build, tmp_path, a1_factor)
+    print(f"int1_rms_pct = {rms:.4f} with Cs1/Cint1 x {a1_factor}")
+    assert rms > 2
+
+
+def test_garbled_record_fails(tmp_path):
+    lines = RECORD.read_text().splitlines()
+    (tmp_path / "short.txt").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(ValueError, match="255 cycles"):
+        read_record(tmp_path / "short.txt")
+    body = [index for index, line in enumerate(lines) if not line.startswith("#")]
+    lines[body[10]] = lines[body[10]].replace(" ", " x", 1)
+    (tmp_path / "garbled.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="is not"):
+        read_record(tmp_path / "garbled.txt")
