@@ -82,7 +82,7 @@ def check_params(params):
     if not isinstance(params["corner"], str) or not params["corner"]:
         raise ModelError(f"corner must be a name, got {params['corner']!r}")
     int1, int2, units = params["int1"], params["int2"], params["units_f"]
-    _keys(int1, "int1", ["cint_f", "gain_curve", "settle_error", "noise_v"])
+    _keys(int1, "int1", ["cint_f", "gain_curve", "settle_error", "noise_v", "flicker_v"])
     _keys(int2, "int2", ["cint_f", "cx_f", "cd_f", "gain_curve", "noise_v"])
     _keys(units, "units_f", ["p", "n"])
     thresholds = _numbers(params["thresholds_v"], "thresholds_v", 8)
@@ -96,6 +96,7 @@ def check_params(params):
             "gain_curve": _curve(int1["gain_curve"], "int1.gain_curve"),
             "settle_error": _number(int1["settle_error"], "int1.settle_error", 0, 1),
             "noise_v": _number(int1["noise_v"], "int1.noise_v", 0),
+            "flicker_v": _number(int1["flicker_v"], "int1.flicker_v", 0),
         },
         "int2": {
             "cint_f": _number(int2["cint_f"], "int2.cint_f", 0, low_open=True),
@@ -138,6 +139,8 @@ def sv_text(params, noise=True):
         else:
             lines += [f"int2_cx {block['cx_f']:.12g}", f"int2_cd {block['cd_f']:.12g}"]
         lines.append(f"{name}_noise {block['noise_v'] if noise else 0:.12g}")
+        if name == "int1":
+            lines.append(f"int1_flicker {block['flicker_v'] if noise else 0:.12g}")
         curve = block["gain_curve"]
         lines.append(f"{name}_points {len(curve['vout_v'])}")
         lines += [f"{name}_curve {vout:.12g} {gain:.12g}" for vout, gain in zip(curve["vout_v"], curve["gain"])]

@@ -85,11 +85,80 @@ module white_noise #(
 endmodule
 
 
+// In-band flicker noise as a 1/f sequence: the sum of first-order low-pass sequences with poles
+// an octave apart, from 2^-17 to 2^-5 of the sample rate (78 Hz to 320 kHz at 10.24 MHz), each on
+// its own white stream. The sections have equal variance, sized so that the power between the
+// band edges (given as fractions of the sample rate) is rms^2.
+module flicker_noise #(
+  parameter longint unsigned STREAM = 64'd16,
+  parameter int  FIRST_OCTAVE = 5,
+  parameter int  SECTIONS = 13,
+  parameter real BAND_LOW = 1.0 / 16384.0,
+  parameter real BAND_HIGH = 1.0 / 128.0
+) (
+  input  logic            clk,
+  input  logic            rst_n,
+  input  longint unsigned seed,
+  input  real             rms,
+  output real             sample
+);
+
+  localparam real PI = 3.141592653589793;
+
+  real white [SECTIONS];
+  real state [SECTIONS];
+  real section_rms;
+  logic started;
+
+  for (genvar k = 0; k < SECTIONS; k++) begin : section
+    white_noise #(.STREAM(STREAM + 64'(k))) source (
+      .clk, .rst_n, .seed, .rms(1.0), .sample(white[k])
+    );
+  end
+
+  function automatic real pole(int k);
+    return $exp(-2.0 * PI / real'(64'd1 << (FIRST_OCTAVE + k)));
+  endfunction
+
+  // Share of the sections' variance between the band edges, from the integral of their spectra.
+  function automatic real band_share();
+    real ratio, share;
+    share = 0.0;
+    for (int k = 0; k < SECTIONS; k++) begin
+      ratio = (1.0 + pole(k)) / (1.0 - pole(k));
+      share = share + 2.0 / PI * ($atan(ratio * $tan(PI * BAND_HIGH)) - $atan(ratio * $tan(PI * BAND_LOW)));
+    end
+    return share;
+  endfunction
+
+  assign section_rms = rms / $sqrt(band_share());
+
+  always_comb begin
+    sample = 0.0;
+    for (int k = 0; k < SECTIONS; k++) sample = sample + state[k];
+  end
+
+  // The first clock after reset draws each section from its stationary spread, because the
+  // slowest pole would otherwise take some 10^5 clocks to settle.
+  always @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      started <= 1'b0;
+      for (int k = 0; k < SECTIONS; k++) state[k] <= 0.0;
+    end else begin
+      started <= 1'b1;
+      for (int k = 0; k < SECTIONS; k++)
+        state[k] <= started ? pole(k) * state[k] + section_rms * $sqrt(1.0 - pole(k) * pole(k)) * white[k]
+                            : section_rms * white[k];
+    end
+
+endmodule
+
+
 // Integrator 1. Each of the eight units of a side samples its own input in phi1 and takes vrefp
 // or vrefn in phi2, as sel asks, so its charge into Cint1 is C (vin - vref) on its own
 // capacitance. The OTA's finite gain leaves x1/A on the summing node, which costs charge on
-// Cint1 and on the units, and incomplete settling passes only part of each step. The noise is
-// referred to the input u.
+// Cint1 and on the units, and incomplete settling passes only part of each step. The noise,
+// white and in-band flicker, is referred to the input u.
 module snirot_int1 #(
   parameter int POINTS = 64
 ) (
@@ -108,15 +177,22 @@ module snirot_int1 #(
   input  int              points,
   input  real             settle_error,
   input  real             noise_rms,
+  input  real             flicker_rms,
   input  longint unsigned seed,
   output real             x1
 );
 
-  real noise, vinp, vinn, charge, units, step, target, gain_now, gain_next, settled, x1_next;
+  real white, flicker, noise, vinp, vinn, charge, units, step, target, gain_now, gain_next, settled, x1_next;
 
   white_noise #(.STREAM(64'd1)) input_noise (
-    .clk, .rst_n, .seed, .rms(noise_rms), .sample(noise)
+    .clk, .rst_n, .seed, .rms(noise_rms), .sample(white)
   );
+
+  flicker_noise #(.STREAM(64'd16)) input_flicker (
+    .clk, .rst_n, .seed, .rms(flicker_rms), .sample(flicker)
+  );
+
+  assign noise = white + flicker;
 
   ota_gain #(.POINTS(POINTS)) gain_at_now (
     .vout_curve, .gain_curve, .points, .vout(x1), .gain(gain_now)
@@ -250,6 +326,7 @@ module snirot_model #(
   input  int              points1,
   input  real             settle_error1,
   input  real             noise_rms1,
+  input  real             flicker_rms1,
   input  real             cint2,
   input  real             cx2,
   input  real             cd2,
@@ -269,7 +346,7 @@ module snirot_model #(
   snirot_int1 #(.POINTS(POINTS)) int1 (
     .clk, .rst_n, .u, .sel, .unit_p, .unit_n, .cint(cint1), .vrefp, .vrefn, .vcm,
     .vout_curve(vout_curve1), .gain_curve(gain_curve1), .points(points1),
-    .settle_error(settle_error1), .noise_rms(noise_rms1), .seed, .x1
+    .settle_error(settle_error1), .noise_rms(noise_rms1), .flicker_rms(flicker_rms1), .seed, .x1
   );
 
   snirot_int2 #(.POINTS(POINTS)) int2 (

@@ -12,7 +12,7 @@ package snirot_params;
   real unit_p [8];
   real unit_n [8];
   real thresholds [8];
-  real cint1, settle_error1, noise_rms1;
+  real cint1, settle_error1, noise_rms1, flicker_rms1;
   real vout_curve1 [POINTS];
   real gain_curve1 [POINTS];
   int  points1;
@@ -62,6 +62,7 @@ package snirot_params;
     value("int1_cint", cint1);
     value("int1_settle_error", settle_error1);
     value("int1_noise", noise_rms1);
+    value("int1_flicker", flicker_rms1);
     count("int1_points", points1);
     for (int i = 0; i < points1; i++) pair("int1_curve", vout_curve1[i], gain_curve1[i]);
 

@@ -22,7 +22,7 @@ module tb_int1_replay;
   snirot_int1 #(.POINTS(POINTS)) dut (
     .clk, .rst_n, .u, .sel, .unit_p, .unit_n, .cint(cint1), .vrefp, .vrefn, .vcm,
     .vout_curve(vout_curve1), .gain_curve(gain_curve1), .points(points1),
-    .settle_error(settle_error1), .noise_rms(noise_rms1), .seed, .x1
+    .settle_error(settle_error1), .noise_rms(noise_rms1), .flicker_rms(flicker_rms1), .seed, .x1
   );
 
   initial begin

@@ -23,7 +23,7 @@ module tb_snirot;
 
   snirot_model #(.POINTS(POINTS)) dut (
     .clk, .rst_n, .u, .vrefp, .vrefn, .vcm, .unit_p, .unit_n,
-    .cint1, .vout_curve1, .gain_curve1, .points1, .settle_error1, .noise_rms1,
+    .cint1, .vout_curve1, .gain_curve1, .points1, .settle_error1, .noise_rms1, .flicker_rms1,
     .cint2, .cx2, .cd2, .vout_curve2, .gain_curve2, .points2, .noise_rms2,
     .thresholds, .seed, .therm, .sel, .pointer, .x1, .x2
   );

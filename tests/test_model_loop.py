@@ -202,6 +202,39 @@ def test_int1_noise_rms(ideal, replay_build, tmp_path):
     assert abs(np.mean(steps)) < 0.25e-3 / np.sqrt(cycles) * 4
 
 
+def flicker_sequence(params, executable, folder, cycles, seed):
+    """The flicker sequence at the input, from the steps of an ideal integrator 1 (x1 += u / 4)."""
+    params = copy.deepcopy(params)
+    params["int1"]["gain_curve"] = {"vout_v": [-100.0, 100.0], "gain": [1e12, 1e12]}
+    x1 = loop.run_int1_replay(params, folder, executable, [0.0] * cycles, [0x0F] * cycles, seed=seed, noise=True)
+    return 4 * np.diff(np.r_[0.0, x1])
+
+
+def test_int1_flicker_in_band_rms_and_slope(ideal, replay_build, tmp_path):
+    # 2^18 cycles at 10.24 MHz put 625 Hz and 80 kHz on bins 16 and 2048, so each octave from bin
+    # 16 holds the same power for a 1/f spectrum.
+    params = copy.deepcopy(ideal)
+    params["int1"]["flicker_v"] = 10e-6
+    cycles = 2 ** 18
+    sequence = flicker_sequence(params, replay_build, tmp_path, cycles, seed=5)
+    power = 2 * np.abs(np.fft.rfft(sequence)) ** 2 / cycles ** 2
+    assert math.sqrt(power[16:2049].sum()) == pytest.approx(10e-6, rel=0.15)
+
+    octaves = [power[2 ** k:2 ** (k + 1)].mean() for k in range(4, 11)]
+    centres = [1.5 * 2 ** k for k in range(4, 11)]
+    slope = np.polyfit(np.log(centres), np.log(octaves), 1)[0]
+    assert slope == pytest.approx(-1.0, abs=0.15)
+
+
+def test_int1_flicker_follows_the_seed(ideal, replay_build, tmp_path):
+    params = copy.deepcopy(ideal)
+    params["int1"]["flicker_v"] = 10e-6
+    runs = [flicker_sequence(params, replay_build, tmp_path, 2048, seed) for seed in (3, 3, 4)]
+    assert np.array_equal(runs[0], runs[1])
+    assert not np.array_equal(runs[0], runs[2])
+    assert np.std(runs[0]) > 1e-6
+
+
 def test_int1_replay_rejects_bad_stimulus(ideal, replay_build, tmp_path):
     with pytest.raises(loop.ModelError, match="eight bits"):
         loop.run_int1_replay(ideal, tmp_path, replay_build, [0.0], [0x100])
@@ -219,6 +252,9 @@ def test_case_files_load(ideal, typical):
 @pytest.mark.parametrize("change, message", [
     (lambda p: p.pop("units_f"), "lacks units_f"),
     (lambda p: p["int1"].pop("noise_v"), "int1 lacks noise_v"),
+    (lambda p: p["int1"].pop("flicker_v"), "int1 lacks flicker_v"),
+    (lambda p: p["int1"].update(flicker_v=-1e-6), "at least 0"),
+    (lambda p: p["int2"].update(flicker_v=1e-6), "unknown keys flicker_v"),
     (lambda p: p["int2"].update(cx=1e-12), "unknown keys cx"),
     (lambda p: p["units_f"].update(p=[125e-15] * 7), "units_f.p must hold 8"),
     (lambda p: p.update(thresholds_v=list(reversed(p["thresholds_v"]))), "thresholds_v must rise"),
