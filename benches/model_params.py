@@ -9,6 +9,9 @@ import resource
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -27,9 +30,19 @@ GAIN_FREQUENCY_HZ = 1.0
 # capacitors, charge per volt at one frequency
 CAP_FREQUENCY_HZ = 1e6
 
-# noise, integrated from well inside the signal band to far beyond every network's bandwidth
-NOISE_START_HZ = 1e3
+# noise
+NOISE_START_HZ = 100.0
 NOISE_STOP_HZ = 20e9
+NOISE_POINTS_PER_DECADE = 20
+# The per-sample (aliased) part is integrated from 1 MHz up, because below it the flicker noise and
+# any 1/f^2 term of leakage into a floating node would be counted as white. The white level at 1 MHz
+# is carried down to 0 Hz.
+WHITE_EDGE_HZ = 1e6
+# in-band flicker, from the lowest bin that the SNDR counts (bin 4 of 65,536 at 10.24 MHz) to 80 kHz
+BAND_LOW_HZ = 625.0
+BAND_HIGH_HZ = 80e3
+LEAKAGE_LIMIT = 0.01
+FLICKER_SLOPE_RANGE = (-1.3, -0.7)
 
 # quantizer bisection
 PERIOD_S = 97.65625e-9
@@ -281,13 +294,16 @@ def noise_deck(header, netlist, integrator):
     """Noise of one integrator's two networks, each held in its phase.
 
     ngspice has no periodic noise analysis, so this is an estimate from .noise: each network is
-    held in its phase and its output noise is integrated over 1 kHz to 20 GHz, as if every sample
-    caught the whole band that aliases into it. The output is the voltage whose charge the
-    next phase keeps: the sampling capacitors' plate-to-top voltage at the end of the sampling
-    phase, and the integrating capacitors' voltage at the end of the integrating phase.
+    held in its phase and its output spectrum is split afterwards into a white part that every
+    sample catches (aliased) and an in-band flicker part. The output is the voltage across the
+    units whose charge the next phase keeps, plate minus top plate, in both networks.
+    The charge on the isolated summing node at the end of phi2 is the units' charge, so the
+    voltage across them refers to the input as it is. The voltage across the integrating
+    capacitor would also count the summing node's own capacitance.
     DC levels that the clocked circuit sets reach the held networks through 1 TH, which is open
     above a few Hz: the summing nodes (unity DC feedback), the CMFB sense nodes and the joined
-    x1 plates. Held-on boosted gates are driven at vcm + vdd.
+    x1 plates. Held-on boosted gates are driven at vcm + vdd. Each copy has its own bias block,
+    because two OTAs on one 10 uA output would each run at half current.
     """
     dc_ties = """
 edcp dcp 0 vol='vrefn+0.5*(v({op})-v({on}))'
@@ -296,6 +312,11 @@ ecm dccm 0 vol='vrefn+(v({op})+v({on}))/2-(vrefp+vrefn)/2'
 ltiep dcp {sp} 1e12
 ltien dcn {sn} 1e12
 ltiecm dccm {cmfb} 1e12
+"""
+    second_bias = """
+* own bias for the integrating copy
+xbiasi ibiasi ibiasi2 vdd 0 bias
+xbiasi2load ibiasi2 ibiasi2 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
 """
     if integrator == 1:
         text = deck_head("Integrator 1 noise in its two networks", header, netlist) + SUPPLIES + """
@@ -308,20 +329,18 @@ vjoinsp xs.xota_gatep 0 {(vrefp+vrefn)/2+vdd}
 vjoinsn xs.xota_gaten 0 {(vrefp+vrefn)/2+vdd}
 """
         text += dc_ties.format(op="sop", on="son", sp="xs.sump", sn="xs.sumn", cmfb="xs.xota_cmfb")
-        text += """
+        text += second_bias + """
 * integrating network: phi2 and phi2d, every unit selected
 xi vcm vcm iop ion high high high high high high high high 0 high 0 high high 0 high 0
-+ vrefp vrefn vcm ibias vdd 0 integrator1
++ vrefp vrefn vcm ibiasi vdd 0 integrator1
 """
         text += dc_ties.replace("dcp", "dcip").replace("dcn", "dcin").replace("dccm", "dcicm") \
             .replace("edc", "eidc").replace("ecm ", "eicm ").replace("ltie", "litie") \
             .format(op="iop", on="ion", sp="xi.sump", sn="xi.sumn", cmfb="xi.xota_cmfb")
-        sample_p = "+".join(f"v(xs.platep{unit})" for unit in range(8))
-        sample_n = "+".join(f"v(xs.platen{unit})" for unit in range(8))
         text += f"""
-* observed voltages
-esample sample 0 vol='({sample_p})/8-v(xs.topp)-({sample_n})/8+v(xs.topn)'
-eintegrate integrate 0 vol='v(iop)-v(xi.sump)-v(ion)+v(xi.sumn)'
+* observed voltages, across the units
+esample sample 0 vol='{units_voltage("xs", "platep", "topp", "platen", "topn")}'
+eintegrate integrate 0 vol='{units_voltage("xi", "platep", "topp", "platen", "topn")}'
 """
     else:
         text = deck_head("Integrator 2 noise in its two networks", header, netlist) + SUPPLIES + """
@@ -332,10 +351,10 @@ vgatesp xs.xsamplep.gate 0 {(vrefp+vrefn)/2+vdd}
 vgatesn xs.xsamplen.gate 0 {(vrefp+vrefn)/2+vdd}
 """
         text += dc_ties.format(op="sop", on="son", sp="xs.summingp", sn="xs.summingn", cmfb="xs.xota.cmfb")
-        text += """
+        text += second_bias + """
 * integrating network: phi2 and phi2d, every unit selected
 xi vcm vcm iop ion high high high high high high high high 0 high 0 high high 0 high 0
-+ vrefp vrefn vcm ibias vdd 0 integrator2
++ vrefp vrefn vcm ibiasi vdd 0 integrator2
 vjoinip xi.xota.gatep 0 {(vrefp+vrefn)/2+vdd}
 vjoinin xi.xota.gaten 0 {(vrefp+vrefn)/2+vdd}
 vgateip xi.xjoinp.gate 0 {(vrefp+vrefn)/2+vdd}
@@ -345,24 +364,26 @@ ljoint vcm xi.joint 1e12
         text += dc_ties.replace("dcp", "dcip").replace("dcn", "dcin").replace("dccm", "dcicm") \
             .replace("edc", "eidc").replace("ecm ", "eicm ").replace("ltie", "litie") \
             .format(op="iop", on="ion", sp="xi.summingp", sn="xi.summingn", cmfb="xi.xota.cmfb")
-        # sampled charge of the x1 capacitors (16 units) and the DAC units (8 of 1 unit), over Cx
-        dac_p = "+".join(f"v(xs.bottomp{unit})" for unit in range(8))
-        dac_n = "+".join(f"v(xs.bottomn{unit})" for unit in range(8))
         text += f"""
-* observed voltages, charge over Cx in the sampling network
-esample sample 0 vol='v(xs.bottomxp)-v(xs.topp)+(({dac_p})/8-v(xs.topp))/2-v(xs.bottomxn)+v(xs.topn)-(({dac_n})/8-v(xs.topn))/2'
-eintegrate integrate 0 vol='v(iop)-v(xi.summingp)-v(ion)+v(xi.summingn)'
+* observed voltages, charge of Cx2 and Cd2 over Cx2 in both networks
+esample sample 0 vol='{integrator2_charge("xs")}'
+eintegrate integrate 0 vol='{integrator2_charge("xi")}'
 """
     text += f"""
 vquiet quiet 0 dc 0 ac 0
 
 .control
 set num_threads=1
-noise v(sample) vquiet dec 20 {NOISE_START_HZ} {NOISE_STOP_HZ}
+set filetype=binary
+noise v(sample) vquiet dec {NOISE_POINTS_PER_DECADE} {NOISE_START_HZ} {NOISE_STOP_HZ} 1
+setplot noise1
+write noise{integrator}_sample.raw all
 setplot noise2
 let total = onoise_total
 echo sample_noise_v = $&total
-noise v(integrate) vquiet dec 20 {NOISE_START_HZ} {NOISE_STOP_HZ}
+noise v(integrate) vquiet dec {NOISE_POINTS_PER_DECADE} {NOISE_START_HZ} {NOISE_STOP_HZ} 1
+setplot noise3
+write noise{integrator}_integrate.raw all
 setplot noise4
 let total = onoise_total
 echo integrate_noise_v = $&total
@@ -372,11 +393,207 @@ echo integrate_noise_v = $&total
     return text
 
 
-def input_noise(sample_v: float, integrate_v: float, sampling_f: float, integrating_f: float) -> float:
-    """RMS input-referred noise per sample: the sampled voltage as it is, the integrated one scaled by Cint/Cs."""
-    if sample_v <= 0 or integrate_v <= 0 or sampling_f <= 0 or integrating_f <= 0:
-        raise MeasureError("noise or capacitance not positive")
-    return math.hypot(sample_v, integrate_v * integrating_f / sampling_f)
+def units_voltage(instance, plate_p, top_p, plate_n, top_n):
+    """Differential plate-to-top voltage of the eight units of each side, averaged over the units."""
+    plates_p = "+".join(f"v({instance}.{plate_p}{unit})" for unit in range(8))
+    plates_n = "+".join(f"v({instance}.{plate_n}{unit})" for unit in range(8))
+    return (f"({plates_p})/8-v({instance}.{top_p})-({plates_n})/8+v({instance}.{top_n})")
+
+
+def integrator2_charge(instance):
+    """Charge of Cx2 and of the DAC units (Cd2 = Cx2/2) over Cx2, as a differential voltage."""
+    sides = []
+    for side, sign in (("p", ""), ("n", "-")):
+        dac = "+".join(f"v({instance}.bottom{side}{unit})" for unit in range(8))
+        top = f"v({instance}.top{side})"
+        sides.append(f"{sign}(v({instance}.bottomx{side})-{top}+(({dac})/8-{top})/2)")
+    return "".join(sides)
+
+
+class Spectrum(NamedTuple):
+    """Output noise densities of one .noise run, in V^2/Hz: the total and each elementary source."""
+    frequency: np.ndarray
+    total: np.ndarray
+    names: list
+    sources: np.ndarray
+
+
+def read_raw(path) -> tuple:
+    """Variable names and data (points x variables) of a real binary or ASCII ngspice raw file."""
+    try:
+        blob = Path(path).read_bytes()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    names, count, points, position = [], None, None, 0
+    while True:
+        end = blob.find(b"\n", position)
+        if end < 0:
+            raise MeasureError(f"{path}: no data section")
+        line = blob[position:end].decode("latin-1")
+        position = end + 1
+        if line.startswith("No. Variables:"):
+            count = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            points = int(line.split(":")[1])
+        elif line.startswith("Flags:") and "complex" in line:
+            raise MeasureError(f"{path}: complex data, expected a noise spectrum")
+        elif line.startswith("Variables:"):
+            if count is None or points is None:
+                raise MeasureError(f"{path}: variable or point count missing")
+            for _ in range(count):
+                end = blob.find(b"\n", position)
+                fields = blob[position:end].decode("latin-1").strip("\n").split("\t")
+                position = end + 1
+                if len(fields) < 4:
+                    raise MeasureError(f"{path}: unreadable variable line {fields!r}")
+                names.append(fields[2])
+        elif line.startswith("Binary:"):
+            data = np.frombuffer(blob, dtype="<f8", count=count * points, offset=position) \
+                if len(blob) - position >= 8 * count * points else None
+            if data is None:
+                raise MeasureError(f"{path}: data section is short")
+            return names, data.reshape(points, count)
+        elif line.startswith("Values:"):
+            fields = blob[position:].decode("latin-1").split()
+            if len(fields) != points * (count + 1):
+                raise MeasureError(f"{path}: {len(fields)} fields, expected {points * (count + 1)}")
+            try:
+                table = np.array(fields, dtype=float).reshape(points, count + 1)
+            except ValueError:
+                raise MeasureError(f"{path}: unreadable value") from None
+            return names, table[:, 1:]
+
+
+def spectrum(path) -> Spectrum:
+    """Elementary sources of a .noise run with per-source output, checked against the total.
+
+    The per-device entries of OSDI devices (PSP, r3_cmc) are far too high, so a device's entry
+    is dropped whenever its elementary sources are listed, and the sum of the rest must give
+    onoise_spectrum.
+    """
+    names, data = read_raw(path)
+    if "frequency" not in names or "onoise_spectrum" not in names:
+        raise MeasureError(f"{path}: no frequency or onoise_spectrum")
+    parents = set()
+    for name in names:
+        for index, character in enumerate(name):
+            if character == "_":
+                parents.add(name[:index])
+    chosen = [index for index, name in enumerate(names)
+              if name.startswith("onoise_") and name != "onoise_spectrum" and name not in parents]
+    frequency = data[:, names.index("frequency")]
+    total = data[:, names.index("onoise_spectrum")] ** 2
+    sources = data[:, chosen] ** 2
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: frequencies not rising or values not finite")
+    mismatch = np.max(np.abs(sources.sum(axis=1) / total - 1))
+    if not mismatch < 1e-3:
+        raise MeasureError(f"{path}: the sources add up to the total only within {100 * mismatch:.2g} %")
+    return Spectrum(frequency, total, [names[index] for index in chosen], sources)
+
+
+def band_power(frequency, density, low, high) -> float:
+    """Integral of a density over [low, high], taken as a power law between the points."""
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    if not frequency[0] * (1 - 1e-9) <= low < high <= frequency[-1] * (1 + 1e-9):
+        raise MeasureError(f"band {low:g} to {high:g} Hz lies outside the spectrum")
+    low, high = max(low, frequency[0]), min(high, frequency[-1])
+    if np.any(density < 0):
+        raise MeasureError("negative density")
+    grid = np.unique(np.r_[low, frequency[(frequency > low) & (frequency < high)], high])
+    values = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(density, 1e-300))))
+    total = 0.0
+    for f1, f2, s1, s2 in zip(grid, grid[1:], values, values[1:]):
+        exponent = math.log(s2 / s1) / math.log(f2 / f1)
+        if abs(exponent + 1) < 1e-9:
+            total += s1 * f1 * math.log(f2 / f1)
+        else:
+            total += s1 * f1 / (exponent + 1) * ((f2 / f1) ** (exponent + 1) - 1)
+    return total
+
+
+def is_flicker(name: str) -> bool:
+    return name.endswith(("_flicker", "_1overf", "1/f noise"))
+
+
+def noise_parts(noise: Spectrum) -> dict:
+    """White power per sample, in-band flicker power and the leakage check of one network, in V^2.
+
+    The white part is everything above WHITE_EDGE_HZ, flicker included because it aliases there
+    like white noise, plus the white level at the edge carried down to 0 Hz. The flicker part is
+    the sum of the flicker sources over the signal band, applied in the model as a 1/f sequence.
+    Whatever the rest of the spectrum holds at the lowest frequency above its level at the edge is
+    taken as a 1/f^2 term (leakage into a floating node), and its share above the edge must be
+    negligible.
+    """
+    flicker = noise.sources[:, [is_flicker(name) for name in noise.names]].sum(axis=1)
+    frequency = noise.frequency
+    rest = np.maximum(noise.total - flicker, 1e-300)
+    level = float(np.exp(np.interp(math.log(WHITE_EDGE_HZ), np.log(frequency), np.log(rest))))
+    white = band_power(frequency, noise.total, WHITE_EDGE_HZ, frequency[-1]) + level * WHITE_EDGE_HZ
+
+    rising = max(rest[0] - level, 0.0) * frequency[0] ** 2
+    if rising / WHITE_EDGE_HZ > LEAKAGE_LIMIT * white:
+        raise MeasureError(f"a 1/f^2 term holds {100 * rising / WHITE_EDGE_HZ / white:.2g} % of the white noise "
+                           f"above {WHITE_EDGE_HZ:g} Hz, so the edge is too low")
+
+    in_band = band_power(frequency, flicker, BAND_LOW_HZ, BAND_HIGH_HZ)
+    band = (frequency >= BAND_LOW_HZ) & (frequency <= BAND_HIGH_HZ)
+    slope = float(np.polyfit(np.log(frequency[band]), np.log(np.maximum(flicker[band], 1e-300)), 1)[0])
+    # The slope only matters where the flicker is more than a trace of the in-band white noise.
+    if in_band > 1e-3 * white and not FLICKER_SLOPE_RANGE[0] <= slope <= FLICKER_SLOPE_RANGE[1]:
+        raise MeasureError(f"in-band flicker density falls as f^{slope:.2f}, which a 1/f sequence does not model")
+    return {"white": white, "flicker": in_band, "flicker_slope": slope,
+            "rising_from_1khz": rising / 1e3, "rising_above_edge": rising / WHITE_EDGE_HZ,
+            "total": band_power(frequency, noise.total, frequency[0], frequency[-1])}
+
+
+def device_table(noise: Spectrum) -> dict:
+    """White power above the edge and in-band flicker power of each device, keyed by its instance path."""
+    table = {}
+    for index, name in enumerate(noise.names):
+        path = name.split(".", 1)[1] if "." in name else name
+        device = path.rsplit(".", 1)[0]
+        white, flicker = table.get(device, (0.0, 0.0))
+        density = noise.sources[:, index]
+        white += band_power(noise.frequency, density, WHITE_EDGE_HZ, noise.frequency[-1])
+        if is_flicker(name):
+            flicker += band_power(noise.frequency, density, BAND_LOW_HZ, BAND_HIGH_HZ)
+        table[device] = (white, flicker)
+    return table
+
+
+def network_noise(folder: Path, network: str, echoed_v: float) -> dict:
+    """Parts of one network's noise from its spectrum file, which is then replaced by a device table."""
+    path = Path(folder) / f"{network}.raw"
+    noise = spectrum(path)
+    parts = noise_parts(noise)
+    # ngspice's own integral of the same spectrum
+    if abs(parts["total"] / echoed_v ** 2 - 1) > 0.02:
+        raise MeasureError(f"{network}: the spectrum integrates to {math.sqrt(parts['total']):.4g} V, "
+                           f"ngspice to {echoed_v:.4g} V")
+    rows = sorted(device_table(noise).items(), key=lambda item: -item[1][0] - item[1][1])
+    lines = ["device white_above_edge_v2 flicker_in_band_v2"]
+    lines += [f"{device} {white:.6e} {flicker:.6e}" for device, (white, flicker) in rows]
+    (Path(folder) / f"{network}_devices.txt").write_text("\n".join(lines) + "\n")
+    path.unlink()
+    return parts
+
+
+def input_noise(sample_v2: float, integrate_v2: float) -> float:
+    """RMS noise per sample of both networks, each already referred to the sampled input."""
+    if not sample_v2 > 0 or not integrate_v2 > 0:
+        raise MeasureError("noise power not positive")
+    return math.sqrt(sample_v2 + integrate_v2)
+
+
+def noise_summary(parts: dict) -> str:
+    lines = ["network  white_uV  flicker_in_band_uV  flicker_slope  rising_from_1khz_uV  rising_above_edge_uV"]
+    for name, part in parts.items():
+        lines.append(f"{name} {1e6 * math.sqrt(part['white']):.2f} {1e6 * math.sqrt(part['flicker']):.2f} "
+                     f"{part['flicker_slope']:.3f} {1e6 * math.sqrt(part['rising_from_1khz']):.3f} "
+                     f"{1e6 * math.sqrt(part['rising_above_edge']):.4f}")
+    return "\n".join(lines)
 
 
 # ---------------------------------------------------------------- quantizer thresholds
@@ -540,13 +757,19 @@ def measure(folder: Path, header: str, netlist: str) -> dict:
     text, names = capacitor_deck(header, netlist)
     caps = capacitors(parse_values(run_deck(folder, "capacitors", text), names))
 
-    noise = {}
+    parts = {}
     for integrator in (1, 2):
         log = run_deck(folder, f"noise{integrator}", noise_deck(header, netlist, integrator))
-        noise[integrator] = parse_values(log, ["sample_noise_v", "integrate_noise_v"])
-    sampling1 = (sum(caps["units_p"]) + sum(caps["units_n"])) / 2
-    noise1 = input_noise(noise[1]["sample_noise_v"], noise[1]["integrate_noise_v"], sampling1, caps["cint1"])
-    noise2 = input_noise(noise[2]["sample_noise_v"], noise[2]["integrate_noise_v"], caps["cx2"], caps["cint2"])
+        echoed = parse_values(log, ["sample_noise_v", "integrate_noise_v"])
+        for network in ("sample", "integrate"):
+            parts[f"int{integrator}_{network}"] = network_noise(folder, f"noise{integrator}_{network}",
+                                                               echoed[f"{network}_noise_v"])
+    (folder / "noise_parts.txt").write_text(noise_summary(parts) + "\n")
+    noise1 = input_noise(parts["int1_sample"]["white"], parts["int1_integrate"]["white"])
+    flicker1 = input_noise(parts["int1_sample"]["flicker"], parts["int1_integrate"]["flicker"])
+    # Integrator 2's flicker reaches the input through integrator 1's gain, so it is counted as white.
+    noise2 = input_noise(parts["int2_sample"]["white"] + parts["int2_sample"]["flicker"],
+                         parts["int2_integrate"]["white"] + parts["int2_integrate"]["flicker"])
 
     settle = parse_values(run_deck(folder, "settle", settle_deck(header, netlist)), ["error_pct", "step_v"])
     if abs(settle["step_v"]) < 0.1:
@@ -557,7 +780,7 @@ def measure(folder: Path, header: str, netlist: str) -> dict:
 
     return {"corner": corner, "vref_v": round(vrefp - vrefn, 9),
             "int1": {"cint_f": caps["cint1"], "gain_curve": curves[1], "settle_error": settle["error_pct"] / 100,
-                     "noise_v": noise1},
+                     "noise_v": noise1, "flicker_v": flicker1},
             "int2": {"cint_f": caps["cint2"], "cx_f": caps["cx2"], "cd_f": caps["cd2"], "gain_curve": curves[2],
                      "noise_v": noise2},
             "units_f": {"p": caps["units_p"], "n": caps["units_n"]}, "unit_sigma": sigma,

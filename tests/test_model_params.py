@@ -1,7 +1,9 @@
 import math
+import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
@@ -96,10 +98,166 @@ def test_unit_sigma_fails_without_formula_or_units():
 
 
 def test_input_noise_known_answer():
-    # sampled 90 uV as it is; 70 uV on Cint = 4 Cs is 280 uV at the input
-    assert mp.input_noise(90e-6, 70e-6, 1e-12, 4e-12) == pytest.approx(math.hypot(90e-6, 280e-6))
+    # both networks are already referred to the input, so their powers add
+    assert mp.input_noise(90e-6 ** 2, 216e-6 ** 2) == pytest.approx(math.hypot(90e-6, 216e-6))
     with pytest.raises(MeasureError):
-        mp.input_noise(90e-6, 0.0, 1e-12, 4e-12)
+        mp.input_noise(90e-6 ** 2, 0.0)
+
+
+# referral
+
+def observed(text, name, voltages):
+    """Value of one observed voltage of a noise deck for the given node voltages."""
+    expression = re.search(rf"^e{name} {name} 0 vol='(.*)'$", text, re.M).group(1)
+    return eval(re.sub(r"v\(([\w.]+)\)", lambda match: repr(voltages.get(match.group(1), 0.0)), expression))
+
+
+def held_phi2(instance, plates, tops, summing, output, units, integrating, parasitic, vsum=1e-3):
+    """Node voltages at the end of phi2 for a noise voltage vsum on the summing node, differential
+    and split over the sides, with the plates held. Charge on the isolated summing node gives
+    Cint (vsum - vout) + Cp vsum = -Cs vsum."""
+    vout = vsum * (integrating + parasitic + units) / integrating
+    voltages = {}
+    for side, sign in (("p", 0.5), ("n", -0.5)):
+        voltages[f"{instance}.{tops}{side}"] = sign * vsum
+        voltages[f"{instance}.{summing}{side}"] = sign * vsum
+        voltages[f"{output}{side}"] = sign * vout
+        for unit in range(8):
+            voltages[f"{instance}.{plates}{side}{unit}"] = 0.0
+    return voltages
+
+
+def test_integrator1_phi2_noise_refers_through_the_units():
+    # 1 mV on the summing node is the units' charge over Cs, 1 mV at the input. Across Cint1
+    # times Cint1/Cs1 it would read (1 + 345 fF / 1 pF) mV.
+    text = mp.noise_deck("h.spice", "n.spice", 1)
+    voltages = held_phi2("xi", "plate", "top", "sum", "io", 1e-12, 4e-12, 345e-15)
+    assert abs(observed(text, "integrate", voltages)) == pytest.approx(1e-3, rel=0.05)
+
+
+def test_integrator1_phi1_noise_across_the_units():
+    text = mp.noise_deck("h.spice", "n.spice", 1)
+    voltages = {f"xs.plate{side}{unit}": (0.3e-3 if side == "p" else -0.3e-3) for side in "pn" for unit in range(8)}
+    voltages.update({"xs.topp": -0.2e-3, "xs.topn": 0.2e-3})
+    assert observed(text, "sample", voltages) == pytest.approx(1e-3, rel=1e-9)
+
+
+def test_integrator2_phi2_noise_refers_through_cx2_and_cd2():
+    # Cx2 and Cd2 (half of Cx2) both keep the summing node's voltage, so 1 mV there is 1.5 mV
+    # of charge over Cx2 wherever Cint2 and the parasitic capacitance lie.
+    text = mp.noise_deck("h.spice", "n.spice", 2)
+    voltages = held_phi2("xi", "bottom", "top", "summing", "io", 1.2e-12, 0.4e-12, 0.3e-12)
+    for side in "pn":
+        voltages[f"xi.bottomx{side}"] = 0.0
+    assert abs(observed(text, "integrate", voltages)) == pytest.approx(1.5e-3, rel=0.05)
+
+
+def test_noise_decks_bias_each_copy_on_its_own():
+    for integrator in (1, 2):
+        text = mp.noise_deck("h.spice", "n.spice", integrator)
+        sampling = re.search(r"^xs .*\n\+ .* (\w+) vdd 0 integrator", text, re.M).group(1)
+        integrating = re.search(r"^xi .*\n\+ .* (\w+) vdd 0 integrator", text, re.M).group(1)
+        assert sampling != integrating
+        assert re.search(rf"^x\w+ {sampling} \w+ vdd 0 bias$", text, re.M)
+        assert re.search(rf"^x\w+ {integrating} \w+ vdd 0 bias$", text, re.M)
+
+
+# spectra
+
+def test_band_power_known_answers():
+    frequency = np.logspace(2, 10, 161)
+    assert mp.band_power(frequency, np.full_like(frequency, 4e-18), 1e3, 1e6) == pytest.approx(4e-18 * 999e3, rel=1e-9)
+    assert mp.band_power(frequency, 1e-12 / frequency, 625, 80e3) == pytest.approx(1e-12 * math.log(128), rel=1e-9)
+    assert mp.band_power(frequency, 1e-9 / frequency ** 2, 1e3, 1e10) == pytest.approx(1e-12 - 1e-19, rel=1e-9)
+
+
+def test_band_power_outside_or_negative_fails():
+    frequency = np.logspace(3, 10, 141)
+    with pytest.raises(MeasureError):
+        mp.band_power(frequency, np.ones_like(frequency), 625, 80e3)
+    density = np.ones_like(frequency)
+    density[5] = -1
+    with pytest.raises(MeasureError):
+        mp.band_power(frequency, density, 1e3, 1e6)
+
+
+def write_raw(path, frequency, columns, points=None):
+    """An ASCII noise raw file of densities (V/sqrt(Hz)) as ngspice writes it."""
+    names = ["frequency"] + list(columns)
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points or len(frequency)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point, value in enumerate(frequency):
+        lines.append(f" {point}\t{value:.12e}")
+        lines += [f"\t{columns[name][point]:.12e}" for name in columns]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def synthetic_columns(frequency, flicker_k=1e-12, white=1e-17, bandwidth=50e6):
+    """A held network: white noise to its bandwidth, one flicker source, and the OSDI device entry."""
+    white_density = white / (1 + (frequency / bandwidth) ** 2)
+    flicker_density = flicker_k / frequency / (1 + (frequency / bandwidth) ** 2)
+    return {"inoise_spectrum": np.ones_like(frequency),
+            "onoise_spectrum": np.sqrt(white_density + flicker_density),
+            "onoise_n.xi.x21.nsg13_lv_nmos": np.sqrt(1e10 * (white_density + flicker_density)),
+            "onoise_n.xi.x21.nsg13_lv_nmos_idid": np.sqrt(white_density),
+            "onoise_n.xi.x21.nsg13_lv_nmos_flicker": np.sqrt(flicker_density)}
+
+
+def test_noise_parts_known_answer(tmp_path):
+    frequency = np.logspace(2, math.log10(2e10), 171)
+    write_raw(tmp_path / "net.raw", frequency, synthetic_columns(frequency))
+    noise = mp.spectrum(tmp_path / "net.raw")
+    assert noise.names == ["onoise_n.xi.x21.nsg13_lv_nmos_idid", "onoise_n.xi.x21.nsg13_lv_nmos_flicker"]
+    parts = mp.noise_parts(noise)
+    # white over a first-order roll-off is pi/2 times the bandwidth; flicker in band is K ln(128)
+    white_expected = 1e-17 * math.pi / 2 * 50e6
+    assert parts["white"] == pytest.approx(white_expected, rel=0.02)
+    assert parts["flicker"] == pytest.approx(1e-12 * math.log(128), rel=0.01)
+    assert parts["flicker_slope"] == pytest.approx(-1, abs=0.01)
+
+
+def test_noise_parts_reject_a_rising_term_above_the_edge(tmp_path):
+    frequency = np.logspace(2, math.log10(2e10), 171)
+    columns = synthetic_columns(frequency)
+    # a 1/f^2 term that still holds about 1.3 % of the white power above 1 MHz
+    leakage = 1e-15 * (1e5 / frequency) ** 2
+    columns["onoise_n.xi.x5.nsg13_lv_nmos_igs"] = np.sqrt(leakage)
+    columns["onoise_spectrum"] = np.sqrt(columns["onoise_spectrum"] ** 2 + leakage)
+    write_raw(tmp_path / "net.raw", frequency, columns)
+    with pytest.raises(MeasureError, match="1/f\\^2"):
+        mp.noise_parts(mp.spectrum(tmp_path / "net.raw"))
+
+
+def test_spectrum_sources_must_add_up(tmp_path):
+    frequency = np.logspace(2, 10, 81)
+    columns = synthetic_columns(frequency)
+    columns["onoise_spectrum"] = columns["onoise_spectrum"] * 1.1
+    write_raw(tmp_path / "net.raw", frequency, columns)
+    with pytest.raises(MeasureError, match="add up"):
+        mp.spectrum(tmp_path / "net.raw")
+
+
+def test_spectrum_garbled_or_missing_fails(tmp_path):
+    frequency = np.logspace(2, 10, 81)
+    write_raw(tmp_path / "short.raw", frequency, synthetic_columns(frequency), points=90)
+    with pytest.raises(MeasureError):
+        mp.spectrum(tmp_path / "short.raw")
+    with pytest.raises(MeasureError, match="cannot read"):
+        mp.spectrum(tmp_path / "absent.raw")
+
+
+def test_network_noise_checks_the_echoed_total(tmp_path):
+    frequency = np.logspace(2, math.log10(2e10), 171)
+    columns = synthetic_columns(frequency)
+    write_raw(tmp_path / "net.raw", frequency, columns)
+    total = math.sqrt(mp.band_power(frequency, columns["onoise_spectrum"] ** 2, 100, frequency[-1]))
+    with pytest.raises(MeasureError, match="ngspice"):
+        mp.network_noise(tmp_path, "net", 1.5 * total)
+    parts = mp.network_noise(tmp_path, "net", total)
+    assert parts["total"] == pytest.approx(total ** 2)
+    assert (tmp_path / "net_devices.txt").read_text().splitlines()[1].startswith("xi.x21 ")
 
 
 def test_decisions_and_undecided_latch():
