@@ -40,23 +40,38 @@ def header() -> str:
     return "\n".join(lines) + "\n"
 
 
-def integrator_copy(source_lines: str) -> str:
-    """The schematic of integrator 1 with a source in series with OTA1's input on the P summing node."""
-    text = (ROOT / "cells/integrator1.spice").read_text()
-    amplifier = "xota sumn sump x1p x1n"
-    if text.count(amplifier) != 1:
-        raise mp.MeasureError("integrator 1 has no single 'xota sumn sump x1p x1n' line to break")
-    text = text.replace(amplifier, "xota sumn injected x1p x1n")
+def integrator_copy(source_lines: str, extracted: Path = None) -> str:
+    """Integrator 1 with a source in series with OTA1's input on the P summing node.
+
+    In the schematic the OTA's input is its instance line. The extraction is flat, so there the
+    gates of the input-pair fingers on sump are moved to the source.
+    """
+    if extracted is None:
+        text = (ROOT / "cells/integrator1.spice").read_text()
+        amplifier = "xota sumn sump x1p x1n"
+        if text.count(amplifier) != 1:
+            raise mp.MeasureError("integrator 1 has no single 'xota sumn sump x1p x1n' line to break")
+        text = text.replace(amplifier, "xota sumn injected x1p x1n")
+    else:
+        try:
+            text = Path(extracted).read_text()
+        except OSError as error:
+            raise mp.MeasureError(f"cannot read {extracted}: {error.strerror}") from None
+        text, fingers = re.subn(r"^(X\S+ \S+) sump (\S+ \S+ sg13_lv_pmos )", r"\1 injected \2", text, flags=re.M)
+        if fingers == 0:
+            raise mp.MeasureError(f"no input-pair finger on sump in {extracted}")
     if text.count(".ends integrator1") != 1:
         raise mp.MeasureError("integrator 1 has no single '.ends integrator1' line")
     text = text.replace(".ends integrator1", f"{source_lines}\n.ends integrator1_injected")
     return text.replace(".subckt integrator1 ", ".subckt integrator1_injected ")
 
 
-def transfer_deck() -> str:
+def transfer_deck(extracted=None) -> str:
     """Phi2 held, as in the model's noise deck, with the inserted source driven at 1 V AC."""
     units = mp.units_voltage("xi", "platep", "topp", "platen", "topn")
-    return header() + integrator_copy("vinject injected sump dc 0 ac 1") + f"""
+    ota = "xota_" if extracted else "xota."
+    return header() + integrator_copy("vinject injected sump dc 0 ac 1", extracted) + f"""
+.option rshunt=1e14
 vsupply vdd 0 {{vdd}}
 vpos vrefp 0 {{vrefp}}
 vneg vrefn 0 {{vrefn}}
@@ -72,7 +87,7 @@ eidcin dcin 0 vol='vrefn-0.5*(v(iop)-v(ion))'
 eicm dcicm 0 vol='vrefn+(v(iop)+v(ion))/2-(vrefp+vrefn)/2'
 litiep dcip xi.sump 1e12
 litien dcin xi.sumn 1e12
-litiecm dcicm xi.xota.cmfb 1e12
+litiecm dcicm xi.{ota}cmfb 1e12
 
 eunits units 0 vol='{units}'
 ecint cint 0 vol='v(iop)-v(xi.sump)-v(ion)+v(xi.sumn)'
@@ -115,7 +130,7 @@ def phases() -> str:
     return "\n".join(lines) + "\n"
 
 
-def transient_deck(sigma, seed, cycles=CYCLES) -> tuple:
+def transient_deck(sigma, seed, cycles=CYCLES, extracted=None) -> tuple:
     stop = cycles * PERIOD_S
     generator = np.random.default_rng(seed)
     pairs = ["0 0"]
@@ -133,7 +148,8 @@ def transient_deck(sigma, seed, cycles=CYCLES) -> tuple:
     # The source is on while phi2d is high, so its phi1 share is zero and it is fully on when the
     # phi2 switch opens, shortly before phi2d falls.
     source = f"binject injected sump v='v(noise)*v(phi2d)/v(vdd)'\nvnoise noise 0 pwl({points})"
-    deck = header() + integrator_copy(source) + f"""
+    ota = "xota_" if extracted else "xota."
+    deck = header() + integrator_copy(source, extracted) + f"""
 .option rshunt=1e14
 vsupply vdd 0 {{vdd}}
 vpos vrefp 0 {{vrefp}}
@@ -161,9 +177,9 @@ xloadgp loadvgp vdd vrefn 0 sg13_lv_nmos w=2u l=0.13u ng=1
 xloadgn loadvgn vdd vrefn 0 sg13_lv_nmos w=2u l=0.13u ng=1
 
 * reset state of the integrator and of the CMFB refresh capacitors
-.ic v(x1p)=0.6 v(x1n)=0.6 v(xi.sump)={{vrefn}} v(xi.sumn)={{vrefn}} v(xi.xota.cmfb)={{vrefn}}
-+ v(xi.topp)={{vrefn}} v(xi.topn)={{vrefn}} v(xi.xota.common)={{vrefn}}
-+ v(xi.xota.hip)={{vrefp}} v(xi.xota.hin)={{vrefp}} v(xi.xota.lop)={{vrefn}} v(xi.xota.lon)={{vrefn}}
+.ic v(x1p)=0.6 v(x1n)=0.6 v(xi.sump)={{vrefn}} v(xi.sumn)={{vrefn}} v(xi.{ota}cmfb)={{vrefn}}
++ v(xi.topp)={{vrefn}} v(xi.topn)={{vrefn}} v(xi.{ota}common)={{vrefn}}
++ v(xi.{ota}hip)={{vrefp}} v(xi.{ota}hin)={{vrefp}} v(xi.{ota}lop)={{vrefn}} v(xi.{ota}lon)={{vrefn}}
 + v(loadp)=0.6 v(loadn)=0.6
 
 .control
@@ -199,13 +215,17 @@ def main():
     parser.add_argument("--folder", type=Path, default=ROOT / "build/noise_referral")
     parser.add_argument("--seed", type=int, default=SEED)
     parser.add_argument("--cycles", type=int, default=CYCLES)
+    parser.add_argument("--extracted", type=Path,
+                        help="extracted integrator 1 (a sign-off run's netlists/integrator1.spice) in place of the schematic")
+    parser.add_argument("--scale", type=float, default=1.0,
+                        help="source size against the sized one (0 gives the simulator's own floor)")
     arguments = parser.parse_args()
     folder = arguments.folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(
         f"osdi {PDK}/libs.tech/ngspice/osdi/{name}\n" for name in OSDI))
     try:
-        mp.run_deck(folder, "transfer", transfer_deck())
+        mp.run_deck(folder, "transfer", transfer_deck(arguments.extracted))
         frequency, (units, cint) = read_columns(folder / "transfer.txt", 2)
         units_share = mp.band_power(frequency, source_density(frequency, 1.0) * units ** 2,
                                     frequency[0], frequency[-1])
@@ -213,7 +233,7 @@ def main():
                                    frequency[0], frequency[-1])
         sigma = TARGET_V / math.sqrt(units_share)
 
-        deck, _ = transient_deck(sigma, arguments.seed, arguments.cycles)
+        deck, _ = transient_deck(sigma * arguments.scale, arguments.seed, arguments.cycles, arguments.extracted)
         mp.run_deck(folder, "transient", deck)
         time, (x1, phi2) = read_columns(folder / "transient.txt", 2)
         variance, count = step_variance(x1_before_phi2(time, x1, phi2))
@@ -221,16 +241,18 @@ def main():
         sys.exit(f"noise_referral.py: {error}")
 
     measured = math.sqrt(variance) / UNITS_OVER_CINT
-    across_cint = math.sqrt(cint_share) * sigma / UNITS_OVER_CINT
+    predicted = TARGET_V * arguments.scale
+    across_cint = math.sqrt(cint_share) * sigma * arguments.scale / UNITS_OVER_CINT
     cpu = sum(float(line.split()[1]) for line in (folder / "cpu_seconds.txt").read_text().splitlines()
               if re.match(r"^(transfer|transient) ", line))
-    print(f"source_sigma_v = {sigma:.4e}")
+    print(f"source_sigma_v = {sigma * arguments.scale:.4e}")
     print(f"steps = {count}")
-    print(f"predicted_units_v = {TARGET_V:.4e}")
+    print(f"predicted_units_v = {predicted:.4e}")
     print(f"predicted_cint_v = {across_cint:.4e}")
     print(f"measured_v = {measured:.4e}")
-    print(f"ratio_units = {measured / TARGET_V:.4f}")
-    print(f"ratio_cint = {measured / across_cint:.4f}")
+    if predicted > 0:
+        print(f"ratio_units = {measured / predicted:.4f}")
+        print(f"ratio_cint = {measured / across_cint:.4f}")
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -55,3 +55,18 @@ def test_integrator_copy_breaks_the_summing_node():
     assert "xota sumn injected x1p x1n" in text
     assert ".subckt integrator1_injected " in text and ".ends integrator1_injected" in text
     assert text.index("vinject") < text.index(".ends integrator1_injected")
+
+
+def test_integrator_copy_moves_the_extracted_input_gates(tmp_path):
+    netlist = tmp_path / "integrator1.spice"
+    netlist.write_text(".subckt integrator1 a b\n"
+                       "X1 xota_firstn sump xota_tail xota_tail sg13_lv_pmos w=7u l=1u\n"
+                       "X2 topp phi2 sump vss sg13_lv_nmos w=3u l=0.13u\n"
+                       "X3 xota_firstp sumn xota_tail xota_tail sg13_lv_pmos w=7u l=1u\n"
+                       ".ends integrator1\n")
+    text = nr.integrator_copy("vinject injected sump dc 0 ac 1", netlist)
+    assert "X1 xota_firstn injected xota_tail" in text
+    assert "X2 topp phi2 sump vss" in text and "X3 xota_firstp sumn" in text
+    netlist.write_text(".subckt integrator1 a b\nX2 topp phi2 sump vss sg13_lv_nmos w=3u l=0.13u\n.ends integrator1\n")
+    with pytest.raises(MeasureError):
+        nr.integrator_copy("vinject injected sump dc 0 ac 1", netlist)
