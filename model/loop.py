@@ -179,7 +179,7 @@ def check_replay_params(params):
     }
 
 
-def replay_text(params, noise_v=0.0):
+def replay_text(params, noise_v=0.0, flicker_v=0.0):
     """The parameter file that model/tb_int1_replay.sv reads: references, units and integrator 1 alone."""
     vref = params["vref_v"]
     int1 = params["int1"]
@@ -187,7 +187,7 @@ def replay_text(params, noise_v=0.0):
     lines += [f"unit_p {value:.12g}" for value in params["units_f"]["p"]]
     lines += [f"unit_n {value:.12g}" for value in params["units_f"]["n"]]
     lines += [f"int1_cint {int1['cint_f']:.12g}", f"int1_settle_error {int1['settle_error']:.12g}",
-              f"int1_noise {noise_v:.12g}"]
+              f"int1_noise {noise_v:.12g}", f"int1_flicker {flicker_v:.12g}"]
     curve = int1["gain_curve"]
     lines.append(f"int1_points {len(curve['vout_v'])}")
     lines += [f"int1_curve {vout:.12g} {gain:.12g}" for vout, gain in zip(curve["vout_v"], curve["gain"])]
@@ -289,20 +289,22 @@ def read_record(path, cycles):
 def run_int1_replay(params, folder, executable, inputs_v, sel, seed=1, noise=False):
     """x1 of the model's integrator 1 at the end of each cycle, driven by the given input and sel.
 
-    The replay is noiseless unless noise is asked for, which needs int1.noise_v in the table.
+    The replay is noiseless unless noise is asked for, which needs int1.noise_v and int1.flicker_v in the table.
     """
     folder = Path(folder)
     if len(inputs_v) != len(sel) or len(sel) == 0:
         raise ModelError(f"{len(inputs_v)} inputs against {len(sel)} sel values")
     if any(not 0 <= int(mask) <= 0xFF for mask in sel):
         raise ModelError("a sel value does not fit in eight bits")
-    noise_v = 0.0
+    noise_v = flicker_v = 0.0
     if noise:
-        if "noise_v" not in params.get("int1", {}):
-            raise ModelError("a replay with noise needs int1.noise_v")
+        missing = [name for name in ("noise_v", "flicker_v") if name not in params.get("int1", {})]
+        if missing:
+            raise ModelError(f"a replay with noise needs int1.{' and int1.'.join(missing)}")
         noise_v = _number(params["int1"]["noise_v"], "int1.noise_v", 0)
+        flicker_v = _number(params["int1"]["flicker_v"], "int1.flicker_v", 0)
     params_file = folder / "int1_params.txt"
-    params_file.write_text(replay_text(check_replay_params(params), noise_v))
+    params_file.write_text(replay_text(check_replay_params(params), noise_v, flicker_v))
     stimulus = folder / "int1_stimulus.txt"
     stimulus.write_text("".join(f"{value:.12g} {int(mask):02x}\n" for value, mask in zip(inputs_v, sel)))
     out = folder / "int1_x1.txt"

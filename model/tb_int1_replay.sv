@@ -36,6 +36,7 @@ module tb_int1_replay;
     value("int1_cint", cint1);
     value("int1_settle_error", settle_error1);
     value("int1_noise", noise_rms1);
+    value("int1_flicker", flicker_rms1);
     count("int1_points", points1);
     for (int i = 0; i < points1; i++) pair("int1_curve", vout_curve1[i], gain_curve1[i]);
 
