@@ -31,11 +31,15 @@ CAP_FREQUENCY_HZ = 1e6
 NOISE_START_HZ = 1e3
 NOISE_STOP_HZ = 20e9
 
-# quantizer bisection
+# quantizer thresholds in the loop
 PERIOD_S = 97.65625e-9
-CLOCKS_PER_LEVEL = 1
-BISECTION_STEPS = 7
-SEARCH_HALF_WIDTH_V = 48e-3
+X2_STEP_PER_X1 = 2.0
+SEARCH_INWARD_V = 48e-3
+SEARCH_OUTWARD = 1 / 0.65
+SEARCH_OUTWARD_V = 24e-3
+THRESHOLD_RESOLUTION_V = 1e-3
+MAX_SEARCH_DECKS = 12
+HELD_READ_V = 0.1
 
 # settle deck: only the largest time step is limited harder than the deck's
 SETTLE_MAX_STEP = "250p"
@@ -382,77 +386,143 @@ def input_noise(sample_v: float, integrate_v: float, sampling_f: float, integrat
 # ---------------------------------------------------------------- quantizer thresholds
 
 def quantizer_deck(header, netlist, levels):
-    """The quantizer on one x2 through 1 kohm and 0.5 pF a side (OTA2's output, as the latch testbench
-    has it), clocked like phi1. Each level is set early in the low phase and read after one decision.
+    """Integrator 2 in its loop phases drives the quantizer, and x2 climbs through one level a cycle.
 
-    The deck keeps the sign-off options (Gear, reltol 1e-4), because with trapezoidal integration and
-    reltol 1e-3 one mismatch sample in twenty stopped with 'timestep too small'. The 100 Tohm shunt
-    keeps the ladder's internal resistor nodes from a singular operating point.
+    x1 comes from a bench source through 1 kohm a side. The DAC selection stays at units 0 to 3,
+    which leaves every DAC plate where phi1d put it, so x2 moves by Cx2/Cint2 (about 2) times x1
+    each cycle. Clock edge 1 is the reference and edge p + 2 holds levels[p]. The held x2 is read
+    where phi1 passes 0.1 V, before the latch tails conduct, and each latch output late in phi1.
+
+    The deck keeps the header's Gear integration and reltol 1e-4, because with trapezoidal integration
+    and reltol 1e-3 one mismatch sample in twenty stopped with 'timestep too small'.
     """
-    start = PERIOD_S
     points = ["0 0"]
-    for index, level in enumerate(levels):
-        change = start + index * CLOCKS_PER_LEVEL * PERIOD_S + 5e-9
+    before = 0.0
+    for probe, level in enumerate(levels):
+        change = (probe + 0.75) * PERIOD_S
         points.append(f"{change:.6e} {points[-1].split()[1]}")
-        points.append(f"{change + 1e-9:.6e} {level:.6e}")
-    stop = start + len(levels) * CLOCKS_PER_LEVEL * PERIOD_S
-    text = deck_head("Quantizer thresholds, one bisection step", header, netlist, ROOT / "cells/quantizer.spice")
+        points.append(f"{change + 1e-9:.6e} {(level - before) / X2_STEP_PER_X1:.6e}")
+        before = level
+    edges = len(levels) + 1
+    stop = (edges + 0.45) * PERIOD_S
+    text = deck_head("Quantizer thresholds in the loop, one bisection step", header, netlist,
+                     ROOT / "cells/quantizer.spice")
     text += f"""
+* A 100 Tohm shunt on every node, because the ladder's resistor nodes made the operating point singular
+.option rshunt=1e14
 vsupply vdd 0 {{vdd}}
 vpos vrefp 0 {{vrefp}}
 vneg vrefn 0 {{vrefn}}
 vmid cm 0 {{(vrefp+vrefn)/2}}
+xbias ibias1 ibias2 vdd 0 bias
+xbias1load ibias1 ibias1 vdd vdd sg13_lv_pmos w=8u l=2u ng=1
 
-* x2, differential level in volts
-vlevel level 0 pwl({" ".join(points)})
-ep p cm level 0 0.5
-en n cm level 0 -0.5
-rp p x2p 1k
-rn n x2n 1k
-cp x2p 0 0.5p
-cn x2n 0 0.5p
+* clock, starting in phi1
+vclock clock0 0 pulse({{vdd}} 0 {PERIOD_S / 2:.6e} 0.3n 0.3n {PERIOD_S / 2 - 0.3e-9:.6e} {PERIOD_S:.6e})
+rclock clock0 clk 100
+xclock clk phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b dwa_clk vdd 0 clock
 
-* latch clock, high in the second half of each period, 300 ps edges
-vclk clk0 0 pulse(0 {{vdd}} {PERIOD_S / 2:.6e} 0.3n 0.3n {PERIOD_S / 2 - 0.3e-9:.6e} {PERIOD_S:.6e})
-rclk clk0 clk 100
+* x1, differential step in volts
+vstep step 0 pwl({" ".join(points)})
+ep sourcep cm step 0 0.5
+en sourcen cm step 0 -0.5
+rp sourcep x1p 1k
+rn sourcen x1n 1k
 
-.option rshunt=1e14
-
-xq x2p x2n therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 clk vrefp vrefn vcm vdd 0 quantizer
+xint2 x1p x1n x2p x2n vdd vdd vdd vdd 0 0 0 0 phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b
++ vrefp vrefn vcm ibias2 vdd 0 integrator2
+xq x2p x2n therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 phi1 vrefp vrefn vcm vdd 0 quantizer
 """
     text += "".join(f"cload{latch} therm{latch} 0 10f\n" for latch in range(8))
     text += f"""
+* operating point
+* A clocked integrator has no DC level of its own. Switches hold the summing nodes at unity DC feedback,
+* the CMFB sense node at its steady state and the x1 plates on x1 for the operating point, and open 1 ps
+* into the transient. Inductor ties instead upset the first time steps.
+etiep tiep 0 vol='vrefn+0.5*(v(x2p)-v(x2n))'
+etien tien 0 vol='vrefn-0.5*(v(x2p)-v(x2n))'
+etiecm tiecm 0 vol='vrefn+(v(x2p)+v(x2n))/2-(vrefp+vrefn)/2'
+vrelease release 0 pwl(0 1 1p 0)
+stiep tiep xint2.summingp release 0 tie
+stien tien xint2.summingn release 0 tie
+stiecm tiecm xint2.xota.cmfb release 0 tie
+stiejoint vcm xint2.joint release 0 tie
+stiexp x1p xint2.bottomxp release 0 tie
+stiexn x1n xint2.bottomxn release 0 tie
+.model tie sw vt=0.5 vh=0 ron=1k roff=1e15
+* Newton stalls on the bias core and on the phase gates without a start
+.nodeset v(xbias.ng)=0.3 v(xbias.pg)=0.7 v(xclock.n1)=0
+
 .control
 set num_threads=1
-save v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(vdd)
+save v(x2p) v(x2n) v(phi1) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(vdd)
 tran 1n {stop:.6e}
+let x2 = v(x2p)-v(x2n)
 """
-    for latch in range(8):
-        read = start + latch * CLOCKS_PER_LEVEL * PERIOD_S + (CLOCKS_PER_LEVEL - 0.1) * PERIOD_S
-        text += f"meas tran decision{latch} find v(therm{latch}) at={read:.6e}\n"
+    for edge in range(1, edges + 1):
+        clock = edge * PERIOD_S
+        text += f"meas tran held{edge} find x2 when v(phi1)={HELD_READ_V} rise=1 td={clock - 0.3 * PERIOD_S:.6e}\n"
+        for latch in range(8):
+            text += f"meas tran decision{edge}_{latch} find v(therm{latch}) at={clock + 0.45 * PERIOD_S:.6e}\n"
     text += "meas tran supply find v(vdd) at=0\n.endc\n.end\n"
     return text
 
 
-def decisions(values: dict) -> list:
-    """High or low for each latch; a level between the rails is no decision."""
+def probe_names(count):
+    names = ["supply"]
+    for edge in range(1, count + 2):
+        names.append(f"held{edge}")
+        names += [f"decision{edge}_{latch}" for latch in range(8)]
+    return names
+
+
+def decisions(values: dict, edge) -> list:
+    """High or low for each latch at one clock edge; a level between the rails is no decision."""
     supply = values["supply"]
     result = []
     for latch in range(8):
-        level = values[f"decision{latch}"] / supply
+        level = values[f"decision{edge}_{latch}"] / supply
         if 0.2 < level < 0.8:
-            raise MeasureError(f"latch {latch} undecided at {level:.2f} of the supply")
+            raise MeasureError(f"latch {latch} undecided at {level:.2f} of the supply on edge {edge}")
         result.append(level >= 0.8)
     return result
 
 
-def bisect(intervals, highs):
-    """Narrow each latch's interval: a high decision at the midpoint puts the threshold below it."""
+def probes(values: dict, count) -> list:
+    """Held x2 and the eight decisions at each clock edge of one deck, the reference edge first."""
+    return [(values[f"held{edge}"], decisions(values, edge)) for edge in range(1, count + 2)]
+
+
+def bisect(intervals, found):
+    """Narrow each latch's interval with every edge: a high decision puts the threshold below the held x2.
+
+    Decisions that disagree by less than the resolution leave the interval between them, since hysteresis
+    of that size is below what the search resolves. A larger disagreement fails.
+    """
     narrowed = []
-    for (low, high), decided_high in zip(intervals, highs):
-        middle = (low + high) / 2
-        narrowed.append((low, middle) if decided_high else (middle, high))
+    for latch, (low, high) in enumerate(intervals):
+        for held, highs in found:
+            if highs[latch]:
+                high = min(high, held)
+            else:
+                low = max(low, held)
+        if low >= high:
+            if low - high > THRESHOLD_RESOLUTION_V:
+                raise MeasureError(f"latch {latch} decided high at {1e3 * high:.2f} mV and low at "
+                                   f"{1e3 * low:.2f} mV")
+            low, high = high, low
+        narrowed.append((low, high))
     return narrowed
+
+
+def search_ranges():
+    """Each latch's range, from inside its design threshold out to where the kickback may move it."""
+    ranges = []
+    for design in DESIGN_THRESHOLDS_V:
+        inner = abs(design) - SEARCH_INWARD_V
+        outer = abs(design) * SEARCH_OUTWARD + SEARCH_OUTWARD_V
+        ranges.append((inner, outer) if design > 0 else (-outer, -inner))
+    return ranges
 
 
 def thresholds_from(intervals, initial):
@@ -466,6 +536,36 @@ def thresholds_from(intervals, initial):
     if any(later <= earlier for earlier, later in zip(result, result[1:])):
         raise MeasureError(f"thresholds not ascending: {result}")
     return result
+
+
+def next_probes(intervals, misses):
+    """Latches still wider than the resolution, and the level to aim at for each.
+
+    The aim is the interval's middle less the miss of that latch's last probe, because integrator 2's
+    finite gain and leak put x2 a few mV from where the ideal steps would take it.
+    """
+    latches = [latch for latch, (low, high) in enumerate(intervals) if high - low > THRESHOLD_RESOLUTION_V]
+    aims = [(intervals[latch][0] + intervals[latch][1]) / 2 - misses[latch] for latch in latches]
+    return latches, aims
+
+
+def run_search(intervals, simulate, decks=MAX_SEARCH_DECKS):
+    """Bisect until every interval is within the resolution; simulate(aims) gives one deck's probes."""
+    misses = [0.0] * 8
+    for _ in range(decks):
+        latches, aims = next_probes(intervals, misses)
+        if not latches:
+            return intervals
+        found = simulate(aims)
+        if len(found) != len(aims) + 1:
+            raise MeasureError(f"{len(found)} probes read, expected {len(aims) + 1}")
+        for latch, aim, (held, _) in zip(latches, aims, found[1:]):
+            misses[latch] = held - aim
+        intervals = bisect(intervals, found)
+    if next_probes(intervals, misses)[0]:
+        widths = [f"{1e3 * (high - low):.2f}" for low, high in intervals]
+        raise MeasureError(f"threshold search not within {1e3 * THRESHOLD_RESOLUTION_V} mV after {decks} decks: {widths} mV")
+    return intervals
 
 
 def worst_offset(thresholds):
@@ -485,14 +585,15 @@ def threshold_report(thresholds) -> str:
 
 
 def measure_thresholds(folder, header, netlist):
-    initial = [(design - SEARCH_HALF_WIDTH_V, design + SEARCH_HALF_WIDTH_V) for design in DESIGN_THRESHOLDS_V]
-    intervals = list(initial)
-    names = [f"decision{latch}" for latch in range(8)] + ["supply"]
-    for step in range(BISECTION_STEPS):
-        levels = [(low + high) / 2 for low, high in intervals]
-        log = run_deck(folder, f"quantizer_{step}", quantizer_deck(header, netlist, levels))
-        intervals = bisect(intervals, decisions(parse_values(log, names)))
-    return thresholds_from(intervals, initial)
+    initial = search_ranges()
+    decks = []
+
+    def simulate(aims):
+        log = run_deck(folder, f"quantizer_{len(decks)}", quantizer_deck(header, netlist, aims))
+        decks.append(log)
+        return probes(parse_values(log, probe_names(len(aims))), len(aims))
+
+    return thresholds_from(run_search(list(initial), simulate), initial)
 
 
 # ---------------------------------------------------------------- settling

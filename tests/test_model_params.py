@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -102,36 +103,124 @@ def test_input_noise_known_answer():
         mp.input_noise(90e-6, 0.0, 1e-12, 4e-12)
 
 
+def decision_values(edges):
+    """Log values for a deck whose edges hold the given (x2, decisions) pairs, the reference edge first."""
+    values = {"supply": 1.2}
+    for edge, (held, highs) in enumerate(edges, start=1):
+        values[f"held{edge}"] = held
+        values.update({f"decision{edge}_{latch}": 1.2 if high else 1e-7 for latch, high in enumerate(highs)})
+    return values
+
+
 def test_decisions_and_undecided_latch():
-    values = {f"decision{latch}": (1.2 if latch < 3 else 1e-7) for latch in range(8)}
-    values["supply"] = 1.2
-    assert mp.decisions(values) == [True] * 3 + [False] * 5
-    values["decision5"] = 0.6
+    values = decision_values([(0.0, [True] * 3 + [False] * 5)])
+    assert mp.decisions(values, 1) == [True] * 3 + [False] * 5
+    values["decision1_5"] = 0.6
     with pytest.raises(MeasureError):
-        mp.decisions(values)
+        mp.decisions(values, 1)
 
 
-def test_bisection_converges_on_known_thresholds():
-    truth = [design + 0.003 * (latch - 3.5) for latch, design in enumerate(mp.DESIGN_THRESHOLDS_V)]
-    initial = [(design - 0.048, design + 0.048) for design in mp.DESIGN_THRESHOLDS_V]
-    intervals = list(initial)
-    for _ in range(7):
-        levels = [(low + high) / 2 for low, high in intervals]
-        intervals = mp.bisect(intervals, [level > threshold for level, threshold in zip(levels, truth)])
-    found = mp.thresholds_from(intervals, initial)
-    assert found == pytest.approx(truth, abs=0.096 / 128)
+def test_probes_read_every_edge_in_order():
+    edges = [(0.001, [False] * 4 + [True] * 4), (-0.310, [False] * 8), (0.120, [False] * 5 + [True] * 3)]
+    values = decision_values(edges)
+    assert mp.probes(values, 2) == edges
+    assert sorted(mp.probe_names(2)) == sorted(values)
 
 
-def test_bisection_direction():
-    # high at the midpoint puts the threshold in the lower half
-    assert mp.bisect([(0.0, 1.0), (0.0, 1.0)], [True, False]) == [(0.0, 0.5), (0.5, 1.0)]
+@pytest.mark.parametrize("text", ["held2 = \n", "held2 = nan\n", "held2 = 0.1.2\n", ""])
+def test_probes_missing_or_garbled_fail(text):
+    log = "".join(f"{name} = 1.2\n" for name in mp.probe_names(1) if name != "held2") + text
+    with pytest.raises(MeasureError):
+        mp.parse_values(log, mp.probe_names(1))
 
 
-def test_threshold_outside_range_fails():
-    initial = [(design - 0.048, design + 0.048) for design in mp.DESIGN_THRESHOLDS_V]
-    intervals = list(initial)
-    for _ in range(7):
-        intervals = mp.bisect(intervals, [True] * 8)
+def test_deck_steps_x2_to_each_level_and_reads_every_probe():
+    levels = [-0.40, -0.29, 0.06, 0.40]
+    text = mp.quantizer_deck("h.spice", "n.spice", levels)
+    assert text.startswith("Quantizer thresholds in the loop")
+    steps = re.search(r"^vstep step 0 pwl\((.*)\)$", text, re.M).group(1).split()
+    values = [float(value) for value in steps[1::2]]
+    # x1 steps by half of each change of level
+    changes = values[2::2]
+    assert [mp.X2_STEP_PER_X1 * change for change in changes] == pytest.approx(
+        [later - earlier for earlier, later in zip([0.0] + levels, levels)])
+    for name in mp.probe_names(len(levels)):
+        assert f"meas tran {name} " in text
+    assert "integrator2" in text and " clock\n" in text and "phi1 vrefp vrefn vcm vdd 0 quantizer" in text
+
+
+def test_bisection_direction_with_held_values():
+    # high at 0.2 V puts the threshold below it, low at 0.1 V above it
+    intervals = [(0.0, 1.0)] * 8
+    found = [(0.2, [True] * 8), (0.1, [False] * 8)]
+    assert mp.bisect(intervals, found) == [(0.1, 0.2)] * 8
+    assert mp.bisect(intervals, found[::-1]) == [(0.1, 0.2)] * 8
+    # a held value outside the interval narrows nothing
+    assert mp.bisect([(0.1, 0.2)] * 8, [(0.3, [True] * 8)]) == [(0.1, 0.2)] * 8
+
+
+def test_bisection_contradiction():
+    small = [(0.1004, [False] * 8), (0.1, [True] * 8)]
+    assert mp.bisect([(0.0, 1.0)] * 8, small)[0] == pytest.approx((0.1, 0.1004))
+    with pytest.raises(MeasureError):
+        mp.bisect([(0.0, 1.0)] * 8, [(0.105, [False] * 8), (0.1, [True] * 8)])
+
+
+def integrator(truth, gain=0.98, offset=0.003):
+    """A stand-in deck: x2 lands at gain times the aim plus an offset, and each latch compares with truth."""
+    def simulate(aims):
+        helds = [offset] + [gain * aim + offset for aim in aims]
+        return [(held, [held > threshold for threshold in truth]) for held in helds]
+    return simulate
+
+
+def test_search_finds_known_thresholds():
+    # the outer ones at 1/0.72 of design, where the kickback of the loop puts them
+    truth = [design / 0.72 if abs(design) > 0.3 else design * 1.1 for design in mp.DESIGN_THRESHOLDS_V]
+    initial = mp.search_ranges()
+    found = mp.thresholds_from(mp.run_search(list(initial), integrator(truth)), initial)
+    assert found == pytest.approx(truth, abs=mp.THRESHOLD_RESOLUTION_V / 2)
+
+
+def test_search_in_reversed_order_of_errors():
+    truth = [design * 1.2 for design in mp.DESIGN_THRESHOLDS_V]
+    initial = mp.search_ranges()
+    found = mp.thresholds_from(mp.run_search(list(initial), integrator(truth, gain=1.03, offset=-0.004)), initial)
+    assert found == pytest.approx(truth, abs=mp.THRESHOLD_RESOLUTION_V / 2)
+
+
+def test_search_that_does_not_converge_fails():
+    truth = [design * 1.2 for design in mp.DESIGN_THRESHOLDS_V]
+    with pytest.raises(MeasureError):
+        mp.run_search(mp.search_ranges(), integrator(truth), decks=3)
+
+
+def test_search_fails_on_a_short_deck():
+    truth = list(mp.DESIGN_THRESHOLDS_V)
+    with pytest.raises(MeasureError):
+        mp.run_search(mp.search_ranges(), lambda aims: integrator(truth)(aims)[:-1])
+
+
+@pytest.mark.parametrize("latch, factor", [(7, 1.8), (0, 1.8), (4, -0.5)])
+def test_threshold_outside_range_fails(latch, factor):
+    truth = list(mp.DESIGN_THRESHOLDS_V)
+    truth[latch] *= factor
+    initial = mp.search_ranges()
+    with pytest.raises(MeasureError):
+        mp.thresholds_from(mp.run_search(list(initial), integrator(truth)), initial)
+
+
+def test_search_ranges_reach_past_the_kickback():
+    for (start, stop), design in zip(mp.search_ranges(), mp.DESIGN_THRESHOLDS_V):
+        assert start < design < stop
+        assert start < design / 0.7 < stop
+
+
+def test_thresholds_not_ascending_fail():
+    initial = [(design - 0.1, design + 0.1) for design in mp.DESIGN_THRESHOLDS_V]
+    intervals = [(design - 0.0005, design + 0.0005) for design in mp.DESIGN_THRESHOLDS_V]
+    assert mp.thresholds_from(intervals, initial) == pytest.approx(mp.DESIGN_THRESHOLDS_V)
+    intervals[3], intervals[4] = intervals[4], intervals[3]
     with pytest.raises(MeasureError):
         mp.thresholds_from(intervals, initial)
 
