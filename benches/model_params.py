@@ -35,7 +35,7 @@ NOISE_STOP_HZ = 20e9
 PERIOD_S = 97.65625e-9
 X2_STEP_PER_X1 = 2.0
 SEARCH_INWARD_V = 48e-3
-SEARCH_OUTWARD = 1 / 0.65
+SEARCH_OUTWARD = 2.0
 SEARCH_OUTWARD_V = 24e-3
 THRESHOLD_RESOLUTION_V = 1e-3
 MAX_SEARCH_DECKS = 12
@@ -508,8 +508,8 @@ def bisect(intervals, found):
                 low = max(low, held)
         if low >= high:
             if low - high > THRESHOLD_RESOLUTION_V:
-                raise MeasureError(f"latch {latch} decided high at {1e3 * high:.2f} mV and low at "
-                                   f"{1e3 * low:.2f} mV")
+                raise MeasureError(f"latch {latch} has no interval left: its threshold lies below {1e3 * high:.2f} mV "
+                                   f"and above {1e3 * low:.2f} mV (a decision or its search range)")
             low, high = high, low
         narrowed.append((low, high))
     return narrowed

@@ -201,7 +201,7 @@ def test_search_fails_on_a_short_deck():
         mp.run_search(mp.search_ranges(), lambda aims: integrator(truth)(aims)[:-1])
 
 
-@pytest.mark.parametrize("latch, factor", [(7, 1.8), (0, 1.8), (4, -0.5)])
+@pytest.mark.parametrize("latch, factor", [(7, 2.2), (0, 2.2), (4, -0.5)])
 def test_threshold_outside_range_fails(latch, factor):
     truth = list(mp.DESIGN_THRESHOLDS_V)
     truth[latch] *= factor
