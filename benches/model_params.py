@@ -539,12 +539,18 @@ def thresholds_from(intervals, initial):
 
 
 def next_probes(intervals, misses):
-    """Latches still wider than the resolution, and the level to aim at for each.
+    """The latches to probe, and the level to aim at for each: every latch while any interval is wider
+    than the resolution, none after.
 
     The aim is the interval's middle less the miss of that latch's last probe, because integrator 2's
-    finite gain and leak put x2 a few mV from where the ideal steps would take it.
+    finite gain and leak put x2 a few mV from where the ideal steps would take it. Latches that are
+    done are still probed, so every deck takes x2 through the same order of levels and the misses carry
+    over. With the done ones left out, x2 took steps of up to 0.9 V, the misses changed by up to 10 mV
+    and one latch's decisions then disagreed by 1.4 mV (ss).
     """
-    latches = [latch for latch, (low, high) in enumerate(intervals) if high - low > THRESHOLD_RESOLUTION_V]
+    if all(high - low <= THRESHOLD_RESOLUTION_V for low, high in intervals):
+        return [], []
+    latches = list(range(len(intervals)))
     aims = [(intervals[latch][0] + intervals[latch][1]) / 2 - misses[latch] for latch in latches]
     return latches, aims
 
