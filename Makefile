@@ -14,6 +14,7 @@ help:
 	@echo "make modulator  the whole modulator at typical with half-scale input"
 	@echo "make model      the real-number model on the typical test parameters"
 	@echo "make noise-referral  transient check of integrator 1's noise referral (schematic, tt)"
+	@echo "make model-loop-thresholds  the model bench with its thresholds searched in the loop (CORNER=tt)"
 	@echo "make dwa-flow   the DWA through the stock OpenROAD flow into build/flow"
 	@echo "make datasheet  the curves of the datasheet (model, settle and stability runs at tt)"
 	@echo "make crossings  each block's shortest bench at the corner crossings (outside CI)"

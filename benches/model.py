@@ -22,8 +22,21 @@ import measure  # noqa: E402
 
 DEFAULT_SEED = 1
 
+# The sign-off measures the thresholds behind a bench source. The search in the loop costs about 14 CPU
+# minutes a run, so it runs only outside CI (make model-loop-thresholds).
+THRESHOLD_SEARCH_VARIABLE = "MODEL_THRESHOLDS"
+THRESHOLD_SEARCHES = ("source", "loop")
 
-def block_parameters(folder):
+
+def threshold_search():
+    search = os.environ.get(THRESHOLD_SEARCH_VARIABLE, "source").strip()
+    if search not in THRESHOLD_SEARCHES:
+        raise loop.ModelError(f"{THRESHOLD_SEARCH_VARIABLE} = {search!r} names no threshold search "
+                              f"({', '.join(THRESHOLD_SEARCHES)})")
+    return search
+
+
+def block_parameters(folder, thresholds="source"):
     """Parameters from the block simulations at this corner and sample, and the units with and without mismatch."""
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -33,7 +46,7 @@ def block_parameters(folder):
         import model_params
     except ImportError as error:
         raise loop.ModelError(f"the block simulations cannot be loaded ({error})") from None
-    params = model_params.measure(folder, header, netlist)
+    params = model_params.measure(folder, header, netlist, thresholds)
     try:
         params = loop.check_params(params)
     except loop.ModelError as error:
@@ -104,7 +117,7 @@ def main(argv=None):
                 raise loop.ModelError("--params needs --units, the units with and without mismatch")
             params, units = loop.load_params(args.params), load_units(args.units)
         else:
-            params, units = block_parameters(folder)
+            params, units = block_parameters(folder, threshold_search())
         (folder / "params.json").write_text(json.dumps(params, indent=2) + "\n")
         (folder / "units.json").write_text(json.dumps(units, indent=2) + "\n")
         seed = seed_from_environment()

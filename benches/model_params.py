@@ -44,6 +44,10 @@ BAND_HIGH_HZ = 80e3
 LEAKAGE_LIMIT = 0.01
 FLICKER_SLOPE_RANGE = (-1.3, -0.7)
 
+# quantizer thresholds behind a bench source
+SOURCE_BISECTION_STEPS = 7
+SOURCE_HALF_WIDTH_V = 48e-3
+
 # quantizer thresholds in the loop
 PERIOD_S = 97.65625e-9
 X2_STEP_PER_X1 = 2.0
@@ -819,6 +823,97 @@ def measure_thresholds(folder, header, netlist):
     return thresholds_from(run_search(list(initial), simulate), initial)
 
 
+# ---------------------------------------------------------------- thresholds behind a bench source
+
+def source_quantizer_deck(header, netlist, levels):
+    """The quantizer on one x2 through 1 kohm and 0.5 pF a side, clocked like phi1. Each level is set
+    early in the low phase and read after one decision.
+
+    This deck does not carry OTA2's response to the latches' kickback, so its thresholds lie closer to the
+    ladder's than the loop's do (Design notes, "Model thresholds without the loop's kickback"). It takes
+    about a twelfth of the CPU time of the search in the loop, and the sign-off runs it.
+    The deck keeps the sign-off options (Gear, reltol 1e-4), because with trapezoidal integration and
+    reltol 1e-3 one mismatch sample in twenty stopped with 'timestep too small'. The 100 Tohm shunt
+    keeps the ladder's internal resistor nodes from a singular operating point.
+    """
+    start = PERIOD_S
+    points = ["0 0"]
+    for index, level in enumerate(levels):
+        change = start + index * PERIOD_S + 5e-9
+        points.append(f"{change:.6e} {points[-1].split()[1]}")
+        points.append(f"{change + 1e-9:.6e} {level:.6e}")
+    stop = start + len(levels) * PERIOD_S
+    text = deck_head("Quantizer thresholds behind a source, one bisection step", header, netlist,
+                     ROOT / "cells/quantizer.spice")
+    text += f"""
+vsupply vdd 0 {{vdd}}
+vpos vrefp 0 {{vrefp}}
+vneg vrefn 0 {{vrefn}}
+vmid cm 0 {{(vrefp+vrefn)/2}}
+
+* x2, differential level in volts
+vlevel level 0 pwl({" ".join(points)})
+ep p cm level 0 0.5
+en n cm level 0 -0.5
+rp p x2p 1k
+rn n x2n 1k
+cp x2p 0 0.5p
+cn x2n 0 0.5p
+
+* latch clock, high in the second half of each period, 300 ps edges
+vclk clk0 0 pulse(0 {{vdd}} {PERIOD_S / 2:.6e} 0.3n 0.3n {PERIOD_S / 2 - 0.3e-9:.6e} {PERIOD_S:.6e})
+rclk clk0 clk 100
+
+.option rshunt=1e14
+
+xq x2p x2n therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 clk vrefp vrefn vcm vdd 0 quantizer
+"""
+    text += "".join(f"cload{latch} therm{latch} 0 10f\n" for latch in range(8))
+    text += f"""
+.control
+set num_threads=1
+save v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(vdd)
+tran 1n {stop:.6e}
+"""
+    for latch in range(8):
+        read = start + latch * PERIOD_S + 0.9 * PERIOD_S
+        text += f"meas tran decision{latch} find v(therm{latch}) at={read:.6e}\n"
+    text += "meas tran supply find v(vdd) at=0\n.endc\n.end\n"
+    return text
+
+
+def source_decisions(values: dict) -> list:
+    """High or low for each latch; a level between the rails is no decision."""
+    supply = values["supply"]
+    result = []
+    for latch in range(8):
+        level = values[f"decision{latch}"] / supply
+        if 0.2 < level < 0.8:
+            raise MeasureError(f"latch {latch} undecided at {level:.2f} of the supply")
+        result.append(level >= 0.8)
+    return result
+
+
+def source_bisect(intervals, highs):
+    """Narrow each latch's interval: a high decision at the midpoint puts the threshold below it."""
+    narrowed = []
+    for (low, high), decided_high in zip(intervals, highs):
+        middle = (low + high) / 2
+        narrowed.append((low, middle) if decided_high else (middle, high))
+    return narrowed
+
+
+def measure_source_thresholds(folder, header, netlist):
+    initial = [(design - SOURCE_HALF_WIDTH_V, design + SOURCE_HALF_WIDTH_V) for design in DESIGN_THRESHOLDS_V]
+    intervals = list(initial)
+    names = [f"decision{latch}" for latch in range(8)] + ["supply"]
+    for step in range(SOURCE_BISECTION_STEPS):
+        levels = [(low + high) / 2 for low, high in intervals]
+        log = run_deck(folder, f"quantizer_{step}", source_quantizer_deck(header, netlist, levels))
+        intervals = source_bisect(intervals, source_decisions(parse_values(log, names)))
+    return thresholds_from(intervals, initial)
+
+
 # ---------------------------------------------------------------- settling
 
 def settle_deck(header, netlist):
@@ -842,7 +937,12 @@ def settle_deck(header, netlist):
 
 # ---------------------------------------------------------------- all
 
-def measure(folder: Path, header: str, netlist: str) -> dict:
+THRESHOLD_SEARCHES = {"source": measure_source_thresholds, "loop": measure_thresholds}
+
+
+def measure(folder: Path, header: str, netlist: str, thresholds: str = "source") -> dict:
+    if thresholds not in THRESHOLD_SEARCHES:
+        raise MeasureError(f"no threshold search named {thresholds!r}; choose from {', '.join(THRESHOLD_SEARCHES)}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     try:
@@ -882,8 +982,9 @@ def measure(folder: Path, header: str, netlist: str) -> dict:
     if abs(settle["step_v"]) < 0.1:
         raise MeasureError(f"settle step of {settle['step_v']} V is no full-scale step")
 
-    thresholds = measure_thresholds(folder, header, netlist)
-    print(threshold_report(thresholds))
+    levels = THRESHOLD_SEARCHES[thresholds](folder, header, netlist)
+    print(f"thresholds measured {'in the loop' if thresholds == 'loop' else 'behind a bench source'}")
+    print(threshold_report(levels))
 
     return {"corner": corner, "vref_v": round(vrefp - vrefn, 9),
             "int1": {"cint_f": caps["cint1"], "gain_curve": curves[1], "settle_error": settle["error_pct"] / 100,
@@ -891,7 +992,7 @@ def measure(folder: Path, header: str, netlist: str) -> dict:
             "int2": {"cint_f": caps["cint2"], "cx_f": caps["cx2"], "cd_f": caps["cd2"], "gain_curve": curves[2],
                      "noise_v": noise2},
             "units_f": {"p": caps["units_p"], "n": caps["units_n"]}, "unit_sigma": sigma,
-            "thresholds_v": thresholds}
+            "thresholds_v": levels}
 
 
 def corner_references():

@@ -417,3 +417,51 @@ def test_failed_ngspice_run_raises(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{fake}:/usr/bin:/bin")
     with pytest.raises(MeasureError):
         mp.run_deck(tmp_path, "deck", "title\n.end\n")
+
+
+# thresholds behind a bench source, which the sign-off runs
+
+def test_source_decisions_and_undecided_latch():
+    values = {f"decision{latch}": (1.2 if latch < 3 else 1e-7) for latch in range(8)}
+    values["supply"] = 1.2
+    assert mp.source_decisions(values) == [True] * 3 + [False] * 5
+    values["decision5"] = 0.6
+    with pytest.raises(MeasureError):
+        mp.source_decisions(values)
+
+
+def test_source_bisection_converges_on_known_thresholds():
+    truth = [design + 0.003 * (latch - 3.5) for latch, design in enumerate(mp.DESIGN_THRESHOLDS_V)]
+    initial = [(design - 0.048, design + 0.048) for design in mp.DESIGN_THRESHOLDS_V]
+    intervals = list(initial)
+    for _ in range(mp.SOURCE_BISECTION_STEPS):
+        levels = [(low + high) / 2 for low, high in intervals]
+        intervals = mp.source_bisect(intervals, [level > threshold for level, threshold in zip(levels, truth)])
+    found = mp.thresholds_from(intervals, initial)
+    assert found == pytest.approx(truth, abs=0.096 / 128)
+
+
+def test_source_bisection_direction():
+    # high at the midpoint puts the threshold in the lower half
+    assert mp.source_bisect([(0.0, 1.0), (0.0, 1.0)], [True, False]) == [(0.0, 0.5), (0.5, 1.0)]
+
+
+def test_source_threshold_outside_range_fails():
+    initial = [(design - 0.048, design + 0.048) for design in mp.DESIGN_THRESHOLDS_V]
+    intervals = list(initial)
+    for _ in range(mp.SOURCE_BISECTION_STEPS):
+        intervals = mp.source_bisect(intervals, [True] * 8)
+    with pytest.raises(MeasureError):
+        mp.thresholds_from(intervals, initial)
+
+
+def test_source_deck_reads_each_latch_in_its_own_cycle():
+    text = mp.source_quantizer_deck("header.spice", "netlist.spice", [0.01 * latch for latch in range(8)])
+    reads = [float(line.split("at=")[1]) for line in text.splitlines() if line.startswith("meas tran decision")]
+    assert len(reads) == 8
+    assert reads == pytest.approx([mp.PERIOD_S * (1.9 + latch) for latch in range(8)])
+
+
+def test_measure_names_its_threshold_search(tmp_path):
+    with pytest.raises(MeasureError, match="no threshold search"):
+        mp.measure(tmp_path, "header.spice", "netlist.spice", thresholds="ladder")
