@@ -772,15 +772,21 @@ ideal unity feedback plus a swept drive, and the CMFB sense node is driven with 
 state, vrefn plus the output common mode less vcm, because a clocked refresh has no DC level. A 1 Hz AC run at
 each of 17 output levels from -0.6 to 0.6 V gives the incremental gain there. The capacitor deck holds every plate
 with a source and drives the summing side of each integrator, so the current into each plate is that unit's
-charge per volt, extracted coupling included. The noise decks hold each integrator in its sampling and its
-integrating phase and integrate the .noise output from 1 kHz to 20 GHz. ngspice has no periodic noise analysis,
-so this is an estimate that counts every frequency as aliased into the sample, flicker noise included. The
-settling error is the settle testbench's own, with its largest time step set to 250 ps instead of the 20 ps
-print step, which cut it from 161 to 35 CPU s at tt and moved error_pct from 0.0094 % to 0.0091 %. The
-thresholds come from the quantizer on one x2 behind 1 kohm and 0.5 pF a side, bisected in seven steps of one
-clock per latch from ±48 mV around each design value.
+charge per volt, extracted coupling included. A second deck measures the sixteen units at the sample and again
+with the kit's cap_cmim mismatch switched off, for the DAC error. The noise decks hold each integrator in its
+sampling and its integrating phase, each copy on a bias block of its own, and observe the voltage across the
+sampling units in both. The white part is integrated from 1 MHz to 20 GHz, and the flicker sources are summed
+over the band (625 Hz to 80 kHz) and given to the model as a 1/f sequence. ngspice has no periodic noise
+analysis, so every noise figure is an estimate from .noise. The settling error is the settle testbench's own,
+with its largest time step set to 250 ps instead of the 20 ps print step, which cut it from 161 to 35 CPU s at
+tt and moved error_pct from 0.0094 % to 0.0091 %. In the sign-off the thresholds come from the quantizer on one
+x2 behind 1 kohm and 0.5 pF a side, bisected in seven steps of one clock per latch from ±48 mV around each design
+value. The same search with integrator 2 in the loop's phases driving the latches runs outside CI (`make
+model-loop-thresholds`), because it costs about 14 CPU minutes a run ("Model thresholds without the loop's
+kickback" below).
 
-Two runs at tt without mismatch (2026-12-23) took 102 and 123 CPU s on a shared machine and gave the same figures:
+Two runs at tt without mismatch (2026-12-23, before the noise referral and bias below were mended) took 102 and
+123 CPU s on a shared machine and gave the same figures:
 
 .. list-table::
    :header-rows: 1
@@ -816,6 +822,8 @@ Singular operating points and a stopped threshold deck under mismatch
    then ran through (10.7 and 11.8 CPU s each, against 7 to 8 before).
 
 SNDR of 79.6 dB at tt (open)
+   The noise figures of this note were taken across Cint1 with both held copies on one bias output, which
+   was mended later ("Model figures made right" below).
    The model gives 79.6 dB at tt without mismatch and 78.5 to 79.5 dB over samples 1 to 3 (the run above), against
    80 dB. With the nominal parameters of that run the model gives 92.3 dB without noise and 91.2 dB without
    integrator 1's noise alone (benches/model.py --params on edited copies), so integrator 1's noise sets the
@@ -879,6 +887,691 @@ Model integrators ran away in overload
    With an input above full scale the model's integrators had no limit and reached hundreds of volts. Each
    integrator's output is now held within the range of its measured gain curve (±0.6 V differential), which stands
    in for the OTA's swing.
+
+Model figures made right
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+A review of the model's figures (Design review, "Review of the model's figures") found integrator 1's noise
+figure wrong in three places and short of its flicker term, the thresholds measured without the loop's load,
+and the agreement and DAC error figures easier to pass than they should be. The notes below hold the fixes
+and their runs.
+
+Integrator 1's noise in the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model takes integrator 1's noise from .noise of its two held networks (benches/model_params.py,
+noise_deck). ngspice has no periodic noise analysis, so every figure below is an estimate from .noise. Both
+networks are now observed across the units (plate minus top plate, the mean of the eight units of a side),
+because the charge that a network leaves on the units at the end of its phase is what the next cycle keeps.
+Its spectrum is read with every elementary source (``noise ... 1``), and the sum of the sources is checked
+against onoise_spectrum at every point and against ngspice's own onoise_total. The white part that each
+sample catches is integrated from 1 MHz to 20 GHz, with the white level at 1 MHz carried down to 0 Hz. The
+flicker sources are summed over the band (625 Hz to 80 kHz) and go to the model as int1.flicker_v, which the
+model applies as a seeded 1/f sequence apart from the white samples. The figures of integrator 1 below come
+from the extracted layout through ``signoff sim signoff/snirot.toml model --corner tt --samples 0 -j 1``
+(and ``--corner ff``) on 2026-12-25, nominal, seed 1 (the seed of the run's header, and benches/model.py
+--params with seed 1 gives the same SNDR on the same parameters). The
+runs before the change were made at 16:36 UTC on 853d59f, and the runs after it at 16:58 UTC on the
+working tree that became 59f7633.
+
+Phi2 noise referred across the integrating capacitor
+   The deck took the voltage across Cint1 and scaled it by Cint1/Cs1. In phi2 the summing node is isolated,
+   so for the noise Cint1 (vsum - vout) + Cp vsum = -Cs1 vsum, and the charge that stays is Cs1 times the
+   voltage across the units. The old figure was (1 + Cp/Cs1) times that, where Cp is the summing node's own
+   and OTA1's input capacitance. The deck now observes the units in the integrating network as it already
+   did in the sampling network and refers that voltage as it is. On the extraction, with both decks on
+   their own bias and the white part taken from 1 MHz, the old observation gives 290.3 uV at tt and 345.8 uV
+   at ff against 219.0 and 251.8 uV across the units, 1.33 and 1.37 times too high. Those two figures come
+   from the new deck with the integrating observation put back across Cint1 (ngspice on that deck in a
+   scratch folder, with the header and cells of the runs after the change, 2026-12-25 17:20 UTC, 7.4 CPU s
+   at tt). The tests evaluate the deck's expression on the node voltages that the charge balance gives for
+   1 mV on the summing node with Cp = 345 fF, so a factor of 1.34 or 2 fails them. The transient check at
+   the end of these notes does not confirm the new referral on the extraction, where it reads 1.18 times
+   the prediction across the units.
+
+Both held copies on one bias output
+   The sampling and integrating copies shared xbias, so each OTA1 ran at half current (5 uA in a tail finger
+   instead of 9.8 uA). Each copy now has its own bias block, in the decks of both integrators.
+
+A 1/f^2 term at the lower band edge
+   Gate leakage into the floating summing node is shot noise that rises as 1/f^2 in the voltage across
+   Cint1. Taken from 1 kHz it gave 34.3 uV at tt and 112.7 uV at ff referred to the input (the same runs
+   across Cint1 as above), although its effect in band is far smaller. Across the units the term is gone,
+   because the OTA holds the summing node and the leakage charge goes onto Cint1: the rise of the
+   non-flicker density at 100 Hz over its level at 1 MHz integrates to 0.001 uV from 1 kHz at tt and
+   0.025 uV at ff. The white part is still integrated from 1 MHz up, where the flicker density
+   (9.4 nV/sqrt(Hz) at tt) has fallen below the white level (15.2 nV/sqrt(Hz)). A 1/f^2 term would need
+   about 22 uV/sqrt(Hz) at 1 kHz to reach 1 % of the white power above 1 MHz, and the bench fails if it
+   does. The white level below 1 MHz adds about 0.5 % to the white power.
+
+Flicker noise counted as white
+   The old figure integrated the flicker noise from 1 kHz with the rest and divided it by the oversampling
+   ratio, but it lies in the band. It is now measured on its own from the flicker sources of the MOS devices
+   and resistors. In the phi2 network its density falls as f^-1.00 between 625 Hz and 80 kHz at both corners (a fit that the
+   bench checks), and the model's 1/f sequence is sized exactly on that band. Over 2^18 samples the test
+   finds the in-band RMS within 3 % of the setting for seeds 5 to 7 (the test allows 15 %) and a slope of
+   -0.92 to -1.04 (it allows ±0.15).
+
+Integrator 2
+   The same charge argument holds for integrator 2. In phi2 its summing node holds Cx2 and Cd2 with their
+   plates held (the joined x1 plates and the references), so the charge that stays is (Cx2 + Cd2) times the
+   voltage across them, 1.5 vsum over Cx2 when referred to x1. The old figure, the voltage across Cint2 times
+   Cint2/Cx2, was (1 + Cp2/(Cx2 + Cd2)) times that. With its own bias as well, the phi2 figure at tt fell
+   from 253 to 244 uV at x1 and the whole of integrator 2 from 283 to 279 uV. Its in-band flicker is 44.7 uV
+   at x1 (tt). Integrator 1's gain shapes it on the way to the input, by 2 sin(pi f/fs)/a1, which leaves
+   about 2.8 uV at the input for a 1/f density over the band, so it stays in the white figure.
+
+.. list-table:: Integrator 1 per sample across the units, extracted layout, estimate from .noise
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff
+   * - phi1 network, white (sqrt(2kT/Cs1))
+     - 89.6 uV
+     - 102.7 uV
+   * - phi2 network before (across Cint1 times Cint1/Cs1, shared bias, all of it from 1 kHz)
+     - 282 uV
+     - 356 uV
+   * - phi2 network, white, after
+     - 219.0 uV
+     - 251.8 uV
+   * - phi2 network, flicker from 625 Hz to 80 kHz
+     - 20.7 uV
+     - 22.2 uV
+   * - int1.noise_v before, after
+     - 296.3, 236.6 uV
+     - 370.5, 271.9 uV
+   * - in-band noise of integrator 1 (noise_v/8 with flicker_v), before, after
+     - 37.0, 36.1 uV
+     - 46.3, 40.6 uV
+   * - phi2 network, white, across Cint1 times Cint1/Cs1 with its own bias
+     - 290.3 uV
+     - 345.8 uV
+
+The split by device group comes from ``python3 benches/noise_split.py`` on the run folders of the runs after
+the change (build/signoff/after_tt/spec/model/tt and the ff one). The white part of each group is scaled by
+the same factor as the network's white figure, which adds the level below 1 MHz. Cascodes are the
+first-stage cascodes. The second stage holds its drivers, cascodes and current sources, and the Miller
+capacitors count with the capacitors (their series resistance). The top-plate and reference switches include
+the unit drivers and the input boost generators.
+
+.. list-table:: Phi2 noise of OTA1 and integrator 1 by device group, across the units, extracted layout
+   :header-rows: 1
+
+   * - Group
+     - White tt
+     - White ff
+     - In-band flicker tt
+     - In-band flicker ff
+   * - input pair
+     - 148.2 uV (45.8 %)
+     - 171.8 uV (46.5 %)
+     - 14.96 uV (52.3 %)
+     - 16.58 uV (55.9 %)
+   * - first-stage loads
+     - 81.5 uV (13.9 %)
+     - 91.4 uV (13.2 %)
+     - 12.92 uV (39.0 %)
+     - 13.67 uV (38.0 %)
+   * - cascodes
+     - 22.0 uV (1.0 %)
+     - 24.1 uV (0.9 %)
+     - 6.08 uV (8.6 %)
+     - 5.40 uV (5.9 %)
+   * - nulling resistors
+     - 84.0 uV (14.7 %)
+     - 93.8 uV (13.9 %)
+     - 0
+     - 0
+   * - second stage
+     - 82.2 uV (14.1 %)
+     - 98.1 uV (15.2 %)
+     - 0.49 uV (0.1 %)
+     - 1.08 uV (0.2 %)
+   * - CMFB and bias
+     - 6.1 uV (0.1 %)
+     - 7.5 uV (0.1 %)
+     - 0
+     - 0
+   * - top-plate and reference switches
+     - 70.7 uV (10.4 %)
+     - 80.6 uV (10.2 %)
+     - 0
+     - 0
+   * - capacitors (series resistance)
+     - 2.0 uV
+     - 2.1 uV
+     - 0
+     - 0
+   * - total
+     - 219.0 uV
+     - 251.8 uV
+     - 20.69 uV
+     - 22.18 uV
+
+Shares are of power. The input pair and the first-stage loads carry 91 % of the in-band flicker at tt and
+60 % of the white power, so a larger input pair and longer loads are where the next OTA1 gains most.
+
+SNDR of the model
+   The SNDR below is the model's figure at -3 dBFS on the parameters of those runs. Seed 1 is the bench's
+   own figure. Seeds 1 to 8 come from the same parameter files through model/loop.py with only the seed
+   changed (2026-12-25 17:05 UTC), because a 1/f sequence spreads more from seed to seed than white noise
+   (its power sits in the lowest bins). Seed 1 gives the largest flicker of the eight, 1.39 times the set
+   RMS in the band under the measurement's window (the same sequence through integrator 1 alone), so the
+   bench's figure at tt fell although the in-band noise did not.
+
+.. list-table:: Model SNDR at -3 dBFS, parameters from the extracted layout, nominal
+   :header-rows: 1
+
+   * - Corner
+     - Before, seed 1
+     - After, seed 1
+     - Before, seeds 1 to 8, mean (range)
+     - After, seeds 1 to 8, mean (range)
+   * - tt
+     - 79.46 dB
+     - 78.77 dB
+     - 79.27 dB (78.27 to 79.83)
+     - 79.48 dB (78.77 to 80.46)
+   * - ff
+     - 77.47 dB
+     - 77.66 dB
+     - 77.16 dB (76.11 to 77.99)
+     - 78.24 dB (77.39 to 79.31)
+
+With the tt parameters after the change (benches/model.py --params on edited copies, 17:03 UTC), the white
+noise of integrator 1 alone costs the model 10.3 dB (81.27 dB with the flicker off, 91.58 dB with both off)
+and its flicker alone 10.4 dB at seed 1 (81.18 dB with the white noise off, 83.76 dB on average over seeds 1
+to 8).
+
+Run time
+   The block decks of the model bench took the CPU seconds below (cpu_seconds.txt of each run folder). The
+   other decks ran 20 to 45 % faster in the later runs with no change to them, so only the noise decks
+   compare. They hold a second bias block and write every source's spectrum (about 14 MB a
+   network, which the bench reduces to a table of devices and deletes).
+
+.. list-table:: CPU seconds of the model bench's block decks, nominal
+   :header-rows: 1
+
+   * - Run
+     - All block decks
+     - noise1 + noise2
+   * - tt before
+     - 157.0
+     - 10.7
+   * - tt after
+     - 110.7
+     - 10.0
+   * - ff before
+     - 152.2
+     - 10.0
+   * - ff after
+     - 110.2
+     - 8.5
+
+Transient check of the referral
+   ``make noise-referral`` (benches/noise_referral.py) checks the referral outside the sign-off. A copy of
+   integrator 1 gets a seeded PWL source in series with OTA1's input on the P summing node, with a point every
+   1 ns around phi2d and zero elsewhere, gated on by phi2d so that it is fully on when the phi2 switch opens
+   and off in phi1. trnoise can't be seeded, so the points come from numpy with a fixed seed. The integrator is
+   clocked by the settle testbench's phases (2 ns gap, 200 ps edges) with its input at the common mode, four
+   units up and four down, and integrator 2's input load. x1 is read 2 ns before each rise of phi2, and the
+   variance of its steps after the first 20 of 200 cycles, over (Cs1/Cint1)^2 with Cs1/Cint1 = 8/32, is the
+   source's noise at the input. The prediction is the .noise method for that source alone: an AC run of the
+   held phi2 network with the source at 1 V, its gain to the units (or to Cint1) squared, times the PWL's
+   density 2 sigma^2 T sinc^4(fT), integrated from 100 Hz to 20 GHz. The source is sized so that the
+   prediction across the units is 2.00 mV. The runs use the kit's tt models at 27 C and 1.2 V, the schematic
+   of integrator 1 unless named, on 2026-12-25 with one ngspice process each.
+
+.. list-table:: Referral check, input-referred RMS of x1's steps (estimate from .noise against a transient)
+   :header-rows: 1
+
+   * - Run
+     - Steps
+     - Measured
+     - Predicted across the units
+     - Predicted across Cint1
+     - Measured over each prediction
+     - CPU s
+   * - schematic, seed 20261225, 17:24 UTC
+     - 179
+     - 2.137 mV
+     - 2.000 mV
+     - 2.316 mV
+     - 1.068, 0.923
+     - 1092
+   * - schematic, seed 7, 17:24 UTC
+     - 179
+     - 2.162 mV
+     - 2.000 mV
+     - 2.316 mV
+     - 1.081, 0.934
+     - 1076
+   * - schematic, seed 11, 17:47 UTC
+     - 179
+     - 1.948 mV
+     - 2.000 mV
+     - 2.316 mV
+     - 0.974, 0.841
+     - 941
+   * - schematic, three seeds pooled
+     - 537
+     - 2.084 mV
+     - 2.000 mV
+     - 2.316 mV
+     - 1.042, 0.900
+     -
+   * - schematic, no source (--scale 0, 80 cycles), 17:47 UTC
+     - 59
+     - 0.17 uV
+     - 0
+     - 0
+     -
+     - 379
+   * - extracted (after_tt's netlist), seed 20261225, 17:59 UTC
+     - 179
+     - 2.380 mV
+     - 2.000 mV
+     - 2.533 mV
+     - 1.190, 0.940
+     - 1303
+   * - extracted, seed 7, 18:05 UTC
+     - 179
+     - 2.348 mV
+     - 2.000 mV
+     - 2.533 mV
+     - 1.174, 0.927
+     - 1437
+   * - extracted, two seeds pooled
+     - 358
+     - 2.364 mV
+     - 2.000 mV
+     - 2.533 mV
+     - 1.182, 0.933
+     -
+
+One run of 179 steps gives the RMS within about 5 % (one standard deviation), and the pooled runs within 3 to
+4 %. Without the source the steps vary by 0.17 uV, so the simulator adds nothing that counts. On the
+schematic the two predictions differ by only 16 %, and the pooled measurement lies 1.4 standard deviations
+above the prediction across the units and 3.3 below the one across Cint1. On the extraction it lies 18 %
+above the prediction across the units and 7 % below the one across Cint1, so this check does not confirm
+the new referral there, and the question is open. Two causes are known and neither has been measured on
+its own. First, the check gates the source off with phi2d after the summing node is isolated, and the
+charge that the source holds on OTA1's input gates then moves onto the node as a step that the real,
+ungated noise does not make. Second, the top-plate node carries about 30 fF of extracted wiring to fixed
+nodes besides its switches' junctions, and that charge leaves with the units at the end of phi2 although
+the voltage across the units does not count it (about 4 % of Cs1). Neither explains why the extraction
+reads 13 % higher than the schematic. The next step is a check with the source on in every phase, whose
+prediction adds the hold network's own share of each step, and an observation of the charge through the
+phi2 switch (a current-controlled source into a capacitor), which counts every capacitance of the
+top-plate node. Until then the white phi2 figure of the model may be low by up to about 18 % in RMS.
+
+The seeds 20261225 and 7 on the schematic ran the script of 9164e23, seed 11 and the run without the
+source the same decks with --scale added, and the extracted runs the script of c23a224, whose transfer deck
+also has the 100 Tohm node shunt. CPU seconds are those of cpu_seconds.txt
+(the AC run takes 1.2 to 1.6 s of them), on a machine shared with two other engineers.
+
+Quantizer thresholds and the loop's load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Model thresholds without the loop's kickback
+   The threshold decks drove the eight latches from an ideal source through 1 kohm and 0.5 pF a side and
+   found the thresholds 2.6 to 28 mV outside the ladder's. In the loop, x2 is held by OTA2 with only Cint2 as
+   feedback when phi1 rises, and the latches' own kickback pulls it towards zero before they regenerate. The
+   model therefore quantized x2 on a scale that was too fine.
+
+   A second search drives the latches from integrator 2 as it is wired in the modulator. The deck
+   contains OTA2, Cint2, Cx2, the DAC units and their drivers, the CMFB and the bias block, and the clock
+   block clocks the latches with phi1 (the model bench now lists the clock block among its cells). x1 comes
+   from a bench source through 1 kohm a side. The DAC selection stays at units 0 to 3, so no DAC plate moves
+   and x2 steps by about twice x1 each cycle. A deck takes x2 up through one level per latch, one clock each,
+   and reads the held x2 (x2p - x2n) where phi1 passes 0.1 V, before the latch tails conduct. Every decision
+   at every edge narrows that latch's interval with the measured x2 rather than with the level that was aimed
+   at. The next deck aims at each interval's middle less that latch's last miss. At tt, integrator 2's
+   finite gain and leak put x2 -1.1 to 10.6 mV from where ideal steps of twice x1 would take it, and that
+   offset changed by less than 0.1 mV from one deck to the next from the fifth deck on. The search runs from
+   48 mV inside each design threshold out to twice it plus 24 mV, and stops when every interval is narrower
+   than 1 mV. An undecided latch, a missing measure, decisions that disagree by more than 1 mV, a threshold
+   at the end of its range and thresholds that do not ascend all fail the bench (tests/test_model_params.py).
+
+   A clocked integrator has no DC operating point of its own. For the operating point, switches tie the
+   summing nodes to unity DC feedback, the CMFB sense node to its steady state and the x1 plates to x1, and
+   they open 1 ps into the transient. With 1 TH inductor ties instead, x2's common mode jumped from 0.59 V
+   to 1.10 V within 0.4 ns of the start (trial deck at tt). The bias core and the phase gates need a
+   node set to converge.
+
+   Latches that were already resolved were at first left out of later decks. x2 then took steps of up to
+   0.9 V between probes, the misses changed by up to 10 mV from one deck to the next, and at ss latch 7
+   decided high at 545.52 mV and low at 546.89 mV, which failed the bench. Every deck now probes all eight
+   latches in the same order.
+
+   Thresholds from the nominal model bench (`signoff sim signoff/snirot.toml model --corner C --samples 0
+   -j 1`, schematic of integrator 2, the quantizer and the clock block), in mV. The earlier decks ran on
+   853d59f on 2026-12-25 from 16:37 UTC. The new figures come from d26257f (tt and ss from 17:56 UTC, ff from
+   18:19 UTC).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Latch
+        - Design
+        - tt, earlier deck
+        - tt, in the loop
+        - ss, earlier deck
+        - ss, in the loop
+        - ff, earlier deck
+        - ff, in the loop
+      * - 0
+        - -306.25
+        - -333.62
+        - -487.32
+        - -334.38
+        - -618.35
+        - -331.38
+        - -444.41
+      * - 1
+        - -218.75
+        - -234.88
+        - -331.46
+        - -234.88
+        - -339.64
+        - -232.63
+        - -306.16
+      * - 2
+        - -131.25
+        - -139.87
+        - -186.51
+        - -139.87
+        - -195.90
+        - -138.37
+        - -177.80
+      * - 3
+        - -43.75
+        - -46.38
+        - -60.37
+        - -46.38
+        - -64.15
+        - -46.38
+        - -58.39
+      * - 4
+        - 43.75
+        - 46.38
+        - 60.17
+        - 46.38
+        - 64.28
+        - 46.38
+        - 58.26
+      * - 5
+        - 131.25
+        - 139.87
+        - 185.70
+        - 139.87
+        - 199.29
+        - 138.37
+        - 176.31
+      * - 6
+        - 218.75
+        - 234.88
+        - 326.52
+        - 234.88
+        - 357.26
+        - 232.63
+        - 301.56
+      * - 7
+        - 306.25
+        - 333.62
+        - 488.01
+        - 334.38
+        - 546.71
+        - 331.38
+        - 440.39
+
+   The design thresholds are 0.63 to 0.73 of those in the loop at tt, 0.50 to 0.68 at ss and 0.70 to 0.75
+   at ff, and the outer latches move furthest. Latch 0 at ss sits at -618 mV, beyond the ±0.6 V to which the
+   model holds x2, so the model's quantizer loses its lowest level there. The thresholds at ss are not
+   symmetric (-618 against +547 mV for the outer pair).
+
+   The model's SNDR with the earlier and the new thresholds, with every other parameter from the new run
+   (its params.json with only thresholds_v swapped, `python3 benches/model.py --params FILE --folder DIR`,
+   seed 1, 2026-12-25 18:17 to 18:37 UTC). The other parameters of the earlier and the new runs are identical.
+   With the earlier thresholds the model reproduces the SNDR of the earlier runs.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Earlier thresholds
+        - Thresholds in the loop
+        - x2 peak, in the loop
+      * - tt
+        - 79.46 dB
+        - 79.07 dB
+        - 0.515 V
+      * - ss
+        - 80.99 dB
+        - 80.47 dB
+        - 0.551 V
+      * - ff
+        - 77.47 dB
+        - 77.56 dB
+        - 0.479 V
+
+   With the earlier thresholds x2 peaked at 0.38 V at every corner. The SNDR falls by 0.39 dB at tt
+   and 0.52 dB at ss, and rises by 0.09 dB at ff. On 1cc8aa1, whose ff thresholds differ from these by at
+   most 1.5 mV, the ff figure was 77.42 dB, so differences of 0.1 dB are within what such small changes
+   move. The cause was not looked into.
+
+   CPU time of the threshold search (sum of the quantizer decks in cpu_seconds.txt of the runs above, on a
+   machine that ran other benches at the same time):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Earlier deck
+        - In the loop
+      * - tt
+        - 70.2 s (7 decks)
+        - 828.3 s (9 decks)
+      * - ss
+        - 61.1 s (7 decks)
+        - 854.5 s (9 decks)
+      * - ff
+        - 61.2 s (7 decks)
+        - 843.5 s (9 decks)
+
+   A deck of nine clocks takes 80 to 140 CPU s, about 2,900 Newton iterations a clock (trial deck at tt).
+   The deck holds about 590 transistors against 240 in the latches alone, and the edges of the phases
+   add time points. The search is about twelve times slower than before and far from a minute, so the
+   model bench now takes about 15 CPU minutes more at every corner and sample. This is open. Nine decks are
+   the least that bisection needs to bring ranges of up to 380 mV under 1 mV, so a shorter search needs
+   fewer clocks a deck or a cheaper deck.
+
+   Because of that time the sign-off keeps the search behind the bench source (measure_source_thresholds),
+   which took 61 to 70 CPU s, and the search in the loop runs only through `make model-loop-thresholds`
+   (MODEL_THRESHOLDS=loop in the model bench's environment). Both searches stay in benches/model_params.py
+   with their tests. The model's SNDR in the sign-off is therefore that of the thresholds behind the source,
+   0.05 to 0.5 dB above what the loop's own thresholds give at the three corners (the table above), and the
+   item stands on the pending list until the quantizer decides on x2 as held or the search gets cheaper.
+
+Agreement and DAC error
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Agreement figure hid a gain error of integrator 1
+   The agreement bench fitted a least-squares gain to the model's x1 before it took the RMS difference, so the
+   figure could not show an error of Cs1/Cint1 or of OTA1's gain. The bench now compares x1 as it is. The
+   model's cycle n is compared with the transistors' x1 at 0.975 of the same cycle, with no time shift. The
+   model is moved by one constant offset to the transistors' state at cycle 7, because the open-loop replay
+   starts from zero while the transistors start up, and the bench prints that offset (int1_offset_mv) with a
+   line that states the comparison.
+
+   The bench ran once at tt with the fitted comparison (`signoff sim signoff/snirot.toml agreement --corner tt`,
+   2026-12-25 from 16:33 UTC, extracted integrator 1, no mismatch sample, 2,535 CPU s with two other runs on
+   the machine). Its record was then judged again offline with the bench's own functions, on the replay of
+   model_params.measure_replay's parameters for the same header and netlist, and with Cint1 or OTA1's gain
+   curve changed in copies of those parameters:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - model of integrator 1
+        - with a fitted gain (before)
+        - without (now)
+      * - nominal
+        - 0.872 % (gain 0.9991)
+        - 0.872 %
+      * - Cs1/Cint1 10 % high
+        - 1.62 % (gain 0.905)
+        - 3.15 %
+      * - Cs1/Cint1 10 % low
+        - 0.23 % (gain 1.113)
+        - 2.61 %
+      * - OTA1's gain divided by 10
+        - 3.81 % (gain 0.951)
+        - 4.03 %
+
+   The nominal model meets the 2 % of the specification with the same margin as before, since the fitted gain
+   was within 0.1 % of one, and the offset at cycle 7 is -176.3 mV, set by the first cycle, in which the
+   transistors are still in reset. The 256 cycles of input, sel and x1 of that run and their replay parameters
+   are kept as a generated test case, and the tests replay it and require the nominal model to give 0.8725 %
+   and both models with Cs1/Cint1 off by 10 % to miss the 2 %.
+
+Replay ran every block simulation of the model
+   The model half of the agreement bench ran model_params.measure, thresholds, noise and integrator 2 included,
+   where the replay of integrator 1 uses only OTA1's gain curve, the capacitors and the settling error. It now
+   runs model_params.measure_replay, which runs those three decks alone. The replay reads a parameter file of
+   its own with the references, the sixteen units and integrator 1, so nothing that is not measured has to be
+   filled in. The replay is noiseless, as the transistors are in transient.
+
+   In the run above the model half's decks took 158 CPU s (13 decks). measure_replay on the same header and
+   netlist took 44.1 CPU s (gain1 12.6 s, capacitors 3.0 s, settle 28.6 s, 2026-12-25 17:22 UTC), and the
+   replay gave the same figure.
+
+DAC error renormalised to three sigma
+   The DAC error rescaled the sixteen unit errors of each sample so that their RMS was exactly three times the
+   kit's unit sigma, which made the worst of 20 draws better than draws made at three sigma, and it scaled the
+   extraction's systematic unit pattern along with the random part. The model bench now runs the capacitor
+   deck twice in one deck (units.sp), first at the sample and then with the kit's cap_cmim mismatch switched
+   off (alterparam cap_cmim mm_ok = 0, then reset). ngspice keeps the sample's draw across the reset, so the
+   second pass is the same extraction without mismatch. The random error of a unit is its capacitance at the
+   sample over its capacitance without mismatch, less one, and the unit at three sigma is its nominal value
+   times one plus three times that error. Nothing is scaled after. Without mismatch the random errors are zero
+   and the figure is that of the extraction's pattern alone.
+
+   The model bench ran at tt with 20 samples (`signoff sim signoff/snirot.toml model --corner tt --samples 20 -j 2`,
+   2026-12-25 from 17:23 UTC, extracted integrator 1, 123 to 175 CPU s a run). The figures before are those of
+   the renormalising function on the same runs' units and sel records, computed offline.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - sample at tt
+        - random unit errors, RMS
+        - dac_error_dbfs before
+        - now
+      * - none (no mismatch)
+        - 0.000 %
+        - -125.74
+        - -135.55
+      * - 1
+        - 0.106 %
+        - -116.76
+        - -115.84
+      * - 2
+        - 0.120 %
+        - -119.56
+        - -116.23
+      * - 3
+        - 0.084 %
+        - -121.33
+        - -120.25
+      * - 4
+        - 0.110 %
+        - -118.53
+        - -116.86
+      * - 5
+        - 0.101 %
+        - -120.10
+        - -117.52
+      * - 6
+        - 0.117 %
+        - -116.34
+        - -114.23
+      * - 7
+        - 0.096 %
+        - -117.99
+        - -118.01
+      * - 8
+        - 0.152 %
+        - -119.12
+        - -117.06
+      * - 9
+        - 0.132 %
+        - -117.61
+        - -113.31
+      * - 10
+        - 0.114 %
+        - -119.06
+        - -115.75
+      * - 11
+        - 0.087 %
+        - -116.55
+        - -114.41
+      * - 12
+        - 0.077 %
+        - -123.01
+        - -124.91
+      * - 13
+        - 0.109 %
+        - -121.17
+        - -121.08
+      * - 14
+        - 0.101 %
+        - -117.26
+        - -117.85
+      * - 15
+        - 0.110 %
+        - -124.32
+        - -119.48
+      * - 16
+        - 0.115 %
+        - -119.62
+        - -117.18
+      * - 17
+        - 0.120 %
+        - -119.36
+        - -116.66
+      * - 18
+        - 0.164 %
+        - -118.16
+        - -113.09
+      * - 19
+        - 0.135 %
+        - -118.72
+        - -115.24
+      * - 20
+        - 0.121 %
+        - -116.96
+        - -114.39
+
+   The worst of the 20 samples is now -113.09 dBFS (sample 18), against -116.34 dBFS (sample 6) before, so
+   3.3 dB of the margin to -90 dBFS came from the renormalisation. The units without mismatch were the same
+   to every digit in every sample and in the run without mismatch, which shows that the second pass of the
+   deck has no mismatch left.
+
+   The extraction's pattern (the units without mismatch against their side's mean) has an RMS of 0.107 %, as
+   large as the kit's random sigma of 0.110 % for one unit. It is now kept at its own size, where it used to
+   be scaled with the random part (by about 3.1 without mismatch). The deck costs 11 to 12 CPU s at a sample.
+
+   Samples 4 to 20 at tt serve the dac_error row alone. Their sel sequence comes from the model's loop at that
+   sample's own parameters, so the bench still runs every block simulation for them.
+
+Noise seed printed
+   SNDR scatters by about 0.4 dB (one sigma) over noise seeds with fixed parameters, so the model bench now
+   prints the seed of its noise sources (noise_seed) beside sndr_db. Under the sign-off the seed is
+   SIGNOFF_SEED, the mismatch sample's number, and 1 without mismatch.
+
 
 Sign-off
 --------
@@ -1033,6 +1726,8 @@ Met rows left on the pending list failed the sign-off
    CI runs, exited 0 with SIGNOFF OPEN and the same figures (README, "Results").
 
 Agreement of 9.47 % at tt
+   Every figure of this note was taken after a fitted gain, which the bench no longer fits ("Agreement and DAC
+   error" above).
    In the same CI run the model's integrator 1, replayed with the recorded input and sel, differed from the
    extracted transistors by 9.47 % of full scale RMS after a fitted gain of 1.014, against 2 %, while a 24-cycle
    trial of the bench (2026-12-23) gave 0.60 %. The cause is not found. Candidates are the instants at which

@@ -254,4 +254,78 @@ This review read x1, x2 and the codes of whole-circuit runs of the first cut at 
        that stands in for OTA2, at every corner and sample, and the model decides on them (2.6 to 28.1 mV outside their design
        values at tt). That source is 1 kohm and 0.5 pF a side, not OTA2 itself, and gives far smaller shifts than
        the loop shows, so OTA2's own response to the kick is not in the model yet. The quantizer is not mended.
-     - model bench (pending list)
+     - model bench (pending list), and the search in the loop of M5 (outside CI)
+
+Review of the model's figures
+-----------------------------
+
+This review reran the noise decks of the model bench on the extracted integrator 1 at tt and ff, split their
+output by device (each source kept in the noise1 plot and summed by hand against onoise_total, because ngspice
+prints the per-device totals of OSDI devices about 1e10 too high), rederived the noise referral from charge
+conservation, and read the threshold decks, the agreement figure and the DAC error code against whole-circuit
+runs. With the parameters of a tt run, switching integrator 1's noise off raised the model's SNDR by 13.1 dB,
+while the gain curves, thresholds, DAC mismatch and settling were each worth 0.15 dB or less.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The phi2 noise was taken across Cint1 and referred through Cint1/Cs1. The charge that the next cycle keeps
+       is Cs1 times the voltage across the units, and the voltage across Cint1 is (1 + Cp/Cs1) times that, with
+       Cp about 345 fF, so OTA1's part read 1.34 times too high (282 against 216 uV a sample at tt).
+     - major
+     - The integrating network is observed across the units, as the sampling network was. Integrator 2's deck
+       is referred the same way.
+     - model bench (sndr), tests of the referral in tests/test_model_params.py, and the transient check
+       (`make noise-referral`, outside CI), which agrees within 4 % on the schematic but reads 18 % above the
+       new referral on the extraction (Design notes, "Integrator 1's noise in the model"; pending list)
+   * - M2
+     - The phi1 and phi2 copies of each integrator in the noise decks shared one 10 uA bias output, so each OTA
+       ran at half its current.
+     - major
+     - Each copy has a bias block of its own.
+     - model bench (sndr)
+   * - M3
+     - Gate-leakage shot noise into the floating summing node rises as 1/f², so the integral from 1 kHz held
+       34 uV at tt and 112 uV at ff of a term whose in-band effect is about 0.1 uV.
+     - minor
+     - The white part is integrated from an edge above that term.
+     - model bench (sndr)
+   * - M4
+     - Flicker noise was counted as white and divided by the oversampling ratio, but about 21 uV of it lies in
+       the band (32 % of the in-band noise power at tt).
+     - major
+     - The model applies the in-band flicker noise as a seeded 1/f sequence sized from .noise, beside the white
+       samples.
+     - model bench (sndr), tests of the 1/f sequence in tests/test_model_loop.py and of the flicker sum in
+       tests/test_model_params.py
+   * - M5
+     - The threshold decks drove the eight latches from 1 kohm and 0.5 pF, but in the loop the latches decide
+       while their own kickback has pulled x2 to about 0.71 of its held value at ss, so the model's thresholds
+       were 2.6 to 28 mV off where the loop's are up to about 140 mV off.
+     - major
+     - A search with integrator 2 in the loop's phases driving the latches, whose threshold is the held x2 at
+       which a decision flips, is built. It costs about 14 CPU minutes a model run, so the sign-off keeps the
+       search behind the bench source, and the loop's thresholds (1.3 to 2 times the design values) cost the
+       model 0.05 to 0.5 dB. The quantizer itself is not mended yet.
+     - `make model-loop-thresholds` (outside CI) and the pending list
+   * - M6
+     - The agreement figure fitted a least-squares gain before the RMS, so a model with a1 10 % high or low
+       passed at 0.63 %, and OTA1's gain divided by 10 passed at 1.49 %.
+     - major
+     - x1 is compared without a fitted gain, after a stated offset and time alignment.
+     - agreement bench at every corner, and tests in tests/test_agreement.py that replay a recorded tt run, in
+       which a1 ± 10 % fails (3.15 and 2.61 %) and the nominal model passes (0.87 %)
+   * - M7
+     - The DAC error rescaled every draw to exactly three sigma RMS, which made the worst of 20 draws 2.3 dB better
+       than draws made at three sigma, and scaled the extraction's systematic unit pattern with the random part.
+     - major
+     - Each unit at three sigma is its value without mismatch times one plus three times the sample's own
+       random error, so the extraction's pattern is kept as it is and nothing is scaled after.
+     - model bench (dac_error, 20 samples at tt) and tests in tests/test_model_measure.py
