@@ -697,16 +697,21 @@ def probe_names(count):
     return names
 
 
-def decisions(values: dict, edge) -> list:
-    """High or low for each latch at one clock edge; a level between the rails is no decision."""
+def latch_decisions(values: dict, names, where="") -> list:
+    """High or low for each latch output named; a level between the rails is no decision."""
     supply = values["supply"]
     result = []
-    for latch in range(8):
-        level = values[f"decision{edge}_{latch}"] / supply
+    for latch, name in enumerate(names):
+        level = values[name] / supply
         if 0.2 < level < 0.8:
-            raise MeasureError(f"latch {latch} undecided at {level:.2f} of the supply on edge {edge}")
+            raise MeasureError(f"latch {latch} undecided at {level:.2f} of the supply{where}")
         result.append(level >= 0.8)
     return result
+
+
+def decisions(values: dict, edge) -> list:
+    """High or low for each latch at one clock edge."""
+    return latch_decisions(values, [f"decision{edge}_{latch}" for latch in range(8)], f" on edge {edge}")
 
 
 def probes(values: dict, count) -> list:
@@ -883,15 +888,8 @@ tran 1n {stop:.6e}
 
 
 def source_decisions(values: dict) -> list:
-    """High or low for each latch; a level between the rails is no decision."""
-    supply = values["supply"]
-    result = []
-    for latch in range(8):
-        level = values[f"decision{latch}"] / supply
-        if 0.2 < level < 0.8:
-            raise MeasureError(f"latch {latch} undecided at {level:.2f} of the supply")
-        result.append(level >= 0.8)
-    return result
+    """High or low for each latch after its one decision."""
+    return latch_decisions(values, [f"decision{latch}" for latch in range(8)])
 
 
 def source_bisect(intervals, highs):

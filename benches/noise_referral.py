@@ -12,6 +12,18 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_params as mp  # noqa: E402
 
+# supplies, references and bias of both decks
+SUPPLIES = """
+.option rshunt=1e14
+vsupply vdd 0 {vdd}
+vpos vrefp 0 {vrefp}
+vneg vrefn 0 {vrefn}
+vmid vcm 0 {(vrefp+vrefn)/2}
+vhigh high 0 {vdd}
+xbias ibias ibias2 vdd 0 bias
+xbias2load ibias2 ibias2 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+"""
+
 ROOT = Path(__file__).resolve().parents[1]
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
@@ -71,15 +83,7 @@ def transfer_deck(extracted=None) -> str:
     units = mp.units_voltage("xi", "platep", "topp", "platen", "topn")
     ota = "xota_" if extracted else "xota."
     return header() + integrator_copy("vinject injected sump dc 0 ac 1", extracted) + f"""
-.option rshunt=1e14
-vsupply vdd 0 {{vdd}}
-vpos vrefp 0 {{vrefp}}
-vneg vrefn 0 {{vrefn}}
-vmid vcm 0 {{(vrefp+vrefn)/2}}
-vhigh high 0 {{vdd}}
-xbias ibias ibias2 vdd 0 bias
-xbias2load ibias2 ibias2 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-
+{SUPPLIES}
 xi vcm vcm iop ion high high high high high high high high 0 high 0 high high 0 high 0
 + vrefp vrefn vcm ibias vdd 0 integrator1_injected
 eidcip dcip 0 vol='vrefn+0.5*(v(iop)-v(ion))'
@@ -150,15 +154,7 @@ def transient_deck(sigma, seed, cycles=CYCLES, extracted=None) -> tuple:
     source = f"binject injected sump v='v(noise)*v(phi2d)/v(vdd)'\nvnoise noise 0 pwl({points})"
     ota = "xota_" if extracted else "xota."
     deck = header() + integrator_copy(source, extracted) + f"""
-.option rshunt=1e14
-vsupply vdd 0 {{vdd}}
-vpos vrefp 0 {{vrefp}}
-vneg vrefn 0 {{vrefn}}
-vmid vcm 0 {{(vrefp+vrefn)/2}}
-vhigh high 0 {{vdd}}
-xbias ibias ibias2 vdd 0 bias
-xbias2load ibias2 ibias2 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-
+{SUPPLIES}
 * phases as in the settle testbench: 2 ns gap, delayed phases 0.75 ns late, 200 ps edges, 20 ohm
 {phases()}
 * input at the common mode through 300 ohm, four units up and four down
