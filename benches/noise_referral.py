@@ -12,17 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_params as mp  # noqa: E402
 
-# supplies, references and bias of both decks
-SUPPLIES = """
-.option rshunt=1e14
-vsupply vdd 0 {vdd}
-vpos vrefp 0 {vrefp}
-vneg vrefn 0 {vrefn}
-vmid vcm 0 {(vrefp+vrefn)/2}
-vhigh high 0 {vdd}
-xbias ibias ibias2 vdd 0 bias
-xbias2load ibias2 ibias2 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-"""
+SUPPLIES = mp.SUPPLIES
 
 ROOT = Path(__file__).resolve().parents[1]
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"

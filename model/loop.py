@@ -76,6 +76,15 @@ def _curve(table, where):
     return {"vout_v": vout, "gain": gain}
 
 
+def _int1_transfer(int1):
+    """Integrator 1's capacitance, gain curve and settling error, checked."""
+    return {
+        "cint_f": _number(int1["cint_f"], "int1.cint_f", 0, low_open=True),
+        "gain_curve": _curve(int1["gain_curve"], "int1.gain_curve"),
+        "settle_error": _number(int1["settle_error"], "int1.settle_error", 0, 1),
+    }
+
+
 def check_params(params):
     """The parameter table with every number checked; raises ModelError on the first fault."""
     _keys(params, "parameters", ["corner", "vref_v", "int1", "int2", "units_f", "unit_sigma", "thresholds_v"])
@@ -91,13 +100,9 @@ def check_params(params):
     return {
         "corner": params["corner"],
         "vref_v": _number(params["vref_v"], "vref_v", 0, low_open=True),
-        "int1": {
-            "cint_f": _number(int1["cint_f"], "int1.cint_f", 0, low_open=True),
-            "gain_curve": _curve(int1["gain_curve"], "int1.gain_curve"),
-            "settle_error": _number(int1["settle_error"], "int1.settle_error", 0, 1),
-            "noise_v": _number(int1["noise_v"], "int1.noise_v", 0),
-            "flicker_v": _number(int1["flicker_v"], "int1.flicker_v", 0),
-        },
+        "int1": {**_int1_transfer(int1),
+                 "noise_v": _number(int1["noise_v"], "int1.noise_v", 0),
+                 "flicker_v": _number(int1["flicker_v"], "int1.flicker_v", 0)},
         "int2": {
             "cint_f": _number(int2["cint_f"], "int2.cint_f", 0, low_open=True),
             "cx_f": _number(int2["cx_f"], "int2.cx_f", 0, low_open=True),
@@ -170,11 +175,7 @@ def check_replay_params(params):
     return {
         "corner": params["corner"],
         "vref_v": _number(params["vref_v"], "vref_v", 0, low_open=True),
-        "int1": {
-            "cint_f": _number(int1["cint_f"], "int1.cint_f", 0, low_open=True),
-            "gain_curve": _curve(int1["gain_curve"], "int1.gain_curve"),
-            "settle_error": _number(int1["settle_error"], "int1.settle_error", 0, 1),
-        },
+        "int1": _int1_transfer(int1),
         "units_f": {side: _numbers(units[side], f"units_f.{side}", 8, 0, low_open=True) for side in ("p", "n")},
     }
 
