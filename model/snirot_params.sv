@@ -44,27 +44,42 @@ package snirot_params;
       $fatal(1, "%s: expected '%s <value> <value>', found '%s'", path, name, found);
   endtask
 
-  task automatic load(input string file_path);
-    string last;
+  task automatic open_file(input string file_path);
     path = file_path;
     file = $fopen(path, "r");
     if (file == 0)
       $fatal(1, "cannot open the parameter file '%s'", path);
+  endtask
 
+  task automatic close_file(input string after);
+    string last;
+    if ($fscanf(file, "%s", last) != 1 || last != "end")
+      $fatal(1, "%s: expected 'end' after the curve of %s", path, after);
+    $fclose(file);
+  endtask
+
+  task automatic load_references_and_units();
     value("vrefp", vrefp);
     value("vrefn", vrefn);
     value("vcm", vcm);
     for (int i = 0; i < 8; i++) value("unit_p", unit_p[i]);
     for (int i = 0; i < 8; i++) value("unit_n", unit_n[i]);
-    for (int i = 0; i < 8; i++) value("threshold", thresholds[i]);
+  endtask
 
-    // integrator 1
+  task automatic load_integrator1();
     value("int1_cint", cint1);
     value("int1_settle_error", settle_error1);
     value("int1_noise", noise_rms1);
     value("int1_flicker", flicker_rms1);
     count("int1_points", points1);
     for (int i = 0; i < points1; i++) pair("int1_curve", vout_curve1[i], gain_curve1[i]);
+  endtask
+
+  task automatic load(input string file_path);
+    open_file(file_path);
+    load_references_and_units();
+    for (int i = 0; i < 8; i++) value("threshold", thresholds[i]);
+    load_integrator1();
 
     // integrator 2
     value("int2_cint", cint2);
@@ -73,10 +88,15 @@ package snirot_params;
     value("int2_noise", noise_rms2);
     count("int2_points", points2);
     for (int i = 0; i < points2; i++) pair("int2_curve", vout_curve2[i], gain_curve2[i]);
+    close_file("integrator 2");
+  endtask
 
-    if ($fscanf(file, "%s", last) != 1 || last != "end")
-      $fatal(1, "%s: expected 'end' after the curve of integrator 2", path);
-    $fclose(file);
+  // The replay's file holds the references, the units and integrator 1 alone.
+  task automatic load_replay(input string file_path);
+    open_file(file_path);
+    load_references_and_units();
+    load_integrator1();
+    close_file("integrator 1");
   endtask
 
 endpackage

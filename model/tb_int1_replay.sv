@@ -19,32 +19,6 @@ module tb_int1_replay;
   real   input_v;
   logic [7:0] sel_read;
 
-  // The replay's parameter file holds the references, the units and integrator 1, and nothing of
-  // integrator 2 or the quantizer, so it has a loader of its own built on the package's readers.
-  task automatic load_replay(input string file_path);
-    string last;
-    snirot_params::path = file_path;
-    snirot_params::file = $fopen(file_path, "r");
-    if (snirot_params::file == 0)
-      $fatal(1, "cannot open the parameter file '%s'", file_path);
-
-    value("vrefp", vrefp);
-    value("vrefn", vrefn);
-    value("vcm", vcm);
-    for (int i = 0; i < 8; i++) value("unit_p", unit_p[i]);
-    for (int i = 0; i < 8; i++) value("unit_n", unit_n[i]);
-    value("int1_cint", cint1);
-    value("int1_settle_error", settle_error1);
-    value("int1_noise", noise_rms1);
-    value("int1_flicker", flicker_rms1);
-    count("int1_points", points1);
-    for (int i = 0; i < points1; i++) pair("int1_curve", vout_curve1[i], gain_curve1[i]);
-
-    if ($fscanf(snirot_params::file, "%s", last) != 1 || last != "end")
-      $fatal(1, "%s: expected 'end' after the curve of integrator 1", file_path);
-    $fclose(snirot_params::file);
-  endtask
-
   snirot_int1 #(.POINTS(POINTS)) dut (
     .clk, .rst_n, .u, .sel, .unit_p, .unit_n, .cint(cint1), .vrefp, .vrefn, .vcm,
     .vout_curve(vout_curve1), .gain_curve(gain_curve1), .points(points1),
