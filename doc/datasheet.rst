@@ -92,19 +92,19 @@ sndr_typical, 20 samples at tt for dac_error), and the DWA rows from its dwa_flo
      - Source
    * - SNDR at -3 dBFS, 80 kHz, with DWA and mismatch (sndr)
      - ≥ 80 dB
-     - 78.32 to 79.30 dB over samples 1 to 3, missed
-     - 80.06 to 80.73 dB
-     - 76.25 to 77.29 dB, missed
+     - 78.52 to 79.22 dB over samples 1 to 3, missed
+     - 79.50 to 80.35 dB, missed in sample 1
+     - 77.49 to 77.94 dB, missed
      - model
    * - SNDR at typical, stretch (sndr_typical)
      - ≥ 84 dB
-     - 79.46 dB, missed
+     - 78.77 dB, missed
      -
      -
      - model
    * - in-band DAC mismatch error, 20 draws at 3 sigma (dac_error)
      - ≤ -90 dBFS
-     - -116.34 dBFS, worst of 20 samples (sample 6)
+     - -112.92 dBFS, worst of 20 samples (sample 18)
      -
      -
      - model
@@ -181,9 +181,14 @@ sndr_typical, 20 samples at tt for dac_error), and the DWA rows from its dwa_flo
      -
      - routed DWA
 
-The noise that holds SNDR below 80 dB is OTA1's, held on Cint1 at the end of each integration. The model takes it
-as 277 µV a sample referred to the input, an estimate from .noise of the integrating network, because ngspice has
-no periodic noise analysis. The design notes give the block simulations behind every model parameter.
+The noise that holds SNDR below 80 dB is OTA1's, held on the sampling units at the end of each integration. At tt
+the model takes integrator 1's white noise as 236.6 µV a sample referred to the input (89.6 µV of it from the
+sampling phase, 219.0 µV from the integrating phase) and its flicker noise as 20.7 µV in band, applied as a 1/f
+sequence. These are estimates from .noise of each phase's network, because ngspice has no periodic noise analysis
+(model bench at tt in the `.ci/run` named above). The model's quantizer thresholds are those of the latches behind
+a bench source. Searched with integrator 2 driving the latches as in the loop, they lie 1.3 to 2 times as far
+from zero, and the SNDR is 0.05 to 0.5 dB lower (Design notes, "Quantizer thresholds and the loop's load"). The
+design notes give the block simulations behind every model parameter.
 
 The whole-circuit runs read the DWA's inputs through bridges with a band between 0.4 and 0.6 of the supply. With a
 single threshold at mid-supply some of those runs stopped in ngspice with 'timestep too small' (Design notes,
@@ -199,7 +204,9 @@ datasheet` (doc/plots.py). The settling step is from the settle bench on the ext
 gains from the stability bench on the schematic, both at tt. Each plot names the run that made it. They were drawn
 by the `make datasheet` of 2026-12-24, 23:30 UTC, before the boost generators of integrator 1 were drawn in wider
 fingers, and were not redrawn after it; the settle bench at tt gives 0.00196 % on both layouts (Results in the
-README), and the layout picture is of this revision.
+README), and the layout picture is of this revision. The model curves were also drawn before the model's noise
+took its flicker term and its referral across the sampling units, so they show SNDR figures of the earlier noise
+(79.5 dB at tt against 78.8 dB now) and were not redrawn.
 
 .. image:: datasheet_spectrum.png
 

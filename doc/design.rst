@@ -262,15 +262,27 @@ model/snirot_model.sv carries the figures that are too long for transistors: SND
 error of 20 mismatch draws. It runs the loop equations above on real numbers in Verilator, with rtl/dwa.sv itself
 choosing the units. Integrator 1 takes C (vin - vref) / Cint1 from each of its sixteen units as sel asks, then
 loses x1/A(x1) of each step to OTA1's finite gain and a fraction to incomplete settling. Integrator 2 takes
-(Cx2 x1 - Cd2 v) / Cint2 with OTA2's gain curve. Eight latch thresholds decide on x2. Each integrator's noise is a
-seeded white sequence at its input, and each output is held within the range of its gain curve.
+(Cx2 x1 - Cd2 v) / Cint2 with OTA2's gain curve. Eight latch thresholds decide on x2. Each integrator's white noise
+is a seeded sequence at its input, integrator 1's flicker noise a seeded 1/f sequence beside it (thirteen
+first-order sections an octave apart, from 78 Hz to 320 kHz), and each output is held within the range of its
+gain curve.
 
 The model bench (benches/model.py) makes its parameters itself at the run's corner and mismatch sample, from
 short decks of the blocks (benches/model_params.py): each OTA's gain against its output in its feedback network,
 the settle testbench's error, .noise of each integrator's two networks, the charge of every unit of the extracted
-integrator 1, and the thresholds of the quantizer with all eight latches on one x2. The noise is an estimate
-from .noise, because ngspice has no periodic noise analysis. The agreement bench drives the model's integrator 1
-with the input and sel sequence recorded from a transistor run and compares x1 over 256 cycles.
+integrator 1 at the sample and without mismatch, and the thresholds of the quantizer with all eight latches on one
+x2 behind a bench source. The noise of each network is the voltage across its sampling units, because the charge
+that a network leaves on them is what the next cycle keeps. Its white part is integrated from 1 MHz to 20 GHz
+and counts as aliased into every sample, and its flicker part is summed over the band. The noise is an estimate
+from .noise, because ngspice has no periodic noise analysis. The DAC error takes each unit at three times the
+sample's own random error on the extraction's pattern. The agreement bench drives the model's integrator 1 with
+the input and sel sequence recorded from a transistor run, on integrator 1's own block simulations, and compares
+x1 over 256 cycles without a fitted gain.
+
+The latches' kickback moves the loop's thresholds to 1.3 to 2 times the design values (Design notes, "Quantizer
+thresholds and the loop's load"). A second threshold search, with integrator 2 in the loop's phases driving the
+latches, finds them, but costs about 14 CPU minutes a run, so it runs outside the sign-off (`make
+model-loop-thresholds`).
 
 Layout
 ------

@@ -1210,7 +1210,7 @@ top-plate node. Until then the white phi2 figure of the model may be low by up t
 The seeds 20261225 and 7 on the schematic ran the script of 9164e23, seed 11 and the run without the
 source the same decks with --scale added, and the extracted runs the script of c23a224, whose transfer deck
 also has the 100 Tohm node shunt. CPU seconds are those of cpu_seconds.txt
-(the AC run takes 1.2 to 1.6 s of them), on a machine shared with two other engineers.
+(the AC run takes 1.2 to 1.6 s of them), on a machine that ran other benches at the same time.
 
 Quantizer thresholds and the loop's load
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -85,7 +85,7 @@ texts of pending rows and one comment in cells/modulator.spice.
 | bias | cells/bias.spice | constant-gm reference with start-up |
 | modulator | cells/modulator.spice | the whole circuit (level above the leaf cells) |
 | DWA | rtl/dwa.sv | pointer register and rotator, run in ngspice through d_cosim and Verilator |
-| real-number model | model/snirot_model.sv | both integrators with their gain curves, settling and noise, the quantizer's eight thresholds and the sixteen units, around rtl/dwa.sv (Verilator); its parameters come from block simulations (benches/model_params.py) |
+| real-number model | model/snirot_model.sv | both integrators with their gain curves, settling, white noise and integrator 1's in-band flicker noise, the quantizer's eight thresholds and the sixteen units, around rtl/dwa.sv (Verilator); its parameters come from block simulations (benches/model_params.py) |
 
 ## Benches and rows
 
@@ -135,7 +135,9 @@ codes and power. `make test`, the test command that CI runs, is `make check` fol
 both configurations, `signoff run signoff/snirot.toml` and `signoff run signoff/integrator1.toml`. `make crossings`
 runs each block's shortest bench at the corner crossings (outside CI), and `make dwa-flow` the DWA through the
 stock OpenROAD flow into build/flow. `make model` runs the real-number model on its hand-written typical
-parameters, and `make datasheet` redraws the curves of the datasheet (doc/datasheet.rst) from one model run,
+parameters, `make model-loop-thresholds` runs the model bench with its thresholds searched in the loop (about 14
+CPU minutes more than the sign-off's search, outside CI), `make noise-referral` checks the noise referral of
+integrator 1 in a transient (outside CI), and `make datasheet` redraws the curves of the datasheet (doc/datasheet.rst) from one model run,
 the settle bench and the stability bench at tt. The project needs the `signoff` command, which judges every row of the
 specification at its corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
 that failed is on the pending list, signoff/pending, which CI prints.
