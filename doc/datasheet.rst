@@ -76,7 +76,7 @@ The corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, slow passives) and ff (1.32
 Specification
 -------------
 
-Every row comes from the `.ci/run` of da06fce (2026-12-25 from 09:29 UTC, a clean clone with an empty HOME), whose
+Every row comes from the `.ci/run` of 211aab4 (2026-12-25 from 18:53 UTC, a clean clone with an empty HOME), whose
 circuits and benches are those of this revision: the transistor rows from its sign-off's runs at tt, ss and ff, the
 model rows from its 27 model-bench runs (three mismatch samples at each corner for sndr, the nominal parameters for
 sndr_typical, 20 samples at tt for dac_error), and the DWA rows from its dwa_flow bench.
@@ -108,11 +108,11 @@ sndr_typical, 20 samples at tt for dac_error), and the DWA rows from its dwa_flo
      -
      -
      - model
-   * - model against transistors, integrator 1 over 256 cycles (agreement)
+   * - model against transistors, integrator 1 over 256 cycles, no fitted gain (agreement)
      - ≤ 2 %
-     - 0.872 %
-     - 0.720 %
-     - 1.654 %
+     - 0.873 %
+     - 0.721 %
+     - 1.699 %
      - model and extracted integrator 1
    * - integrator 1 settling error 40 ns after a full-scale step (settle_int1)
      - ≤ 0.05 %
@@ -193,7 +193,7 @@ design notes give the block simulations behind every model parameter.
 The whole-circuit runs read the DWA's inputs through bridges with a band between 0.4 and 0.6 of the supply. With a
 single threshold at mid-supply some of those runs stopped in ngspice with 'timestep too small' (Design notes,
 "Whole-circuit run stopped at tt, vin = 0.5"); with the band all nine modulator runs and the three agreement runs
-of the `.ci/run` above went through. The stops' cause is not proven, so a later change of circuit or options can
+of the `.ci/run` above went through, as in the `.ci/run` of da06fce. The stops' cause is not proven, so a later change of circuit or options can
 still meet one.
 
 Curves

@@ -1775,3 +1775,18 @@ Agreement of 9.47 % at tt
    within the row.
    CI now runs the bench at every corner, on the extracted integrator 1. The .ci/run of da06fce (2026-12-25 from 09:29 UTC) gave 0.872, 0.720 and
    1.654 % at tt, ss and ff, each transistor run about 2,600 CPU s with the machine full.
+   Without the fitted gain the `.ci/run` of 211aab4 (2026-12-25 from 18:53 UTC) gave 0.873, 0.721 and 1.699 % at
+   tt, ss and ff, 0.045 points more at ff than the fitted figure of the earlier run on the same circuits.
+
+Sign-off with the model's figures made right
+   The `.ci/run` of 211aab4 on a clean clone with an empty HOME (2026-12-25 from 18:53 UTC, 8 cores, nothing else
+   running) exited 0 after 76.8 minutes of wall time and 576.9 CPU minutes, with SIGNOFF OPEN for the modulator
+   (only sndr open) and SIGNOFF PASS for integrator 1. Every transistor figure equals that of the `.ci/run` of
+   da06fce. The model gave sndr of 78.52 to 79.22 dB at tt, 79.50 to 80.35 dB at ss and 77.49 to 77.94 dB at ff
+   over samples 1 to 3 (78.32 to 79.30, 80.06 to 80.73 and 76.25 to 77.29 dB before), 78.77 dB for sndr_typical
+   (79.46 dB before) and -112.92 dBFS for the worst dac_error of 20 samples (sample 18; -116.34 dBFS before, with
+   the draws renormalised). The 27 model runs' block decks took 3,811 CPU s against 4,546 s before, and the
+   agreement bench's model halves 32 to 35 s each against 134 to 148 s. The whole run took 121 CPU minutes less
+   than that of da06fce, most of it in the whole-circuit runs (2,075 to 2,214 CPU s against 2,531 to 2,665 s), whose
+   decks did not change, so the machine or its load differed; the settle bench took 96 CPU s just after the run
+   against 113 s before that of da06fce.

@@ -15,21 +15,26 @@ shaped. The clock and the 0.95 V and 0.25 V references come from the bench.
  clk ->[ clock: phi1, phi2, phi1d, phi2d, dwa_clk ]    [ constant-gm bias ]                    codes
 ```
 
+Status: SIGNOFF OPEN for the modulator (signoff/snirot.toml) and SIGNOFF PASS for integrator 1 (signoff/integrator1.toml) in the `.ci/run` of 211aab4. sndr is missed at tt and ff (77.49 dB worst, against 80), and the model fault, the quantizer's kickback and the other items of signoff/pending are open.
+
+Set-up: `apt-get install -y make patch && make setup`. Run: `make modulator` (the whole circuit at typical) or
+`make model`. Test: `make test`, which CI runs.
+
+| verdict | meaning |
+|---|---|
+| SIGNOFF PASS | signed off |
+| SIGNOFF OPEN | everything that failed is on signoff/pending, which CI prints |
+| SIGNOFF FAIL | something failed that is not on signoff/pending |
+
 ## Results
 
-Every figure below was made by one run of `.ci/run` on a clean clone of da06fce with an empty HOME, on
-2026-12-25 from 09:29 UTC, on an 8-core machine that ran nothing else, unless a row names another run. Its
-circuits, benches and sign-off configurations are those of this revision; only the pending list and documents
-differ. signoff/integrator1.toml ended SIGNOFF PASS. signoff/snirot.toml ended SIGNOFF FAIL, and the only items
-that failed outside the pending list were the pending rows of dc_code and agreement themselves: both rows were
-met at every corner, and the sign-off fails a pending row under which nothing fails. Both rows are now off the
-list. sndr, the only binding row still missed, stays on it.
-Per-corner values come from each run's spec/values.csv, the modulator's run logs and the agreement bench's log.
-Integrator 1 is simulated from its extracted layout (capacitance only) in every bench of both configurations,
-and the other blocks from their schematics with estimated wire loads. In integrator 1's own configuration the
-bias block and the boosted switch of the settling testbench are drawn and extracted too. The model rows come from
-the real-number model with parameters from block simulations at each run's corner and sample, and the DWA rows
-from the RTL and the routed DWA of the stock OpenROAD flow.
+Every figure below comes from one `.ci/run` on a clean clone of 211aab4 with an empty HOME (2026-12-25 from 18:53
+UTC, an 8-core machine that ran nothing else), from each configuration's spec/values.csv and the benches' logs. It
+exited 0. Integrator 1 is simulated from its extracted layout (capacitance only) in every bench of both
+configurations, and the other blocks from their schematics with estimated wire loads. The model rows come from the
+real-number model with parameters from block simulations at each run's corner and sample (the model's noise seed
+is the sample's number, 1 without mismatch), and the DWA rows from the RTL and the routed DWA of the stock
+OpenROAD flow. The per-corner tables are in the datasheet (doc/datasheet.rst).
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
@@ -49,25 +54,25 @@ from the RTL and the routed DWA of the stock OpenROAD flow.
 | non-overlap gap of phi1 and phi2 (clock_gap_min, clock_gap_max) | 1 to 3 ns | 1.61 to 1.79 ns | 2.29 to 2.59 ns | 1.29 to 1.41 ns | schematic |
 | delay of phi1d and phi2d (clock_delay) | 0.5 to 1 ns | 0.71 to 0.76 ns | 0.85 to 0.90 ns | 0.64 to 0.67 ns | schematic |
 | DWA clock to phi1 margin (dwa_margin) | ≥ 0.4 ns | 0.88 ns | 1.37 ns | 0.63 ns | schematic |
-| SNDR at -3 dBFS with DWA and mismatch (sndr), samples 1 to 3 | ≥ 80 dB | 78.32 to 79.30 dB, missed | 80.06 to 80.73 dB | 76.25 to 77.29 dB, missed | model |
-| SNDR at -3 dBFS, typical, stretch (sndr_typical) | ≥ 84 dB | 79.46 dB, missed | | | model |
-| in-band DAC mismatch error at 3 sigma (dac_error) | ≤ -90 dBFS | -116.34 dBFS worst of samples 1 to 20 (sample 6) | | | model |
-| model against transistors, integrator 1 (agreement) | ≤ 2 % | 0.872 % | 0.720 % | 1.654 % | model and extracted integrator 1 |
+| SNDR at -3 dBFS with DWA and mismatch (sndr), samples 1 to 3 | ≥ 80 dB | 78.52 to 79.22 dB, missed | 79.50 to 80.35 dB, missed in sample 1 | 77.49 to 77.94 dB, missed | model |
+| SNDR at -3 dBFS, typical, stretch (sndr_typical) | ≥ 84 dB | 78.77 dB, missed | | | model |
+| in-band DAC mismatch error at 3 sigma (dac_error) | ≤ -90 dBFS | -112.92 dBFS worst of samples 1 to 20 (sample 18) | | | model |
+| model against transistors, integrator 1, no fitted gain (agreement) | ≤ 2 % | 0.873 % | 0.721 % | 1.699 % | model and extracted integrator 1 |
 | DWA setup and hold slack at the flow's slow and fast corners, routing (dwa_setup, dwa_hold, dwa_route) | ≥ 0 ns, ≥ 0 ns, 0 | 41.64 ns, 0.233 ns, 0 violations | | | routed layout |
 | DWA bench on the routed netlist (dwa_gate) | 0 | 0 | | | routed netlist in Icarus |
 
 Integrator 1's configuration also passed DRC and LVS of integrator 1, the bias block and the boosted switch, and
 caught its planted layout fault (a dummy unit left floating) in LVS. The planted circuit fault (OTA1 without its
-nulling resistors) and the DWA fault (no pointer wrap) were caught too. The corner crossings, which CI does not
-run, are in the document Corner crossings. There every row is met at all six crossings (`make crossings`,
-2026-12-24 23:14 UTC, on the circuits before the boost generators' new fingers), and the rows that are not met or
-not built stand on signoff/pending with their reasons. Only SIGNOFF PASS is signed off, so this revision is not.
-A `.ci/run` of d0c72ad, the revision with dc_code and agreement off the pending list and no other change to what
-CI runs, on a clean clone with an empty HOME (2026-12-25 from 11:02 UTC, the same machine, nothing else running),
-exited 0 with SIGNOFF OPEN for signoff/snirot.toml (only sndr open) and SIGNOFF PASS for signoff/integrator1.toml,
-and every figure of both configurations' values.csv equal to those of the run of da06fce. It took 92.4 minutes of
-wall time and 695.9 CPU minutes (41,547 s user, 205 s system). Later revisions change only documents, the
-texts of pending rows and one comment in cells/modulator.spice.
+nulling resistors) and the DWA fault (no pointer wrap) were caught too. Every transistor figure equals that of the
+`.ci/run` of da06fce, since no circuit changed. The model's figures moved with its noise, which is now referred
+across the sampling units, biased right and split into white and in-band flicker parts, and with its DAC error,
+which now draws the units at three times the sample's own error (Design notes, "Model figures made right"). The
+model's thresholds are those of the latches behind a bench source, 0.05 to 0.5 dB of SNDR above those of the loop
+(pending list, model_thresholds). The corner crossings, which CI does not run, are in the document Corner
+crossings (`make crossings`, 2026-12-24 23:14 UTC, on the circuits before the boost generators' new fingers).
+After 211aab4 came documents and three commits that move repeated code into shared helpers (latch decisions,
+integrator 1's parameter check, the parameter files' loader tasks). pytest passes on them, and a model bench at tt
+on the final revision gave the same figures, but no `.ci/run` of it was made.
 
 ## Blocks
 
@@ -100,7 +105,7 @@ texts of pending rows and one comment in cells/modulator.spice.
 | bias | startup and every bench that biases an OTA | startup |
 | DWA | dwa_rtl, modulator (through d_cosim) | dwa_rtl, dc_code |
 | DWA, routed | dwa_flow (stock OpenROAD flow, slow and fast Liberty) | dwa_setup, dwa_hold, dwa_route, dwa_gate |
-| real-number model | model (block simulations, then the model), agreement | sndr, sndr_typical (stretch), dac_error, agreement |
+| real-number model | model (block simulations, then the model), agreement; model-loop-thresholds and noise-referral outside CI | sndr, sndr_typical (stretch), dac_error, agreement |
 
 ## Layout
 
@@ -144,60 +149,30 @@ that failed is on the pending list, signoff/pending, which CI prints.
 
 ## Run times
 
-The `.ci/run` of da06fce named under Results took 92.0 minutes of wall time and 698.2 CPU minutes (41,698 s user,
-193 s system, `/usr/bin/time` around it) on an 8-core machine that ran nothing else. On the same machine just
-before it (2026-12-25 09:25 UTC, idle) the settle bench took 113 CPU seconds at tt through `signoff sim`, extraction
-included, on this revision's layout, and 185 CPU seconds on the layout of 1566ca7, whose boost generators had one
-finger a switch. Measured by the older bench, which is also the one that the earlier runs below were measured by,
-the run is worth about 227 settle-bench runs (698.2 minutes at 185 s), against about 238 for the `.ci/run` of
-1566ca7 (619.7 minutes at 156 s), although it makes two whole-circuit runs more: the agreement bench now simulates
-at ss and ff as well. Measured by this revision's bench it is worth about 370. That is 2.7 times the CPU budget
-(run_time) of 260 minutes, which stays on the pending list, and on 4 cores the same CPU time would take at least
-175 minutes, past CI's 120. The nine modulator runs and the three agreement runs make 74 % of the CPU time, the
-block decks of the 27 model runs and of the agreement's model halves 12 %. A change that adds one 256-cycle
-whole-circuit run adds about 43 CPU minutes at this machine's speed, about 14 runs of the older settle bench.
-Everything but the twelve whole-circuit runs took about 180 CPU minutes, so the 260-minute budget leaves those
-runs about 80 minutes, under 7 minutes each; even at the 15-minute target for one run, the whole would take about
-360 minutes with the rest as it is.
+The `.ci/run` of 211aab4 took 76.8 minutes of wall time and 576.9 CPU minutes (34,420 s user, 193 s system,
+`/usr/bin/time` around it) on an 8-core machine that ran nothing else. Just after it (20:12 UTC, idle) the settle
+bench took 96 CPU s at tt through `signoff sim`, extraction included, so the run is worth about 360 settle-bench
+runs, against about 370 for the `.ci/run` of da06fce (698.2 CPU minutes where the bench took 113 s). The same
+bench read 180 CPU s at 18:47 UTC, before the run, on a machine that showed no other load, and the cause of that
+reading was not found. The 576.9 CPU minutes are 2.2 times the CPU budget (run_time) of 260 minutes, which stays on
+the pending list. The nine modulator runs and the three agreement runs take 75 % of the CPU time.
 
-| bench | runs in CI | CPU time of one run in the .ci/run of da06fce | in runs of this revision's settle bench (113 s) |
+| bench | runs in CI | CPU time of one run in the .ci/run of 211aab4 | in runs of the settle bench (96 s) |
 |---|---|---|---|
-| modulator (whole circuit, extracted integrator 1, 256 cycles) | 9 (three inputs at three corners; power shares the tt run) | 2,531 to 2,665 s (2,561 to 2,665 s at tt) | 22.3 to 23.5 |
-| agreement (whole circuit with a sine, 256 cycles, then the model half) | 3 | 2,572 to 2,620 s for the transistor runs and 134 to 148 s for the model halves' block decks | 23.9 to 24.4 |
-| startup (three copies of bias, OTA1 and OTA2, 6 us) | 3 | 678 to 715 s (701 s at tt) | 6.0 to 6.3 |
-| settle (extracted integrator 1) | 3 in each configuration | 138 to 142 s in the modulator configuration, 141 to 158 s in integrator 1's | 1.2 to 1.4 |
-| stability (both integrators, both networks) | 3 plus 3 for the planted fault | 116 to 182 s (128 s at tt); 120 to 180 s with the fault | 1.0 to 1.6 |
-| latch (three latches, ramps of 1 mV a cycle) | 40 samples at ss | 22 to 25 s a sample, 960 s in all | 0.2 |
-| clock | 3 | 3 s | 0.03 |
-| model (block simulations at the run's corner and sample, then 65,536 model cycles) | 27 | 155 to 182 s of block decks a run, 4,546 s in all (their own cpu_seconds.txt); the model itself runs in Verilator in seconds | 1.4 to 1.6 |
-| dwa_rtl, dwa_flow (OpenROAD on two cores, both DWA testbenches on the routed netlist) | 1 each, and 1 more dwa_rtl for its planted fault | about a minute together, not ngspice, not sampled | |
+| modulator (whole circuit, extracted integrator 1, 256 cycles) | 9 (three inputs at three corners; power shares the tt run) | 2,075 to 2,214 s | 21.6 to 23.1 |
+| agreement (whole circuit with a sine, 256 cycles, then the model half) | 3 | 2,150 to 2,191 s for the transistor runs and 32 to 35 s for the model halves' block decks | 22.7 to 23.2 |
+| startup (three copies of bias, OTA1 and OTA2, 6 us) | 3 | 531 to 544 s | 5.5 to 5.7 |
+| settle (extracted integrator 1) | 3 in each configuration | 108 to 128 s | 1.1 to 1.3 |
+| stability (both integrators, both networks) | 3 plus 3 for the planted fault | 98 to 154 s | 1.0 to 1.6 |
+| latch (three latches, ramps of 1 mV a cycle) | 40 samples at ss | 17 to 20 s a sample, 748 s in all | 0.2 |
+| clock | 3 | 1 to 2 s | 0.02 |
+| model (block simulations at the run's corner and sample, then 65,536 model cycles) | 27 | 129 to 175 s of block decks a run, 3,811 s in all (their own cpu_seconds.txt) | 1.3 to 1.8 |
+| dwa_rtl, dwa_flow | 1 each, and 1 more dwa_rtl for its planted fault | about a minute together, not ngspice, not sampled | |
 
-The CPU time of each ngspice run is the last sample of `ps` taken every 30 s during the `.ci/run`, so it reads up
-to half a minute low, and the cores were shared by up to about 50 runs, so a run alone takes less: the settle
-bench's three runs in the modulator configuration read 138 to 142 s there against 113 s alone, and a modulator
-run at tt with vin = 0.5 took 2,087 CPU s with eight runs on the machine (Design notes, "Whole-circuit run
-stopped at tt, vin = 0.5").
-
-Against the `.ci/run` of 1566ca7 the boost generators' wider fingers took a 32-cycle modulator run from 281 to
-238 CPU s when both ran beside few others, and the settle bench from 185 to 113 s (Integrator 1 layout, "Boost
-generators cost a third of the extracted transistors"); the latch bench's coarser ramp halved its time (Design
-notes, "Whole-circuit run time, levers measured on 32 cycles"). The modulator runs still read about the same
-2,500 to 2,700 s in both runs, most likely because twelve whole-circuit runs shared the 8 cores where ten had,
-and because the machine was slower: the same settle bench on the same layout took 185 s this time against 156 s then.
-A `.ci/run` of 06f5be4 (the sources of 1566ca7 with Gear integration in the whole-circuit decks, 2026-12-25 from
-04:51 UTC, the same machine, nothing else running) took 97.0 minutes of wall time and 737.6 CPU minutes, stopped
-another modulator run and made each whole-circuit run about 22 % dearer, so the decks stayed trapezoidal (Design
-notes, "Whole-circuit run stopped at tt, vin = 0.5"). Earlier runs, as ratios to the settle bench of their own
-layout on their own machines: the `.ci/run` of 0ec0ab5 (2026-12-24, the first with xtrtol 3 and KLU in the
-whole-circuit decks) took 552 CPU minutes and 85 minutes of wall time where the settle bench took 133 CPU s, about
-249 settle-bench runs; that of the sources of e2b7c1a (2026-12-24 19:41 UTC, machine shared with other studies)
-660 CPU minutes and 99 minutes where it took 177 s, about 224; that of c6d8b68 (2026-12-23) 943 CPU minutes and
-123 minutes where it took 202 s, about 280. xtrtol 3 and KLU took a 32-cycle run at tt to 0.69 of its CPU time;
-xtrtol 5 and 7 stopped runs at ff, xtrtol 7 stopped runs at tt and ff again with the DWA bridge band, and every
-looser option tried that saved much stopped some run (Design notes, "Whole-circuit run time, digitizing options"
-and "Whole-circuit run time, XSPICE truncation tolerance"). Against the sign-off options (Gear, reltol 1e-4),
-whose 256-cycle modulator and agreement runs took 8,767 and 8,750 CPU seconds at tt on the machine of the run of
-0ec0ab5, xtrtol 3 moved power, sine gain and x1 by less than the accuracy check allows, and dc_code by one level
-in one of 200 cycles, more than it allows (same design note). Every bench's `minutes` is at least twice its wall
-time in the run of 0ec0ab5; the modulator and agreement runs took about 85 minutes of wall time in the run of
-da06fce, against their `minutes = 170`.
+The CPU time of each ngspice run is the last sample of `ps` taken every 30 s during the run, so it reads up to half
+a minute low, and the cores were shared by up to about 50 runs. Against the `.ci/run` of da06fce the model
+halves of the agreement bench run only integrator 1's three decks (32 to 35 s against 134 to 148 s), and the
+model bench's noise decks hold a second bias block and write every source's spectrum. `make
+model-loop-thresholds`, outside CI, adds about 14 CPU minutes to one model run; in the sign-off it would add about
+6 CPU hours over the 27 model runs. Earlier runs and the options tried on the whole-circuit runs are in the design
+notes ("Whole-circuit run time" and the notes after it).
