@@ -201,12 +201,9 @@ Curves
 
 The model curves use the parameters of one model-bench run at tt, nominal sample, and are drawn by `make
 datasheet` (doc/plots.py). The settling step is from the settle bench on the extracted integrator 1 and the loop
-gains from the stability bench on the schematic, both at tt. Each plot names the run that made it. They were drawn
-by the `make datasheet` of 2026-12-24, 23:30 UTC, before the boost generators of integrator 1 were drawn in wider
-fingers, and were not redrawn after it; the settle bench at tt gives 0.00196 % on both layouts (Results in the
-README), and the layout picture is of this revision. The model curves were also drawn before the model's noise
-took its flicker term and its referral across the sampling units, so they show SNDR figures of the earlier noise
-(79.5 dB at tt against 78.8 dB now) and were not redrawn.
+gains from the stability bench on the schematic, both at tt. Each plot names the run that made it, the `make
+datasheet` of 2026-12-25, 20:18 UTC, on 6d2d56d, whose circuits, benches and model are those of this revision.
+The flicker noise of integrator 1 shows in the spectrum below about 2 kHz.
 
 .. image:: datasheet_spectrum.png
 
@@ -228,9 +225,9 @@ Overload
 In the model each integrator's output is held within the range of its measured gain curve, which stands in for
 the OTA's swing (±0.6 V differential at tt). Above 0 dBFS the quantizer saturates at code 0 or 8 and the
 integrators run into that range. The figures of an overload of 4096 cycles inside a -3 dBFS sine, and of the
-recovery after it, are printed by `make datasheet` and listed below (model, nominal parameters at tt, make
-datasheet of 2026-12-24, 23:30 UTC, after OTA1's CMFB and second-stage change). Recovery counts the cycles after
-the overload ends until both integrators stay within 1.02 times their peaks at -3 dBFS.
+recovery after it, are printed by `make datasheet` and listed below (model, nominal parameters at tt, the `make
+datasheet` named above). Recovery counts the cycles after the overload ends until both integrators stay within
+1.02 times their peaks at -3 dBFS.
 
 .. list-table::
    :header-rows: 1
@@ -240,11 +237,11 @@ the overload ends until both integrators stay within 1.02 times their peaks at -
      - Peak x2
      - Recovery
    * - none, -3 dBFS
-     - 0.284 V
-     - 0.372 V
+     - 0.285 V
+     - 0.379 V
      -
    * - 0 dBFS
-     - 0.387 V
+     - 0.389 V
      - 0.598 V
      - 0 cycles
    * - +1 dBFS
@@ -254,23 +251,18 @@ the overload ends until both integrators stay within 1.02 times their peaks at -
    * - +3 dBFS
      - 0.600 V
      - 0.598 V
-     - 33,301 cycles as printed (see below)
+     - 0 cycles
    * - +6 dBFS
      - 0.600 V
      - 0.598 V
      - 1 cycle
 
-After the +3 dBFS overload x2 passed 1.02 times its -3 dBFS peak (0.3793 V) in one cycle only, 33,300 cycles
-after the overload ended, by 0.7 mV (0.3799 V), and x1 in none (the same run repeated with the outputs written
-out, 2026-12-24). That is a lone peak of the sine with the loop's noise, not a slow recovery, but the figure
-counts the last cycle beyond the bound, so it prints 33,301.
-
-At 0 dBFS the SNDR falls to 62.2 dB, because x2 reaches the end of OTA2's measured range and the loop clips the
+At 0 dBFS the SNDR falls to 62.3 dB, because x2 reaches the end of OTA2's measured range and the loop clips the
 peaks. With its outputs held at their limits the loop does not wind up, so it is back within its normal swing
 within a cycle of the input's return to -3 dBFS. The model holds the outputs at the limit of the gain curve, and the
 transistor OTAs lose their gain more gradually, so the transistor loop may take longer. That was not simulated,
 because an overload on transistors takes a whole-circuit run.
 
-The DC transfer error at ten inputs between -0.9 and 0.9 of full scale stays within ±0.016 % of full scale
-(4096 cycles each), and the worst DAC error of the 20 draws of the curve above is -114.2 dBFS with DWA against
--61.0 dBFS with a plain thermometer selection.
+The DC transfer error at ten inputs between -0.9 and 0.9 of full scale stays within ±0.010 % of full scale
+(4096 cycles each), and the worst DAC error of the 20 draws of the curve above is -112.1 dBFS with DWA against
+-62.1 dBFS with a plain thermometer selection.
