@@ -15,7 +15,7 @@ shaped. The clock and the 0.95 V and 0.25 V references come from the bench.
  clk ->[ clock: phi1, phi2, phi1d, phi2d, dwa_clk ]    [ constant-gm bias ]                    codes
 ```
 
-Status: SIGNOFF OPEN for the modulator (signoff/snirot.toml) and SIGNOFF PASS for integrator 1 (signoff/integrator1.toml) in the `.ci/run` of 211aab4. sndr is missed at tt and ff (77.49 dB worst, against 80), and the model fault, the quantizer's kickback and the other items of signoff/pending are open.
+Status: SIGNOFF OPEN for the modulator (signoff/snirot.toml) and SIGNOFF PASS for integrator 1 (signoff/integrator1.toml) in the `.ci/run` of 211aab4. sndr is missed at every corner (77.49 dB worst, at ff, against 80), and the model fault, the quantizer's kickback and the other items of signoff/pending are open.
 
 Set-up: `apt-get install -y make patch && make setup`. Run: `make modulator` (the whole circuit at typical) or
 `make model`. Test: `make test`, which CI runs.
@@ -71,8 +71,9 @@ model's thresholds are those of the latches behind a bench source, 0.05 to 0.5 d
 (pending list, model_thresholds). The corner crossings, which CI does not run, are in the document Corner
 crossings (`make crossings`, 2026-12-24 23:14 UTC, on the circuits before the boost generators' new fingers).
 After 211aab4 came documents and three commits that move repeated code into shared helpers (latch decisions,
-integrator 1's parameter check, the parameter files' loader tasks). pytest passes on them, and a model bench at tt
-on the final revision gave the same figures, but no `.ci/run` of it was made.
+integrator 1's parameter check, the parameter files' loader tasks). A clean clone of the final revision passes
+`make check`, and a model bench at tt on it gave the same figures, but no `.ci/run` of it was made. The
+datasheet curves were redrawn on 6d2d56d.
 
 ## Blocks
 
