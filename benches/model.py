@@ -15,8 +15,6 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import numpy as np  # noqa: E402
-
 import loop  # noqa: E402
 import measure  # noqa: E402
 
@@ -46,16 +44,11 @@ def block_parameters(folder, thresholds="source"):
         import model_params
     except ImportError as error:
         raise loop.ModelError(f"the block simulations cannot be loaded ({error})") from None
-    params = model_params.measure(folder, header, netlist, thresholds)
+    params, units = model_params.measure(folder, header, netlist, thresholds)
     try:
-        params = loop.check_params(params)
+        return loop.check_params(params), units
     except loop.ModelError as error:
         raise loop.ModelError(f"the block simulations gave unusable parameters: {error}") from None
-    units = model_params.measure_units(folder, header, netlist)
-    for side in ("p", "n"):
-        if not np.allclose(units["sample_f"][side], params["units_f"][side], rtol=1e-6, atol=0):
-            raise loop.ModelError(f"the units deck's {side.upper()} side at the sample differs from the capacitor deck's")
-    return params, units
 
 
 def load_units(path):

@@ -938,16 +938,13 @@ def settle_deck(header, netlist):
 THRESHOLD_SEARCHES = {"source": measure_source_thresholds, "loop": measure_thresholds}
 
 
-def measure(folder: Path, header: str, netlist: str, thresholds: str = "source") -> dict:
+def measure(folder: Path, header: str, netlist: str, thresholds: str = "source") -> tuple:
+    """The model's parameters at this corner and sample, and integrator 1's units with and without mismatch."""
     if thresholds not in THRESHOLD_SEARCHES:
         raise MeasureError(f"no threshold search named {thresholds!r}; choose from {', '.join(THRESHOLD_SEARCHES)}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    try:
-        vrefp, vrefn = float(os.environ["SIGNOFF_VREFP"]), float(os.environ["SIGNOFF_VREFN"])
-        corner = os.environ["SIGNOFF_CORNER"]
-    except KeyError as missing:
-        raise MeasureError(f"{missing} is not set") from None
+    corner, vref = corner_references()
     kit_caps = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models/capacitors_mod_mismatch.lib"
     if not kit_caps.is_file():
         raise MeasureError(f"no kit capacitor library at {kit_caps}")
@@ -959,8 +956,8 @@ def measure(folder: Path, header: str, netlist: str, thresholds: str = "source")
         log = run_deck(folder, f"gain{integrator}", gain_deck(header, netlist, integrator))
         curves[integrator] = gain_curve(parse_gain_points(log))
 
-    text, names = capacitor_deck(header, netlist)
-    caps = capacitors(parse_values(run_deck(folder, "capacitors", text), names))
+    text, names = units_deck(header, netlist)
+    caps, units = split_units(parse_values(run_deck(folder, "units", text), names))
 
     parts = {}
     for integrator in (1, 2):
@@ -984,13 +981,14 @@ def measure(folder: Path, header: str, netlist: str, thresholds: str = "source")
     print(f"thresholds measured {'in the loop' if thresholds == 'loop' else 'behind a bench source'}")
     print(threshold_report(levels))
 
-    return {"corner": corner, "vref_v": round(vrefp - vrefn, 9),
+    params = {"corner": corner, "vref_v": vref,
             "int1": {"cint_f": caps["cint1"], "gain_curve": curves[1], "settle_error": settle["error_pct"] / 100,
                      "noise_v": noise1, "flicker_v": flicker1},
             "int2": {"cint_f": caps["cint2"], "cx_f": caps["cx2"], "cd_f": caps["cd2"], "gain_curve": curves[2],
                      "noise_v": noise2},
             "units_f": {"p": caps["units_p"], "n": caps["units_n"]}, "unit_sigma": sigma,
             "thresholds_v": levels}
+    return params, units
 
 
 def corner_references():
@@ -1046,12 +1044,16 @@ def measure_units(folder: Path, header: str, netlist: str) -> dict:
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text, names = units_deck(header, netlist)
-    values = parse_values(run_deck(folder, "units", text), names)
+    return split_units(parse_values(run_deck(folder, "units", text), names))[1]
+
+
+def split_units(values: dict) -> tuple:
+    """Every capacitor at the sample, and the sixteen units at the sample and without mismatch."""
     sample = capacitors({name: value for name, value in values.items() if not name.startswith("nominal_")})
     nominal = capacitors({name[len("nominal_"):]: value for name, value in values.items()
                           if name.startswith("nominal_")})
-    return {"sample_f": {"p": sample["units_p"], "n": sample["units_n"]},
-            "nominal_f": {"p": nominal["units_p"], "n": nominal["units_n"]}}
+    return sample, {"sample_f": {"p": sample["units_p"], "n": sample["units_n"]},
+                    "nominal_f": {"p": nominal["units_p"], "n": nominal["units_n"]}}
 
 
 def main():
@@ -1065,7 +1067,7 @@ def main():
         sys.exit(f"model_params.py: {missing} is not set")
     folder = arguments.folder or Path(os.environ.get("SIGNOFF_DIR") or arguments.out.resolve().parent / "model_params")
     try:
-        params = measure(folder, header, netlist)
+        params, _ = measure(folder, header, netlist)
     except MeasureError as error:
         sys.exit(f"model_params.py: {error}")
     arguments.out.write_text(json.dumps(params, indent=1) + "\n")

@@ -772,8 +772,8 @@ ideal unity feedback plus a swept drive, and the CMFB sense node is driven with 
 state, vrefn plus the output common mode less vcm, because a clocked refresh has no DC level. A 1 Hz AC run at
 each of 17 output levels from -0.6 to 0.6 V gives the incremental gain there. The capacitor deck holds every plate
 with a source and drives the summing side of each integrator, so the current into each plate is that unit's
-charge per volt, extracted coupling included. A second deck measures the sixteen units at the sample and again
-with the kit's cap_cmim mismatch switched off, for the DAC error. The noise decks hold each integrator in its
+charge per volt, extracted coupling included. It runs twice in one deck, at the sample and again with the kit's
+cap_cmim mismatch switched off, and the second pass gives the units without mismatch for the DAC error. The noise decks hold each integrator in its
 sampling and its integrating phase, each copy on a bias block of its own, and observe the voltage across the
 sampling units in both. The white part is integrated from 1 MHz to 20 GHz, and the flicker sources are summed
 over the band (625 Hz to 80 kHz) and given to the model as a 1/f sequence. ngspice has no periodic noise
@@ -1566,6 +1566,19 @@ DAC error renormalised to three sigma
 
    Samples 4 to 20 at tt serve the dac_error row alone. Their sel sequence comes from the model's loop at that
    sample's own parameters, so the bench still runs every block simulation for them.
+
+Capacitor deck run twice
+   The model bench first ran the capacitor deck for the model's parameters and then the units deck, whose first
+   pass is the same deck, and checked that the two agreed. The model's parameters now take every capacitor from
+   the units deck's first pass, so the bench runs the deck once. The model bench at tt with two samples gave the
+   same figures afterwards (`signoff sim signoff/snirot.toml model --corner tt --samples 2`, 2026-12-25 20:27 UTC).
+
+Replay without its flicker parameter
+   When integrator 1 took its flicker parameter, the replay's own parameter file, written for integrator 1
+   alone, did not carry it, so a replay with noise applied no flicker and the test of the 1/f sequence found a
+   band power of 1.5e-25 V². The replay's file now holds int1_flicker (zero unless noise is asked for), and the
+   loop and the replay read the references, units and integrator 1 through the same tasks of the parameter
+   package.
 
 Noise seed printed
    SNDR scatters by about 0.4 dB (one sigma) over noise seeds with fixed parameters, so the model bench now
