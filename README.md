@@ -72,7 +72,7 @@ model's thresholds are those of the latches behind a bench source, 0.05 to 0.5 d
 crossings (`make crossings`, 2026-12-24 23:14 UTC, on the circuits before the boost generators' new fingers).
 After 211aab4 came documents, three commits that move repeated code into shared helpers (latch decisions,
 integrator 1's parameter check, the parameter files' loader tasks), and one that lets the model bench run its
-capacitor deck once instead of twice (3 to 8 CPU s a run less). A clean clone of 24e67e7 passes
+capacitor deck once instead of twice (3 to 8 CPU s a run less). A clean clone of 1f071e7 passes
 `make check`, the model bench at tt with two samples gave the same figures after the last code change
 (2026-12-25 20:27 UTC), and pytest passes on it, but no `.ci/run` of the final revision was made. The
 datasheet curves were redrawn on 6d2d56d.
