@@ -122,13 +122,13 @@ class Row:
         self.pin(gate, gate_x, -0.31)
 
         right = origin + device.dbbox().right
+        # a second tie at the far end of a wide device, for the latch-up rules
+        if right - tap_x > 12.0:
+            self.place(pcell("ntap1" if kind == "pmos" else "ptap1", w="1u", l="1u"), right + 0.5, 0)
+            via(self.cell, 1, right + 1.0, 0.5)
+            self.pin(body or "vss", right + 1.0, 0.5)
+            right += 2.1
         if kind == "pmos":
-            # a second tie at the far end of a wide device, for the latch-up rule
-            if right - tap_x > 12.0:
-                self.place(pcell("ntap1", w="1u", l="1u"), right + 0.5, 0)
-                via(self.cell, 1, right + 1.0, 0.5)
-                self.pin(body, right + 1.0, 0.5)
-                right += 2.1
             box(self.cell, "nwell", tap_x - 0.4, -0.7, right + 0.1, max(height, 1.0) + 0.4)
             right += 0.1
         self.height = max(self.height, height + 0.4)

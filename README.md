@@ -123,6 +123,8 @@ plates, and the reference-switch gate lines stay in the bottom row, so the two n
 the extraction, and signoff/snirot.toml simulates the same extraction wherever a bench uses integrator 1. The bias
 block and the boosted switch are drawn as well (layout/bench_cells.py), only because the settling testbench holds
 them and the row is judged on extracted netlists alone. The modulator configuration still simulates their schematics.
+pytest measures every part of the three drawn cells' active area against the kit's 20 um latch-up distance to a
+well tie (tests/test_latchup.py), which the kit's deck checks only shape by shape.
 
 The layout script draws through KLayout's Python module (klayout.db), which the tool Python ($PYTHON_EXE) holds
 together with the kit's PCells, in place of gdstk, which it does not hold.
