@@ -76,7 +76,7 @@ The corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, slow passives) and ff (1.32
 Specification
 -------------
 
-Every row comes from the `.ci/run` of 211aab4 (2026-12-25 from 18:53 UTC, a clean clone with an empty HOME), whose
+Every row comes from the `.ci/run` of 9bd60d7 (2026-12-26 from 18:53 UTC, a clean clone with an empty HOME), whose
 circuits and benches are those of this revision: the transistor rows from its sign-off's runs at tt, ss and ff, the
 model rows from its 27 model-bench runs (three mismatch samples at each corner for sndr, the nominal parameters for
 sndr_typical, 20 samples at tt for dac_error), and the DWA rows from its dwa_flow bench.
@@ -92,7 +92,7 @@ sndr_typical, 20 samples at tt for dac_error), and the DWA rows from its dwa_flo
      - Source
    * - SNDR at -3 dBFS, 80 kHz, with DWA and mismatch (sndr)
      - ≥ 80 dB
-     - 78.52 to 79.22 dB over samples 1 to 3, missed
+     - 78.53 to 79.22 dB over samples 1 to 3, missed
      - 79.50 to 80.35 dB, missed in sample 1
      - 77.49 to 77.94 dB, missed
      - model
@@ -202,7 +202,9 @@ Curves
 The model curves use the parameters of one model-bench run at tt, nominal sample, and are drawn by `make
 datasheet` (doc/plots.py). The settling step is from the settle bench on the extracted integrator 1 and the loop
 gains from the stability bench on the schematic, both at tt. Each plot names the run that made it, the `make
-datasheet` of 2026-12-25, 20:18 UTC, on 6d2d56d, whose circuits, benches and model are those of this revision.
+datasheet` of 2026-12-25, 20:18 UTC, on 6d2d56d, whose circuits, benches and model are those of this revision
+but for the bias block's layout (a second p-well tie), which the settle curve's extraction holds; the settle row at
+tt reads 0.0020 % on both.
 The flicker noise of integrator 1 shows in the spectrum below about 2 kHz.
 
 .. image:: datasheet_spectrum.png

@@ -1806,3 +1806,10 @@ Sign-off with the model's figures made right
    than that of da06fce, most of it in the whole-circuit runs (2,075 to 2,214 CPU s against 2,531 to 2,665 s), whose
    decks did not change, so the machine or its load differed; the settle bench took 96 CPU s just after the run
    against 113 s before that of da06fce.
+
+Sign-off with the bias block's second p-well tie
+   The `.ci/run` of 9bd60d7 on a clean clone with an empty HOME (2026-12-26 from 18:53 UTC, 8 cores, idle) exited 0
+   after 74.1 minutes and 565.5 CPU minutes, with the same verdicts and every figure of the run of 211aab4 but tt
+   sample 1 of the model (78.53 against 78.52 dB, dac_error -115.15 against -115.20 dBFS). 211aab4 and 1f071e7 run
+   again through the model bench at tt on 2026-12-26 give 78.53 dB and -115.15 dBFS for that sample too, so the
+   change is not the layout's; its cause was not found. The settle bench took 90 CPU s at tt just after the run.

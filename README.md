@@ -15,7 +15,7 @@ shaped. The clock and the 0.95 V and 0.25 V references come from the bench.
  clk ->[ clock: phi1, phi2, phi1d, phi2d, dwa_clk ]    [ constant-gm bias ]                    codes
 ```
 
-Status: SIGNOFF OPEN for the modulator (signoff/snirot.toml) and SIGNOFF PASS for integrator 1 (signoff/integrator1.toml) in the `.ci/run` of 211aab4. sndr is missed at every corner (77.49 dB worst, at ff, against 80), and the model fault, the quantizer's kickback and the other items of signoff/pending are open.
+Status: SIGNOFF OPEN for the modulator (signoff/snirot.toml) and SIGNOFF PASS for integrator 1 (signoff/integrator1.toml) in the `.ci/run` of 9bd60d7. sndr is missed at every corner (77.49 dB worst, at ff, against 80), and the model fault, the quantizer's kickback and the other items of signoff/pending are open.
 
 Set-up: `apt-get install -y make patch && make setup`. Run: `make modulator` (the whole circuit at typical) or
 `make model`. Test: `make test`, which CI runs.
@@ -28,7 +28,7 @@ Set-up: `apt-get install -y make patch && make setup`. Run: `make modulator` (th
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of 211aab4 with an empty HOME (2026-12-25 from 18:53
+Every figure below comes from one `.ci/run` on a clean clone of 9bd60d7 with an empty HOME (2026-12-26 from 18:53
 UTC, an 8-core machine that ran nothing else), from each configuration's spec/values.csv and the benches' logs. It
 exited 0. Integrator 1 is simulated from its extracted layout (capacitance only) in every bench of both
 configurations, and the other blocks from their schematics with estimated wire loads. The model rows come from the
@@ -54,7 +54,7 @@ OpenROAD flow. The per-corner tables are in the datasheet (doc/datasheet.rst).
 | non-overlap gap of phi1 and phi2 (clock_gap_min, clock_gap_max) | 1 to 3 ns | 1.61 to 1.79 ns | 2.29 to 2.59 ns | 1.29 to 1.41 ns | schematic |
 | delay of phi1d and phi2d (clock_delay) | 0.5 to 1 ns | 0.71 to 0.76 ns | 0.85 to 0.90 ns | 0.64 to 0.67 ns | schematic |
 | DWA clock to phi1 margin (dwa_margin) | ≥ 0.4 ns | 0.88 ns | 1.37 ns | 0.63 ns | schematic |
-| SNDR at -3 dBFS with DWA and mismatch (sndr), samples 1 to 3 | ≥ 80 dB | 78.52 to 79.22 dB, missed | 79.50 to 80.35 dB, missed in sample 1 | 77.49 to 77.94 dB, missed | model |
+| SNDR at -3 dBFS with DWA and mismatch (sndr), samples 1 to 3 | ≥ 80 dB | 78.53 to 79.22 dB, missed | 79.50 to 80.35 dB, missed in sample 1 | 77.49 to 77.94 dB, missed | model |
 | SNDR at -3 dBFS, typical, stretch (sndr_typical) | ≥ 84 dB | 78.77 dB, missed | | | model |
 | in-band DAC mismatch error at 3 sigma (dac_error) | ≤ -90 dBFS | -112.92 dBFS worst of samples 1 to 20 (sample 18) | | | model |
 | model against transistors, integrator 1, no fitted gain (agreement) | ≤ 2 % | 0.873 % | 0.721 % | 1.699 % | model and extracted integrator 1 |
@@ -63,19 +63,12 @@ OpenROAD flow. The per-corner tables are in the datasheet (doc/datasheet.rst).
 
 Integrator 1's configuration also passed DRC and LVS of integrator 1, the bias block and the boosted switch, and
 caught its planted layout fault (a dummy unit left floating) in LVS. The planted circuit fault (OTA1 without its
-nulling resistors) and the DWA fault (no pointer wrap) were caught too. Every transistor figure equals that of the
-`.ci/run` of da06fce, since no circuit changed. The model's figures moved with its noise, which is now referred
-across the sampling units, biased right and split into white and in-band flicker parts, and with its DAC error,
-which now draws the units at three times the sample's own error (Design notes, "Model figures made right"). The
-model's thresholds are those of the latches behind a bench source, 0.05 to 0.5 dB of SNDR above those of the loop
-(pending list, model_thresholds). The corner crossings, which CI does not run, are in the document Corner
-crossings (`make crossings`, 2026-12-24 23:14 UTC, on the circuits before the boost generators' new fingers).
-After 211aab4 came documents, three commits that move repeated code into shared helpers (latch decisions,
-integrator 1's parameter check, the parameter files' loader tasks), and one that lets the model bench run its
-capacitor deck once instead of twice (3 to 8 CPU s a run less). A clean clone of 1f071e7 passes
-`make check`, the model bench at tt with two samples gave the same figures after the last code change
-(2026-12-25 20:27 UTC), and pytest passes on it, but no `.ci/run` of the final revision was made. The
-datasheet curves were redrawn on 6d2d56d.
+nulling resistors) and the DWA fault (no pointer wrap) were caught too. The model's thresholds are those of the
+latches behind a bench source, 0.05 to 0.5 dB of SNDR above those of the loop (pending list, model_thresholds).
+The corner crossings, which CI does not run, are in the document Corner crossings (`make crossings`, 2026-12-24
+23:14 UTC, on the circuits before the boost generators' new fingers). The datasheet curves were drawn by `make
+datasheet` on 6d2d56d, whose circuits, benches and model are those of 9bd60d7 but for the bias block's layout
+(a second p-well tie), which the settle curve's extraction holds; the settle row at tt reads 0.0020 % on both.
 
 ## Blocks
 
@@ -154,30 +147,27 @@ that failed is on the pending list, signoff/pending, which CI prints.
 
 ## Run times
 
-The `.ci/run` of 211aab4 took 76.8 minutes of wall time and 576.9 CPU minutes (34,420 s user, 193 s system,
-`/usr/bin/time` around it) on an 8-core machine that ran nothing else. Just after it (20:12 UTC, idle) the settle
-bench took 96 CPU s at tt through `signoff sim`, extraction included, so the run is worth about 360 settle-bench
-runs, against about 370 for the `.ci/run` of da06fce (698.2 CPU minutes where the bench took 113 s). The same
-bench read 180 CPU s at 18:47 UTC, before the run, on a machine that showed no other load, and the cause of that
-reading was not found. The 576.9 CPU minutes are 2.2 times the CPU budget (run_time) of 260 minutes, which stays on
-the pending list. The nine modulator runs and the three agreement runs take 75 % of the CPU time.
+The `.ci/run` of 9bd60d7 took 74.1 minutes of wall time and 565.5 CPU minutes (33,752 s user, 177 s system,
+`/usr/bin/time` around it) on an 8-core machine that ran nothing else. Just after it (2026-12-26 20:20 UTC, idle)
+the settle bench took 90 CPU s at tt through `signoff sim`, extraction included, so the run is worth about 380
+settle-bench runs, against about 360 for the `.ci/run` of 211aab4 (576.9 CPU minutes where the bench took 96 s).
+The 565.5 CPU minutes are 2.2 times the CPU budget (run_time) of 260 minutes, which stays on the pending list. The
+nine modulator runs and the three agreement runs take 75 % of the CPU time.
 
-| bench | runs in CI | CPU time of one run in the .ci/run of 211aab4 | in runs of the settle bench (96 s) |
+| bench | runs in CI | CPU time of one run in the .ci/run of 9bd60d7 | in runs of the settle bench (90 s) |
 |---|---|---|---|
-| modulator (whole circuit, extracted integrator 1, 256 cycles) | 9 (three inputs at three corners; power shares the tt run) | 2,075 to 2,214 s | 21.6 to 23.1 |
-| agreement (whole circuit with a sine, 256 cycles, then the model half) | 3 | 2,150 to 2,191 s for the transistor runs and 32 to 35 s for the model halves' block decks | 22.7 to 23.2 |
-| startup (three copies of bias, OTA1 and OTA2, 6 us) | 3 | 531 to 544 s | 5.5 to 5.7 |
-| settle (extracted integrator 1) | 3 in each configuration | 108 to 128 s | 1.1 to 1.3 |
-| stability (both integrators, both networks) | 3 plus 3 for the planted fault | 98 to 154 s | 1.0 to 1.6 |
-| latch (three latches, ramps of 1 mV a cycle) | 40 samples at ss | 17 to 20 s a sample, 748 s in all | 0.2 |
-| clock | 3 | 1 to 2 s | 0.02 |
-| model (block simulations at the run's corner and sample, then 65,536 model cycles) | 27 | 129 to 175 s of block decks a run, 3,811 s in all (their own cpu_seconds.txt) | 1.3 to 1.8 |
+| modulator (whole circuit, extracted integrator 1, 256 cycles) | 9 (three inputs at three corners; power shares the tt run) | 2,049 to 2,174 s | 22.8 to 24.2 |
+| agreement (whole circuit with a sine, 256 cycles, then the model half) | 3 | 2,101 to 2,132 s for the transistor runs and 29 to 33 s for the model halves' block decks | 23.5 to 24.1 |
+| startup (three copies of bias, OTA1 and OTA2, 6 us) | 3 | 526 to 567 s | 5.8 to 6.3 |
+| settle (extracted integrator 1) | 3 in each configuration | 103 to 121 s | 1.1 to 1.3 |
+| stability (both integrators, both networks) | 3 plus 3 for the planted fault | 84 to 145 s | 0.9 to 1.6 |
+| latch (three latches, ramps of 1 mV a cycle) | 40 samples at ss | 19 to 22 s a sample, 824 s in all | 0.2 |
+| clock | 3 | about 3 s | 0.03 |
+| model (block simulations at the run's corner and sample, then 65,536 model cycles) | 27 | 126 to 147 s of block decks a run, 3,681 s in all (their own cpu_seconds.txt) | 1.4 to 1.6 |
 | dwa_rtl, dwa_flow | 1 each, and 1 more dwa_rtl for its planted fault | about a minute together, not ngspice, not sampled | |
 
 The CPU time of each ngspice run is the last sample of `ps` taken every 30 s during the run, so it reads up to half
-a minute low, and the cores were shared by up to about 50 runs. Against the `.ci/run` of da06fce the model
-halves of the agreement bench run only integrator 1's three decks (32 to 35 s against 134 to 148 s), and the
-model bench's noise decks hold a second bias block and write every source's spectrum. `make
-model-loop-thresholds`, outside CI, adds about 14 CPU minutes to one model run; in the sign-off it would add about
-6 CPU hours over the 27 model runs. Earlier runs and the options tried on the whole-circuit runs are in the design
+a minute low, and the cores were shared by up to about 50 runs. `make model-loop-thresholds`, outside CI, adds
+about 14 CPU minutes to one model run; in the sign-off it would add about 6 CPU hours over the 27 model runs.
+Earlier runs and the options tried on the whole-circuit runs are in the design
 notes ("Whole-circuit run time" and the notes after it).
