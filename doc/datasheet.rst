@@ -203,8 +203,9 @@ The model curves use the parameters of one model-bench run at tt, nominal sample
 datasheet` (doc/plots.py). The settling step is from the settle bench on the extracted integrator 1 and the loop
 gains from the stability bench on the schematic, both at tt. Each plot names the run that made it, the `make
 datasheet` of 2026-12-25, 20:18 UTC, on 6d2d56d, whose circuits, benches and model are those of this revision
-but for the bias block's layout (a second p-well tie), which the settle curve's extraction holds; the settle row at
-tt reads 0.0020 % on both.
+but for the bias block's layout (a second p-well tie), which the settle curve's extraction holds; settle_int1 at tt
+on the extraction reads 0.0020 % in integrator 1's configuration in both the `.ci/run` of 211aab4 (the circuits of
+6d2d56d) and that of 9bd60d7.
 The flicker noise of integrator 1 shows in the spectrum below about 2 kHz.
 
 .. image:: datasheet_spectrum.png

@@ -492,9 +492,10 @@ DRC while drawing
    Lone 0.29 um Metal1 via pads were under the minimum area, neighbouring standard cells broke the NWell spacing,
    8 um PMOS fingers needed a second tie (LU.a), the ntap PCell's nBuLay broke NBL.b, centres fell off the 5 nm
    grid, and the small MIMs' own TopMetal1 plate was under the minimum width. Each was fixed in the script.
-   A device that reaches more than 12 um from its tie gets a second one at its far end, NMOS (LU.b) as well as
-   PMOS (LU.a). The kit's deck marks an N+ active shape only when no part of it comes within 20 um of a tie, so
-   tests/test_latchup.py measures every part of each drawn cell's active area.
+   A device whose far end lies more than 12 um from the outer edge of its tie gets a second tie there, NMOS (LU.b)
+   as well as PMOS (LU.a). The kit's main deck marks an N+ active shape only when no part of it comes within 20 um
+   of a tie, so tests/test_latchup.py measures every part of each drawn cell's N+ active area; the kit's second
+   deck already measures P+ active (LU.a) part by part.
 
 Coupling of the summing nodes and top plates
    `make layout-coupling` extracts integrator 1 and prints the capacitance from each summing node and top plate to

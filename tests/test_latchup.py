@@ -1,10 +1,10 @@
-"""Latch-up distances of the drawn cells, part by part.
+"""Latch-up distance of the drawn cells' N+ active area, part by part.
 
-The kit's layout rules (section 7.2, Latch-up) bound the distance from any part of a transistor's active area to
-a well tie at 20 um: N+ active in the p-well to a p-well tie (LU.b) and P+ active in an n-well to an n-well tie
-(LU.a). The kit's KLayout deck runs LU.b only, and marks a shape only when no part of it comes near a tie, so a long
-device with one tie at one end passes it. This test grows the ties by 20 um, in 0.5 um octagonal steps as the
-kit's deck does, and fails on any part of active area left outside.
+The kit's layout rules (section 7.2, Latch-up) bound the distance from any part of N+ active in the p-well to a
+p-well tie at 20 um (LU.b). The kit's main KLayout deck marks an N+ active shape only when no part of it comes near
+a tie, so a long device with one tie at one end passes it. This test grows the ties by 20 um, in 0.5 um octagonal
+steps as that deck does, and fails on any part of N+ active left outside. P+ active in an n-well (LU.a) is left to
+the kit's second deck, which the sign-off runs and which measures it part by part.
 """
 import os
 
@@ -27,19 +27,15 @@ def grown(ties, dbu):
 
 
 def far_parts(layout, cell):
-    """Parts of N+ active in the p-well and of P+ active in n-wells beyond the limit from their ties, in um."""
+    """Boxes, in um, of the parts of N+ active in the p-well beyond the limit from every p-well tie."""
     def region(layer):
         return db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
 
     activ, psd, nwell = region(ACTIV), region(PSD), region(NWELL)
     pwell = db.Region(cell.bbox()).sized(round(2 * LIMIT_UM / layout.dbu)) - nwell
-    found = {}
-    for rule, device, tie in (("LU.b", (activ - psd) & pwell, activ & psd & pwell),
-                              ("LU.a", activ & psd & nwell, (activ - psd) & nwell)):
-        parts = device - grown(tie, layout.dbu)
-        parts.merge()
-        found[rule] = [part.bbox().to_dtype(layout.dbu) for part in parts.each()]
-    return found
+    parts = ((activ - psd) & pwell) - grown(activ & psd & pwell, layout.dbu)
+    parts.merge()
+    return [part.bbox().to_dtype(layout.dbu) for part in parts.each()]
 
 
 def drawn(name):
@@ -52,9 +48,9 @@ def drawn(name):
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_every_part_of_active_reaches_a_tie(name):
+def test_every_part_of_n_active_reaches_a_tie(name):
     layout = drawn(name)
-    assert far_parts(layout, layout.top_cell()) == {"LU.b": [], "LU.a": []}
+    assert far_parts(layout, layout.top_cell()) == []
 
 
 # an NMOS active strip 30 um long with one tie at its left end: the kit's deck passes it, this test must not
@@ -67,7 +63,6 @@ def test_long_device_with_one_tie_is_found():
     cell.shapes(layout.layer(*PSD)).insert(db.Box(-um // 10, -um // 10, 1 * um + um // 10, 1 * um + um // 10))
     cell.shapes(layout.layer(*ACTIV)).insert(db.Box(2 * um, 0, 32 * um, 5 * um))
     found = far_parts(layout, cell)
-    assert len(found["LU.b"]) == 1
-    assert found["LU.b"][0].right == pytest.approx(32.0)
-    assert found["LU.b"][0].left == pytest.approx(21.0, abs=0.3)
-    assert found["LU.a"] == []
+    assert len(found) == 1
+    assert found[0].right == pytest.approx(32.0)
+    assert found[0].left == pytest.approx(21.0, abs=0.3)

@@ -68,7 +68,9 @@ latches behind a bench source, 0.05 to 0.5 dB of SNDR above those of the loop (p
 The corner crossings, which CI does not run, are in the document Corner crossings (`make crossings`, 2026-12-24
 23:14 UTC, on the circuits before the boost generators' new fingers). The datasheet curves were drawn by `make
 datasheet` on 6d2d56d, whose circuits, benches and model are those of 9bd60d7 but for the bias block's layout
-(a second p-well tie), which the settle curve's extraction holds; the settle row at tt reads 0.0020 % on both.
+(a second p-well tie), which the settle curve's extraction holds; settle_int1 at tt on the extraction reads
+0.0020 % in integrator 1's configuration in both the `.ci/run` of 211aab4 (the circuits of 6d2d56d) and that of
+9bd60d7.
 
 ## Blocks
 
@@ -116,8 +118,8 @@ plates, and the reference-switch gate lines stay in the bottom row, so the two n
 the extraction, and signoff/snirot.toml simulates the same extraction wherever a bench uses integrator 1. The bias
 block and the boosted switch are drawn as well (layout/bench_cells.py), only because the settling testbench holds
 them and the row is judged on extracted netlists alone. The modulator configuration still simulates their schematics.
-pytest measures every part of the three drawn cells' active area against the kit's 20 um latch-up distance to a
-well tie (tests/test_latchup.py), which the kit's deck checks only shape by shape.
+pytest measures every part of the three drawn cells' N+ active area against the kit's 20 um latch-up distance to a
+p-well tie (tests/test_latchup.py, LU.b), which the kit's main deck checks only shape by shape.
 
 The layout script draws through KLayout's Python module (klayout.db), which the tool Python ($PYTHON_EXE) holds
 together with the kit's PCells, in place of gdstk, which it does not hold.
